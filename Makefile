@@ -6,9 +6,10 @@ CELLS := bias biquad sampler cdac comparator clkgen
 BUILD := build
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
-.PHONY: all netlists cosim test signoff demo clean
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+.PHONY: all netlists cosim synth test signoff demo clean
 
-all: netlists cosim
+all: netlists cosim synth
 
 # Netlist the leaf cells
 netlists: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -19,6 +20,29 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(BUILD)/xschem -N $*.spice $< > $(BUILD)/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(BUILD)/xschem/$*.log)"; rm -f $@; exit 1; }
+
+# Compile the logic for d_cosim
+cosim: $(BUILD)/cosim/sar_cosim.so
+
+$(BUILD)/cosim/sar_cosim.so: rtl/sar_cosim.v rtl/sar_logic.sv
+	@mkdir -p $(BUILD)/cosim
+	@echo "compiling the SAR logic with Verilator"
+	@cd $(BUILD)/cosim && ngspice vlnggen $(abspath rtl/sar_cosim.v) $(abspath rtl/sar_logic.sv) > vlnggen.log 2>&1 \
+		|| { tail -20 vlnggen.log; exit 1; }
+	@test -s $@ || { echo "vlnggen wrote no $@"; exit 1; }
+
+# Synthesise the logic to kit cells for the power bench
+synth: $(BUILD)/synth/sar_logic.spice
+
+$(BUILD)/synth/sar_logic.spice: rtl/sar_logic.sv scripts/synth.tcl scripts/verilog_to_spice.py
+	@mkdir -p $(BUILD)/synth
+	@echo "synthesising the SAR logic to sg13g2_stdcell"
+	@STDCELL=$(STDCELL) TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -c scripts/synth.tcl
+	@$(PYTHON) scripts/verilog_to_spice.py $(BUILD)/synth/sar_logic.v $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# Run the measurement tests
+test:
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf $(BUILD)
