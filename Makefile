@@ -7,7 +7,7 @@ BUILD := build
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-.PHONY: all netlists cosim synth test signoff demo clean
+.PHONY: all netlists cosim synth test check demo packages clean
 
 all: netlists cosim synth
 
@@ -40,9 +40,21 @@ $(BUILD)/synth/sar_logic.spice: rtl/sar_logic.sv scripts/synth.tcl scripts/veril
 	@STDCELL=$(STDCELL) TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -c scripts/synth.tcl
 	@$(PYTHON) scripts/verilog_to_spice.py $(BUILD)/synth/sar_logic.v $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
+# Install the Python packages
+packages:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
 # Run the measurement tests
 test:
 	$(PYTHON) -m pytest -q tests
+
+check: packages all test
+
+# Convert a tone at the typical corner
+demo: packages all
+	signoff sim signoff/diosar.toml tone --corner tt
+	@mkdir -p $(BUILD)/demo
+	cp $(BUILD)/signoff/diosar.sim.tone/spec/tone/tt/tone.png $(BUILD)/demo/tone.png
 
 clean:
 	rm -rf $(BUILD)

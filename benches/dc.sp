@@ -48,12 +48,13 @@ alterparam input_current = $&probe
 reset
 op
 let up = v(xdut.xanalog.outp) - v(xdut.xanalog.outn)
+set up = $&up
 set supply = $&v(vdd)
 alterparam input_current = -$&probe
 reset
 op
 let down = v(xdut.xanalog.outp) - v(xdut.xanalog.outn)
-let transresistance = (up - down) / (4 * probe)
+let transresistance = ($up - down) / (4 * probe)
 set transresistance = $&transresistance
 print transresistance
 destroy all

@@ -3,15 +3,20 @@ comparator offset and decision time
 .option method=gear reltol=1e-4
 
 .param vd=0 low=0
-.param cm={vdd/3 - low*(vdd/3 - vdd/8)}
+.param cm={0.42*vdd - low*vdd/4.8}
 .csparam half={vdd/2}
 
-vdd vdd 0 {vdd}
+* supplies, clock and enable
+vddcmp vddcmp 0 {vdd}
+vddclk vddclk 0 {vdd}
 vclk clksrc 0 pulse({vdd} 0 2n 50p 50p 1.95n 4n)
 rclk clksrc clk 50
 ven ensrc 0 {vdd}
 ren ensrc cmp_en 1k
 
+* held top plates
+* The 100 k feeds set the operating point only. With C_T they have a 65 ns time constant, so the top plates
+* float through a decision and keep the kickback, as they do in hold.
 vinp sourcep 0 {cm + vd/2}
 vinn sourcen 0 {cm - vd/2}
 rinp sourcep inp 100k
@@ -19,14 +24,16 @@ rinn sourcen inn 100k
 xctp inp 0 cap_cmim w=20.8u l=20.8u m=1
 xctn inn 0 cap_cmim w=20.8u l=20.8u m=1
 
-xclk vdd 0 clk cmp_en clk_logic clk_cmp clkgen
-xdut vdd 0 inp inn clk_cmp outp outn comparator
+xclk vddclk 0 clk cmp_en clk_logic clk_cmp clkgen
+xdut vddcmp 0 inp inn clk_cmp outp outn comparator
+cwire clk_cmp 0 6f
 cbridgep outp 0 4f
 cbridgen outn 0 4f
 cbridgeclk clk_logic 0 4f
 
 .control
 * search the trip point at the sampled and at the lowest common mode
+* Every step is a fresh run from the operating point, with one reset phase and one decision read at 3.95 ns.
 foreach level 0 1
   alterparam low = $level
   let below = -0.03
@@ -64,12 +71,26 @@ alterparam low = 0
 let drive = vos / 1000 + 0.002
 alterparam vd = $&drive
 reset
-tran 5p 3.95n
+tran 5p 6n
 meas tran tdec trig v(clk) val=$&half fall=1 targ v(outp) val=$&half rise=1
 let decision_ps = 1e12 * tdec
+
+* measure clock delays and supply current over one decision cycle
+meas tran tcmp trig v(clk) val=$&half fall=1 targ v(clk_cmp) val=$&half rise=1
+meas tran tlogic trig v(clk) val=$&half rise=1 targ v(clk_logic) val=$&half rise=1
+meas tran qcmp integ i(vddcmp) from=2n to=6n
+meas tran qclk integ i(vddclk) from=2n to=6n
+let clk_cmp_ps = 1e12 * tcmp
+let clk_logic_ps = 1e12 * tlogic
+let cmp_ua = -1e6 * qcmp / 4e-9
+let clk_ua = -1e6 * qclk / 4e-9
 
 echo "vos_mv = $&const.vos"
 echo "vos_low_mv = $&const.vos_low"
 echo "tdec_ps = $&decision_ps"
+echo "clk_cmp_ps = $&clk_cmp_ps"
+echo "clk_logic_ps = $&clk_logic_ps"
+echo "cmp_ua = $&cmp_ua"
+echo "clk_ua = $&clk_ua"
 .endc
 .end

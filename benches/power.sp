@@ -49,7 +49,7 @@ cd0 d0 0 10f
 cvalid valid 0 10f
 
 .save i(vdd) i(vlogic) i(vreference) v(vdd)
-.tran 20p 370n
+.tran 100p 370n
 
 .control
 run

@@ -58,7 +58,7 @@ Device                  Size                  Reason
 unit                    cap_cmim 1.14 µm      smallest unit, 129 per side
 attenuation             cap_cmim 15.2 µm      0.35 pF, sets C_T near 307 units
 group 6 driver          0.3/0.6, 0.8/1.6,     64 units and 25 fF of wire settle
-                        2/4 µm                within 1/4 LSB in 0.4 ns
+                        2/4 µm                within 1/4 LSB in 0.6 ns at ss
 group 5 driver          0.3/0.6, 0.5/1,       half the load of group 6
                         1/2 µm
 group 4 driver          last stage 0.5/1 µm   a quarter of the load
@@ -93,10 +93,10 @@ units is vdd over the measured LSB step. Each row was made by
 ========================================  ======  ======  ======
 Figure                                    tt      ss      ff
 ========================================  ======  ======  ======
-C_T (units)                               306.5
-differential full scale (V)               1.002
-group 6 step (LSB)                        64.00
-group 6 settling to 1/4 LSB (ns)          0.39
+C_T (units)                               306.5   306.5   306.5
+differential full scale (V)               1.002   0.902   1.103
+group 6 step (LSB)                        64.00   64.00   64.00
+group 6 settling to 1/4 LSB (ns)          0.39    0.60    0.33
 ========================================  ======  ======  ======
 
 C_T here leaves out the comparator input, which will add a few units and

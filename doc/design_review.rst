@@ -91,7 +91,10 @@ First review
    * - B1
      - Filter HD3 was -51 dBc rather than -60 dBc.
      - serious
-     - I_B is 35 µA and full scale ±6 µA per side, so m is 0.17 at tt.
+     - The plan raised I_B to 35 µA. The first cut measured -48.4 dBc at ff and
+       0 C for a -1 dBFS tone at 3 MHz, mostly static nonlinearity of the
+       output stage, and I_B was then lowered to 22.5 µA to meet the noise row
+       (-48.8 dBc). Still open.
      - sndr rows at ff and 0 C, the model's HD3 block run (later step)
    * - B2
      - At constant current the spread of f0 filled the ±25% window.
@@ -102,7 +105,9 @@ First review
      - The noise budget left out M1 and the output sink.
      - minor
      - Budget of 0.82 mV with the comparator at 0.35 mV, and a low-noise output
-       bank.
+       bank. The first cut gave 0.96 mV for the channel alone, so I_B went down
+       to 22.5 µA with longer M2 and M3, as recorded in the note on wide-mode
+       noise.
      - noise bench, which prints its parts
    * - B4
      - Logic power was low.

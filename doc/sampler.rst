@@ -75,7 +75,7 @@ M20, M40        NMOS 2 µm            grounds cbot in hold
 M1, M3          0.5/1 µm             light load on hold and track2
 M2              2/4 µm               drives both PMOS gates and both pull-downs
 M4              0.5/1 µm             delay
-M5, M6          0.5/1 and 1/2 µm, L = 0.5 µm   delay that keeps cbot grounded until g is up
+M5, M6          0.5/1 and 1/2 µm     L = 0.5 µm, a delay that keeps cbot grounded until g is up
 ==============  ===================  ==================================================
 
 The measured boost of 0.88·vdd at the typical corner gives Cpar of about
@@ -110,6 +110,7 @@ Ron at vdd/3, operating point (Ω)  417       916       296
 Ron max, operating point (Ω)       2259      14120     750
 acquisition error (mV)             143       187       100
 acquisition time constant (ns)     4.12      5.09      3.33
+largest bootstrap stress (V)       1.34      1.24      1.45
 =================================  ========  ========  ========
 
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C) and ff (1.32 V, 85 C). The
@@ -136,6 +137,8 @@ Voltage stress
 
 In steady state no gate-source or gate-drain voltage exceeds vdd. At the
 edges of hold, clock feedthrough pushes g, nx and cbot past the rails for
-about 50 ps. The worst excursion is at the start of tracking, when g is pulled
-below vss by the falling hold1 edge while nx is still at vdd, and reaches
-1.34 V at tt, 1.24 V at ss and 1.45 V at ff across M14 and M19.
+about 50 ps. The testbench prints the largest terminal voltage of the P-side
+bootstrap (stress_max_v, in the results above). The worst case is at the start
+of tracking, when the falling hold1 edge pulls g below vss through M16 and M15
+while nx is still at vdd, and it falls across M14 and M19. This exceeds vdd
+by 0.14 V at tt and ff and is not yet resolved.

@@ -6,9 +6,10 @@
 + clk_logic cmpp cmpn
 
 * filter
+* The biquad inverts, so the side fed from iinp drives outn and a positive input current raises the code.
 xbias vdd vss ibias sink_core sink_out gate_m1 bias
-xfp vdd vss iinp outp mode sink_core sink_out gate_m1 biquad
-xfn vdd vss iinn outn mode sink_core sink_out gate_m1 biquad
+xfp vdd vss iinp outn mode sink_core sink_out gate_m1 biquad
+xfn vdd vss iinn outp mode sink_core sink_out gate_m1 biquad
 
 * sampler, DAC and comparator
 xs vdd vss outp outn topp topn hold_wire sampler
@@ -18,12 +19,12 @@ xc vdd vss topp topn clk_cmp cmpp cmpn comparator
 xk vdd vss clk cmp_en clk_logic clk_cmp clkgen
 
 * estimated wire loads
-* Each long net is a series resistance into a grounded capacitance, sized from the floorplan of the plan's
-* capacitor area with Metal2 at 0.08 ohm/sq and 0.1 fF/um.
+* Each DAC array is about 36 um square at a 3 um unit pitch, so a top plate and the hold line each run about
+* 200 um, and a control line about 50 um. These stay until the array is drawn and extracted.
 rw_hold hold hold_wire 20
-cw_hold hold_wire vss 8f
-cw_topp topp vss 12f
-cw_topn topn vss 12f
+cw_hold hold_wire vss 20f
+cw_topp topp vss 25f
+cw_topn topn vss 25f
 cw_outp outp vss 15f
 cw_outn outn vss 15f
 cw_clk_cmp clk_cmp vss 6f

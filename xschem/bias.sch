@@ -34,18 +34,18 @@ C {lab_pin.sym} 880 -300 0 0 {name=l20 lab=pgate}
 C {lab_pin.sym} 920 -270 0 0 {name=l21 lab=replica}
 C {lab_pin.sym} 920 -300 0 0 {name=l22 lab=vdd}
 T {MPD: copy for replica sink} 940 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MNC l=4u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MNC l=4u w=2.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l23 lab=sink_core}
 C {lab_pin.sym} 280 100 0 0 {name=l24 lab=sink_core}
 C {lab_pin.sym} 320 130 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 320 100 0 0 {name=l26 lab=vss}
-T {MNC: 2 units of the I_B sink} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MNO l=4u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNC: reference of MB, 4 fingers against 9} 340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MNO l=4u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l27 lab=sink_out}
 C {lab_pin.sym} 580 100 0 0 {name=l28 lab=sink_out}
 C {lab_pin.sym} 620 130 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 620 100 0 0 {name=l30 lab=vss}
-T {MNO: 2 units of the output sink} 640 50 0 0 0.2 0.2 {}
+T {MNO: reference of MS, 4 fingers against 63} 640 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MND l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 0 {name=l31 lab=replica}
 C {lab_pin.sym} 880 100 0 0 {name=l32 lab=replica}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1180 100 0 0 {name=l36 lab=replica}
 C {lab_pin.sym} 1220 130 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 1220 100 0 0 {name=l38 lab=vss}
 T {MNG: replica current, 10 uA} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=M2R l=1u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=M2R l=2u w=3.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1180 -500 0 0 {name=l40 lab=gate_m1}
 C {lab_pin.sym} 1220 -470 0 0 {name=l41 lab=x_replica}

@@ -1,0 +1,124 @@
+diosar noise, wide mode, a .noise estimate
+
+.include ../spice/diosar.spice
+
+.param boost_p=0 boost_n=0 force=1e15
+.param cm={0.42*vdd} start=1 rhold=1e12
+.csparam third={vdd/3}
+.csparam half={vdd/2}
+
+* supply and references
+vdd vdd 0 {vdd}
+bibias 0 ibias i=10u*(temper+273.15)/300.15
+ribias ibias 0 1meg
+cibias ibias 0 1p
+
+* mixer model, the input of the channel's .noise
+iinp 0 iinp dc 0 ac 1
+iinn iinn 0 dc 0
+rmixp iinp mixp 100k
+cmixp mixp 0 1u
+rmixn iinn mixn 100k
+cmixn mixn 0 1u
+cpadp iinp 0 0.2p
+cpadn iinn 0 0.2p
+
+* clock, reset and mode
+vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 9n 0 9.05n {vdd})
+rrst rst_src rst_n 1k
+vmode mode 0 0
+
+* channel in track
+xdut vdd 0 iinp iinn ibias clk rst_n mode d7 d6 d5 d4 d3 d2 d1 d0 valid diosar
+cvalid valid 0 10f
+
+* Hold each boosted gate at its tracking voltage for the .noise run, because at a DC operating point the
+* bootstrap capacitor holds no charge and the switch is weaker than while tracking. The sources stay open
+* (1e15 ohm) during the transient that measures that voltage.
+vboostp forcep xdut.xanalog.outp {boost_p}
+rboostp forcep xdut.xanalog.xs.gp {force}
+vboostn forcen xdut.xanalog.outn {boost_n}
+rboostn forcen xdut.xanalog.xs.gn {force}
+
+* comparator on held top plates, its own clock and enable
+vcmpclk cmpclk_src 0 pulse({vdd*start} 0 1n 50p 50p 10n 20n)
+rcmpclk cmpclk_src cmpclk 50
+ven en_src 0 {vdd}
+ren en_src cmp_en 1k
+vcm sourcecm 0 {cm}
+vdiff sourcep sourcecm dc 0 ac 1
+rinp sourcep inp 50
+rinn sourcecm inn 50
+xctp inp 0 cap_cmim w=20.8u l=20.8u m=1
+xctn inn 0 cap_cmim w=20.8u l=20.8u m=1
+xclk vdd 0 cmpclk cmp_en clk_logic clk_cmp clkgen
+xcmp vdd 0 inp inn clk_cmp outp outn comparator
+cwire clk_cmp 0 6f
+cbridgep outp 0 4f
+cbridgen outn 0 4f
+cbridgeclk clk_logic 0 4f
+
+* Hold the pair drains at their mid-integration level through 1 H chokes for the .noise operating point.
+* The chokes are open above a few kHz, so the drains integrate as they do at the start of evaluation.
+rholdp xcmp.drainp chokep {rhold}
+rholdn xcmp.drainn choken {rhold}
+lholdp chokep holdp 1
+lholdn choken holdn 1
+vholdp holdp 0 {vdd/6}
+vholdn holdn 0 {vdd/6}
+
+.control
+* measure the boost late in a track phase after a hold phase, first because the logic's clock starts here
+tran 20p 94n
+let gate_p = v(xdut.xanalog.xs.gp) - v(xdut.xanalog.outp)
+let gate_n = v(xdut.xanalog.xs.gn) - v(xdut.xanalog.outn)
+meas tran boost_p avg gate_p from=92n to=94n
+meas tran boost_n avg gate_n from=92n to=94n
+set boost_p = $&boost_p
+set boost_n = $&boost_n
+destroy all
+
+* time the comparator's integration phase
+tran 2p 3n
+meas tran tint trig v(clk_cmp) val=$&half rise=1 targ v(xcmp.drainp) val=$&third rise=1
+set integration = $&tint
+echo "integration phase $&tint s from clk_cmp to the pair drains at vdd/3"
+destroy all
+
+* bias the .noise operating point
+alterparam boost_p = $boost_p
+alterparam boost_n = $boost_n
+alterparam force = 1k
+alterparam rhold = 1m
+alterparam start = 0
+reset
+
+* input-referred comparator noise, weighted by the integration window
+noise v(xcmp.drainp, xcmp.drainn) vdiff dec 20 1e6 1e11
+setplot noise1
+let f = frequency
+let n = length(f)
+let window = inoise_spectrum^2 * (sin(pi*f*$integration)/(pi*f*$integration))^2
+let strips = (window[1,n-1] + window[0,n-2]) / 2 * (f[1,n-1] - f[0,n-2])
+let cmp_mv = 1000 * sqrt(mean(strips) * (n - 1))
+set cmp_mv = $&cmp_mv
+
+* noise of the channel in track, at the filter outputs and at the top plates
+noise v(xdut.xanalog.outp, xdut.xanalog.outn) iinp dec 20 1k 10g
+setplot noise4
+let filter_mv = 1000 * onoise_total
+set filter_mv = $&filter_mv
+noise v(xdut.xanalog.topp, xdut.xanalog.topn) iinp dec 20 1k 10g
+setplot noise6
+let channel_mv = 1000 * onoise_total
+let vn_mv = sqrt(channel_mv^2 + $cmp_mv^2)
+
+echo "the noise is a .noise estimate: ngspice has no periodic noise analysis, and the comparator's regeneration is left out"
+echo "filter_mv = $filter_mv"
+echo "channel_mv = $&channel_mv"
+echo "cmp_mv = $cmp_mv"
+echo "vn_mv = $&vn_mv"
+.endc
+.end

@@ -1,0 +1,229 @@
+Comparator
+==========
+
+The comparator is a StrongARM latch with a PMOS input pair, followed by an
+SR latch and output buffers. The pair is PMOS because monotonic switching
+lowers the top plates during a conversion: the input common mode starts at the
+sampled common mode (0.42·vdd, about 0.5 V at 1.2 V) and ends about a quarter
+of full scale lower (0.21·vdd, about 0.25 V).
+
+Offset
+------
+
+Each device has a threshold mismatch that follows Pelgrom's law, with the
+kit's coefficients for sg13_lv:
+
+.. math::
+
+   \sigma(V_T) = \frac{A_{VT}}{\sqrt{W L}}, \qquad
+   A_{VT} = 2.2\ \text{mV·µm (PMOS)},\ 3.9\ \text{mV·µm (NMOS)}
+
+The kit also varies the length of every device by 2 nm and its width by 4 nm
+(one sigma), independent of area. For the input pair (24 µm by 0.5 µm each)
+the threshold term alone is
+
+.. math::
+
+   \sigma_{in} = \sqrt{2}\,\frac{2.2\ \text{mV·µm}}{\sqrt{12\ \text{µm}^2}} = 0.90\ \text{mV}
+
+The cross-coupled PMOS and the NMOS latch add their own mismatch, divided by
+the gain of the integration phase,
+
+.. math::
+
+   A_{int} \approx \frac{g_m}{I_D}\,|V_{TP}|
+
+because the pair drains must rise by about one PMOS threshold before the
+cross-coupled PMOS conducts. The pair runs at a high overdrive, so this gain
+is small, and it is smaller still at the bottom of the range, where the pair's
+source sits near vdd and its gate near 0.25 V. The length
+mismatch adds a current mismatch that grows with overdrive for the same
+reason. Both effects make the offset larger at the lowest common mode.
+
+Noise
+-----
+
+During integration the pair's drain current noise is integrated on the drain
+nodes for a time T_int, which acts as a window of noise bandwidth 1/(2·T_int):
+
+.. math::
+
+   \overline{v_n^2} = \int_0^\infty S_{in}(f)\,
+   \left(\frac{\sin \pi f T_{int}}{\pi f T_{int}}\right)^2 df
+   \approx \frac{S_{in}}{2\,T_{int}}
+
+where S_in is the input-referred density with the tail on. The noise bench
+takes S_in from .noise, with the pair drains held at vdd/6 through 1 H chokes
+so that the operating point is the middle of integration. It measures T_int
+in a transient as the time from the rising edge of clk_cmp to the pair drains
+reaching vdd/3. Regeneration noise is not included. ngspice has no periodic
+noise analysis, so this figure is an estimate.
+
+Regeneration
+------------
+
+Once the NMOS latch conducts, the difference of the set nodes grows as
+
+.. math::
+
+   \Delta V(t) = \Delta V_0\, e^{t/\tau}, \qquad \tau = \frac{C_{set}}{g_{mn} + g_{mp}}
+
+At ss, 1.08 V and 0 C the set nodes meet at about 0.5 V, where both the
+latch NMOS and the cross-coupled PMOS are near threshold. τ is about 160 ps
+there, against about 60 ps at tt and 40 ps at ff (measured from 20 mV to
+200 mV of set-node difference in a 2 mV transient of the schematic). This
+near-threshold regeneration sets the decision time at ss.
+
+Operation
+---------
+
+``clk`` high is evaluation and ``clk`` low is reset. An inverter inside the
+cell makes clkb, which drives the tail switch and the four reset switches.
+
+In reset the tail is off and the pair drains (drainp, drainn) and the set
+nodes (setp, setn) are pulled to vss. When clk rises the tail turns on and
+the pair charges its drains. The side with the lower input voltage charges
+faster. When the drains pass one PMOS threshold, the cross-coupled PMOS pass
+the charge to the set nodes, and once these reach the NMOS threshold the latch
+regenerates. setp ends at vdd when v(inp) > v(inn), setn otherwise.
+
+The output latch is two set-reset stages with weak keepers. setp, through an
+inverter, turns on a PMOS that pulls holdp high, and turns on an NMOS that
+pulls holdn low. setn does the opposite. Both set nodes are low in reset, so
+the keepers hold the last decision through the reset phase. holdp and holdn
+reach outp and outn through two inverters. Each keeper has a strong forward
+inverter and a weak feedback inverter. At the operating point holdp and holdn
+settle low in every run of the offset bench, so both outputs stay low until
+the first decision.
+
+Ports
+-----
+
+=========  =========  ======================================================
+Port       Direction  Description
+=========  =========  ======================================================
+vdd, vss   supply     1.08 to 1.32 V
+inp, inn   input      DAC top plates, common mode 0.21·vdd to 0.45·vdd
+clk        input      from clkgen (clk_cmp), high to evaluate
+outp       output     high after a decision with v(inp) > v(inn)
+outn       output     high after a decision with v(inp) < v(inn)
+=========  =========  ======================================================
+
+Sizes
+-----
+
+All devices are sg13_lv with L = 0.13 µm unless given. Matched pairs are
+separate instances, so each device draws its own mismatch.
+
+===============  =================  ===========================================
+Device           Size               Reason
+===============  =================  ===========================================
+MCKP, MCKN       6 / 3 µm           clock inverter, turns the tail and four
+                                    reset gates in about 40 ps at ss
+MT               PMOS 4 µm          tail switch, weak enough to keep the pair
+                                    overdrive down at the bottom of the range
+MIP, MIN         PMOS 24 / 0.5 µm   input pair, ng = 8, area for Pelgrom and
+                                    L well above minimum against the 2 nm
+                                    length mismatch
+MXP, MXN         PMOS 4 / 0.2 µm    cross-coupled PMOS, the largest term after
+                                    the pair
+MLP, MLN         NMOS 3 µm          latch, minimum L for regeneration at ss
+MRDP, MRDN       NMOS 0.5 µm        reset of the pair drains
+MRSP, MRSN       NMOS 0.5 µm        reset of the set nodes, small load
+MSPx, MSNx       0.6 / 0.6 µm       set inverters, threshold below vdd/2
+MUP, MUN         PMOS 1 µm          set, stronger than the keeper NMOS
+MDP, MDN         NMOS 0.4 µm        clear, stronger than the keeper PMOS
+MKxx             0.15 / 0.5 µm      keepers, weak so that set and clear win
+MBPx, MBNx       1 / 0.5 µm         first buffer
+MOPx, MONx       2 / 1 µm           output buffer for the bridge and its wire
+===============  =================  ===========================================
+
+Results
+-------
+
+Every figure comes from the schematic. The offset bench drives each input
+through 0.65 pF of cap_cmim (C_T) from the sampled common mode, clocks the
+comparator at 250 MHz through clkgen, and finds each offset by a 14-step
+binary search over ±30 mV. The decision time runs from the falling edge of
+the pad clock to the output crossing vdd/2, with 2 mV of overdrive beyond the
+offset, so it includes clkgen.
+
+The offset rows take the sigma of fixed-seed mismatch samples, 50 at tt and
+ff (85 C) and 5 at ss. The supply current is the comparator's average over
+one 4 ns cycle with a decision (evaluation and the following reset). At 25 MS/s with eight
+decisions in a 40 ns frame this is 0.8·vdd·I, or 48 µW at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V, 27 C
+     - ss, 1.08 V, 0 C
+     - ss, 1.08 V, 85 C
+     - ff, 1.32 V, 85 C
+     - ff, 1.32 V, 0 C
+   * - offset sigma at 0.42·vdd (``vos_mv``)
+     - 2.12 mV
+     - 1.22 mV
+     -
+     - 3.75 mV
+     -
+   * - offset sigma at 0.21·vdd (``vos_low_mv``)
+     - 4.59 mV
+     - 2.89 mV
+     -
+     - 7.19 mV
+     -
+   * - decision time (``tdec_ps``)
+     - 929 ps
+     - 1667 ps
+     - 1508 ps
+     - 630 ps
+     - 607 ps
+   * - supply current (``cmp_ua``)
+     - 49.6 µA
+     - 37.7 µA
+     - 40.8 µA
+     - 64.0 µA
+     - 60.2 µA
+   * - noise at 0 C and 85 C (``cmp_mv``)
+     - 0.34, 0.40 mV
+     - 0.32, 0.38 mV
+     -
+     - 0.42 mV
+     - 0.36 mV
+
+The figures were made with these commands:
+
+.. code-block:: sh
+
+   signoff sim signoff/diosar.toml offset --corner tt --samples 50
+   signoff sim signoff/diosar.toml offset --corner ff --samples 50
+   signoff sim signoff/diosar.toml offset --corner ss --samples 5
+   signoff sim signoff/diosar.toml offset --corner tt,ss,ff --samples 0
+   signoff sim signoff/diosar.toml offset --corner ss --at temp=85 --samples 0
+   signoff sim signoff/diosar.toml offset --corner ff --at temp=0 --samples 0
+   signoff sim signoff/diosar.toml noise --corner tt,ss,ff
+
+The noise bench runs each corner at 0 C and at 85 C. Its figure is a .noise
+estimate of the integration phase.
+
+Open points
+-----------
+
+The offset grows with the pair's overdrive, so ff (1.32 V) is the worst
+corner for it, as ss is for the decision time. At ff the sigma is 3.75 mV at
+the sampled common mode, inside the 4 mV limit with little margin, and
+7.19 mV at the lowest common mode, against 4 mV for the project's row
+comparator_offset_low_cm (4.59 mV at tt). At 0.21·vdd the pair's overdrive is
+high, so the integration gain is low and the length mismatch of the pair
+weighs more. A wider pair or a weaker tail lowers both offsets, but both slow
+the decision at ss.
+
+The decision at ss, 1.08 V and 0 C takes 1.67 ns from the pad edge, against a
+plan target of 1.2 ns. This leaves about 0.3 ns before the rising clock edge
+at which the logic takes the decision. Regeneration near threshold (τ about
+160 ps) takes most of it.
+
+The noise reaches 0.42 mV at ff and 85 C, against 0.35 mV in the plan's
+budget.

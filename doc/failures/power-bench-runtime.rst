@@ -1,0 +1,16 @@
+Long power run
+==============
+
+Symptom
+   The power bench took 25.5 minutes at tt for 370 ns (signoff sim power at
+   tt), close to a 30 minute limit.
+
+Cause
+   The 148 kit cells of the synthesised logic add about 1,800 PSP devices to the
+   channel's 500, and each time point costs a full evaluation of all of them.
+   On a 40 ns run, a print step of 100 ps in place of 20 ps saved about 16%
+   and gave the same power within 0.1%, and the KLU solver was slower.
+
+Fix
+   None in the circuit. The bench keeps its eight frames, prints every 100 ps,
+   and is given 40 minutes.
