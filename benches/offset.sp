@@ -39,7 +39,7 @@ foreach level 0 1
   let below = -0.03
   let above = 0.03
   let step = 0
-  repeat 14
+  repeat 11
     let middle = (below + above) / 2
     alterparam vd = $&middle
     reset

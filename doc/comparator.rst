@@ -143,8 +143,9 @@ Results
 
 Every figure comes from the schematic. The offset bench drives each input
 through 0.65 pF of cap_cmim (C_T) from the sampled common mode, clocks the
-comparator at 250 MHz through clkgen, and finds each offset by a 14-step
-binary search over ±30 mV. The decision time runs from the falling edge of
+comparator at 250 MHz through clkgen, and finds each offset by an 11-step
+binary search over ±30 mV, to 29 µV. The figures below were taken with 14
+steps. The decision time runs from the falling edge of
 the pad clock to the output crossing vdd/2, with 2 mV of overdrive beyond the
 offset, so it includes clkgen.
 

@@ -9,8 +9,9 @@ Cause
    The 148 kit cells of the synthesised logic add about 1,800 PSP devices to the
    channel's 500, and each time point costs a full evaluation of all of them.
    On a 40 ns run, a print step of 100 ps in place of 20 ps saved about 16%
-   and gave the same power within 0.1%, and the KLU solver was slower.
+   and reltol of 1e-3 in place of 1e-4 about 25%, each giving the same power
+   within 0.1%, and the KLU solver was slower.
 
 Fix
    None in the circuit. The bench keeps its eight frames, prints every 100 ps,
-   and is given 40 minutes.
+   runs at reltol 1e-3, and is given 40 minutes.
