@@ -49,9 +49,6 @@ cd0 d0 0 10f
 cvalid valid 0 10f
 
 .save i(vdd) i(vlogic) i(vreference) v(vdd)
-* Relax reltol for this run alone: the figure is an average over 320 ns, and on a 40 ns run 1e-3 gave the
-* same power as 1e-4 within 0.05% in three quarters of the time.
-.option reltol=1e-3
 .tran 100p 370n
 
 .control

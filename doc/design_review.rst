@@ -173,5 +173,9 @@ Second review
      - serious
      - The logic runs one priming frame after reset whose code is not flagged
        valid, so the bootstrap capacitor is charged before the first valid
-       conversion.
+       conversion. The noise bench measures the boost late in a track phase in
+       a transient and holds each boosted gate there for its .noise run. With
+       the first-cut filter at tt and 27 C, the channel part of that bench
+       read 0.93 mV at the bare operating point and 0.96 mV with the gates
+       held.
      - function (the priming frame is not counted), noise

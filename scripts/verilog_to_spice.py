@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Gate netlist to SPICE
-
-Writes the Yosys netlist of the SAR logic as a SPICE subcircuit of kit cells,
-with each connection ordered as in the kit's SPICE subcircuit.
-"""
+"""Gate netlist to SPICE"""
 
 import re
 import sys
@@ -14,6 +10,7 @@ def spice_name(name):
     return re.sub(r"\[(\d+)\]", r"\1", name)
 
 
+# Take each kit cell's port order from its SPICE subcircuit
 def kit_ports(path):
     ports = {}
     for line in open(path):

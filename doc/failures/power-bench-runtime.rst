@@ -10,8 +10,10 @@ Cause
    channel's 500, and each time point costs a full evaluation of all of them.
    On a 40 ns run, a print step of 100 ps in place of 20 ps saved about 16%
    and reltol of 1e-3 in place of 1e-4 about 25%, each giving the same power
-   within 0.1%, and the KLU solver was slower.
+   within 0.1%, and the KLU solver was slower. Over the whole 370 ns, reltol
+   of 1e-3 stopped at 80 ns with "Timestep too small" on the clock node (CI
+   run on a clean clone), so it was dropped.
 
 Fix
-   None in the circuit. The bench keeps its eight frames, prints every 100 ps,
-   runs at reltol 1e-3, and is given 40 minutes.
+   None in the circuit. The bench keeps its eight frames, prints every 100 ps
+   at the configuration's reltol of 1e-4, and is given 40 minutes.

@@ -114,7 +114,7 @@ the clock from 50 Ω with 50 ps edges.
 
 | Bench | Rows | Content |
 |---|---|---|
-| function | function_tt, function | reset, 9 wide frames, a mode change, 9 low-noise frames, with a tone of 1.05 times full scale in each mode; a conversion is wrong when it is missing, more than 1 LSB from the ideal code of the held voltage, or held more than 1 LSB away from the filter output |
+| function | function_tt, function | reset, a priming frame, 9 wide frames, a mode change and 8 low-noise frames, with a tone of 1.05 times full scale in each mode; a conversion is wrong when it is missing, more than 1 LSB from the ideal code of the held voltage, or held more than 1 LSB away from the filter output |
 | dc | dc_linearity | twelve runs from the operating point over ±80% of full scale, set from the transresistance that the deck measures first |
 | filter | filter_wide, filter_lownoise, filter_loop_wide, filter_loop_lownoise | AC of both sides with the sampler and DAC as load, and the loop gain broken at Y by Middlebrook's method |
 | noise | noise | .noise of the channel in track at the top plates, with the boosted gates at their tracking voltage, and of the comparator's integration phase |
