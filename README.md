@@ -31,8 +31,9 @@ resolves eight bits by monotonic switching.
 
 Every figure below comes from the schematic of every block, simulated by
 `signoff run signoff/diosar.toml` on commit 4fcc235, as the worst over the
-corners and temperatures that the row names. Rows marked open are in
-`signoff/pending`.
+corners and temperatures that the row names. `.ci/run` on a clean clone of
+commit 8351022 gave the same figures, with the comparator's offsets within
+0.01 mV. Rows marked open are in `signoff/pending`.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
