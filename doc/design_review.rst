@@ -91,10 +91,12 @@ First review
    * - B1
      - Filter HD3 was -51 dBc rather than -60 dBc.
      - serious
-     - The plan raised I_B to 35 µA. The first cut measured -48.4 dBc at ff and
-       0 C for a -1 dBFS tone at 3 MHz, mostly static nonlinearity of the
-       output stage, and I_B was then lowered to 22.5 µA to meet the noise row
-       (-48.8 dBc). Still open.
+     - The plan raised I_B to 35 µA. A transient of both biquads on the
+       schematic, with the sampler and DAC as load, at ff and 0 C and a
+       -1 dBFS tone at 3 MHz, gave -48.4 dBc for the first cut, mostly static
+       nonlinearity of the output stage, and -48.8 dBc after I_B was lowered
+       to 22.5 µA to meet the noise row. That transient is not a bench of the
+       project. Still open.
      - sndr rows at ff and 0 C, the model's HD3 block run (later step)
    * - B2
      - At constant current the spread of f0 filled the ±25% window.
@@ -175,7 +177,7 @@ Second review
        valid, so the bootstrap capacitor is charged before the first valid
        conversion. The noise bench measures the boost late in a track phase in
        a transient and holds each boosted gate there for its .noise run. With
-       the first-cut filter at tt and 27 C, the channel part of that bench
-       read 0.93 mV at the bare operating point and 0.96 mV with the gates
-       held.
+       the first-cut filter at tt and 27 C, a copy of the channel part of that
+       bench on the schematic read 0.93 mV at the bare operating point and
+       0.96 mV with the gates held.
      - function (the priming frame is not counted), noise

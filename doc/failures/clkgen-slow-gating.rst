@@ -16,3 +16,5 @@ Fix
    gates from the pad, with the clock on the top device of the NMOS stack and
    an 8/4 µm output driver. clk_cmp now rises 161 ps after the pad edge at
    ss, with 6 fF of wire on it.
+
+The figures come from the schematic, in runs of the offset bench (signoff sim signoff/diosar.toml offset) at the time of the failure.

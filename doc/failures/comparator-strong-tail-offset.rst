@@ -20,3 +20,5 @@ Fix
    samples at the sampled common mode of 0.42·vdd. The decision time at ss
    grew by about 0.4 ns, and the offset at the lowest common mode is still
    about twice that at the sampled one.
+
+The figures come from the schematic, in runs of the offset bench (signoff sim signoff/diosar.toml offset --samples 10, and 50 for the last) at the time of the failure.

@@ -15,3 +15,5 @@ Cause
 Fix
    The sink is one long NMOS (8.4/4 µm, gm/I near 6) and its reference a
    plain diode. The margin of MB is 81 mV at ss and 85 C, its worst case.
+
+The figures come from the schematic, in runs of the filter bench (signoff sim signoff/diosar.toml filter) at the time of the failure.

@@ -17,3 +17,5 @@ Fix
    and 85 C, 17 at tt), and the replica's M2R was set to 2.4 µm to split what is
    left. The margins are now 52 mV for M1 at ff and 85 C and 36 mV for M2 at
    ss and 0 C.
+
+The figures come from the schematic, in runs of the filter bench (signoff sim signoff/diosar.toml filter) at the time of the failure.

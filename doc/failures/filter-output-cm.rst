@@ -12,3 +12,5 @@ Cause
 
 Fix
    The output sink has 51 units. The common mode is 504 mV at tt and 27 C.
+
+The figures come from the schematic, in runs of the filter bench (signoff sim signoff/diosar.toml filter) at the time of the failure.

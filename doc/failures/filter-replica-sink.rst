@@ -15,3 +15,5 @@ Fix
    The replica sink got its own wide reference diode (MND, MNG, 20/2 µm), and
    the I_B sink family was widened to 1.2 µm a finger. Their margins at ss
    and 85 C are now 157 mV and 81 mV.
+
+The figures come from the schematic, in runs of the filter bench (signoff sim signoff/diosar.toml filter) at the time of the failure.

@@ -16,3 +16,5 @@ Fix
    M20 is driven from hold3, six stages after hold, and the last two inverters
    have L = 0.5 µm. Cb stays grounded until g is up, and M18 now sees 1.22 V
    at its worst point at tt.
+
+The figures come from the schematic, in runs of the sampler bench (signoff sim signoff/diosar.toml sampler) at the time of the failure.
