@@ -7,7 +7,7 @@ BUILD := build
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-.PHONY: all netlists cosim synth test check demo packages clean
+.PHONY: all netlists cosim synth test check demo crossed packages clean
 
 all: netlists cosim synth
 
@@ -55,6 +55,17 @@ demo: packages all
 	signoff sim signoff/diosar.toml tone --corner tt
 	@mkdir -p $(BUILD)/demo
 	cp $(BUILD)/signoff/diosar.sim.tone/spec/tone/tt/tone.png $(BUILD)/demo/tone.png
+
+# Run each block's shortest benches at the crossed corners, outside CI
+CROSSED := sf fs ff_low ss_high ss_bcs ff_wcs
+CROSSED_BENCHES := filter startup distortion noise offset sampler
+
+crossed: packages all
+	@status=0; for corner in $(CROSSED); do \
+		echo "crossed corner $$corner"; \
+		signoff sim signoff/crossed/diosar-crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 \
+			--out $(BUILD)/signoff/crossed-$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

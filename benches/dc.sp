@@ -68,7 +68,7 @@ while level < 12
   let half = $supply / 2
   alterparam input_current = $&current
   reset
-  tran 20p 140n
+  tran 20p 96n
   meas tran last_valid when v(valid)=$&half rise=last
   let read = last_valid + 1n
   meas tran bit0 find v(d0) at=$&read
