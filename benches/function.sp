@@ -4,10 +4,10 @@ diosar whole channel, both modes
 
 .param full_scale_current={6u*vdd/1.2}
 .param amplitude={1.05*full_scale_current}
-.param wide_tone=3.125e6
-.param lownoise_tone=0.78125e6
-.param mode_change=380n
-.param stop=1750n
+.param wide_tone={25e6*2/15}
+.param lownoise_tone=1.5625e6
+.param mode_change=660n
+.param stop=1340n
 
 * supply and references
 vdd vdd 0 {vdd}
@@ -16,8 +16,11 @@ ribias ibias 0 1meg
 cibias ibias 0 1p
 
 * mixer model, one side each, 100 kohm returned through a large capacitor so that it carries no DC
-binp 0 iinp i=(time < {mode_change}) ? {amplitude}*sin(2*pi*{wide_tone}*time) : {amplitude}*sin(2*pi*{lownoise_tone}*(time - {mode_change}))
-binn 0 iinn i=(time < {mode_change}) ? -{amplitude}*sin(2*pi*{wide_tone}*time) : -{amplitude}*sin(2*pi*{lownoise_tone}*(time - {mode_change}))
+* The wide tone puts each of 15 frames at its own phase, and the low-noise tone continues that phase at the mode
+* change, so that its four samples fall on both sides of zero.
+.param tone_phase={2*3.14159265358979*wide_tone*mode_change}
+binp 0 iinp i=(time < {mode_change}) ? {amplitude}*sin(2*pi*{wide_tone}*time) : {amplitude}*sin({tone_phase} + 2*pi*{lownoise_tone}*(time - {mode_change}))
+binn 0 iinn i=(time < {mode_change}) ? -{amplitude}*sin(2*pi*{wide_tone}*time) : -{amplitude}*sin({tone_phase} + 2*pi*{lownoise_tone}*(time - {mode_change}))
 rmixp iinp mixp 100k
 cmixp mixp 0 1u
 rmixn iinn mixn 100k

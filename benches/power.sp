@@ -49,14 +49,14 @@ cd0 d0 0 10f
 cvalid valid 0 10f
 
 .save i(vdd) i(vlogic) i(vreference) v(vdd)
-.tran 100p 170n
+.tran 100p 130n
 
 .control
 run
-* average over the three frames after the priming frame
-meas tran supply_current avg i(vdd) from=50n to=170n
-meas tran logic_current avg i(vlogic) from=50n to=170n
-meas tran reference_current avg i(vreference) from=50n to=170n
+* average over the two frames after the priming frame
+meas tran supply_current avg i(vdd) from=50n to=130n
+meas tran logic_current avg i(vlogic) from=50n to=130n
+meas tran reference_current avg i(vreference) from=50n to=130n
 let total_mw = (-supply_current + reference_current) * v(vdd)[0] * 1e3
 let logic_mw = logic_current * v(vdd)[0] * 1e3
 let analog_mw = total_mw - logic_mw
