@@ -7,9 +7,9 @@ BUILD := build
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-.PHONY: all netlists cosim synth test check demo packages clean
+.PHONY: all netlists cosim synth layout picture test check demo packages clean
 
-all: netlists cosim synth
+all: netlists cosim synth layout
 
 # Netlist the leaf cells
 netlists: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -39,6 +39,19 @@ $(BUILD)/synth/sar_logic.spice: rtl/sar_logic.sv scripts/synth.tcl scripts/veril
 	@echo "synthesising the SAR logic to sg13g2_stdcell"
 	@STDCELL=$(STDCELL) TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -c scripts/synth.tcl
 	@$(PYTHON) scripts/verilog_to_spice.py $(BUILD)/synth/sar_logic.v $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# Draw the DAC with the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: $(BUILD)/gds/cdac.gds
+
+$(BUILD)/gds/cdac.gds: layout/cdac.py
+	@mkdir -p $(BUILD)/gds
+	@$(KLAYOUT_PYTHON) layout/cdac.py $@
+
+# Render the drawn DAC for the documentation
+picture: $(BUILD)/gds/cdac.gds
+	@$(KLAYOUT_PYTHON) layout/cdac.py --picture layout/cdac.png $<
 
 # Install the Python packages
 packages:

@@ -19,12 +19,13 @@ xc vdd vss topp topn clk_cmp cmpp cmpn comparator
 xk vdd vss clk cmp_en clk_logic clk_cmp clkgen
 
 * estimated wire loads
-* Each DAC array is about 36 um square at a 3 um unit pitch, so a top plate and the hold line each run about
-* 200 um, and a control line about 50 um. These stay until the array is drawn and extracted.
+* The drawn DAC carries its own top-plate straps, spines and bottom-plate lines, so only the wires between
+* the blocks are estimated here: about 100 um from each spine to the sampler and the comparator, the hold
+* line of about 200 um to the sampler, and about 50 um of each control line from the logic to the drivers.
 rw_hold hold hold_wire 20
 cw_hold hold_wire vss 20f
-cw_topp topp vss 25f
-cw_topn topn vss 25f
+cw_topp topp vss 10f
+cw_topn topn vss 10f
 cw_outp outp vss 15f
 cw_outn outn vss 15f
 cw_clk_cmp clk_cmp vss 6f

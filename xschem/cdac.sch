@@ -33,35 +33,31 @@ C {lab_pin.sym} -380 -540 0 1 {name=p23 sig_type=std_logic lab=bp6a}
 C {lab_pin.sym} -380 -480 0 1 {name=p24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -420 -510 0 0 {name=p25 sig_type=std_logic lab=dp6}
 C {lab_pin.sym} -380 -510 0 1 {name=p26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -600 0 0 {name=Mp6bp l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -600 0 0 {name=Mp6bp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -630 0 1 {name=p27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -570 0 1 {name=p28 sig_type=std_logic lab=bp6b}
 C {lab_pin.sym} -220 -600 0 0 {name=p29 sig_type=std_logic lab=bp6a}
 C {lab_pin.sym} -180 -600 0 1 {name=p30 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -510 0 0 {name=Mp6bn l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -510 0 0 {name=Mp6bn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -540 0 1 {name=p31 sig_type=std_logic lab=bp6b}
 C {lab_pin.sym} -180 -480 0 1 {name=p32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -220 -510 0 0 {name=p33 sig_type=std_logic lab=bp6a}
 C {lab_pin.sym} -180 -510 0 1 {name=p34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mp6cp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mp6cp l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=p35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -570 0 1 {name=p36 sig_type=std_logic lab=bp6}
 C {lab_pin.sym} -20 -600 0 0 {name=p37 sig_type=std_logic lab=bp6b}
 C {lab_pin.sym} 20 -600 0 1 {name=p38 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -510 0 0 {name=Mp6cn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -510 0 0 {name=Mp6cn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -540 0 1 {name=p39 sig_type=std_logic lab=bp6}
 C {lab_pin.sym} 20 -480 0 1 {name=p40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 -510 0 0 {name=p41 sig_type=std_logic lab=bp6b}
 C {lab_pin.sym} 20 -510 0 1 {name=p42 sig_type=std_logic lab=vss}
-T {64 units and 25 fF of wire settle in 0.3 ns at ss} 70 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -560 0 0 {name=Cp6[63:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+T {64 units and about 70 fF of drawn wiring; last stage raised from 2/4 um when the array was drawn} 70 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -560 0 0 {name=Cp6[63:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -590 0 0 {name=p43 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 500 -530 0 0 {name=p44 sig_type=std_logic lab=bp6}
 T {64 units, one instance each} 560 -530 0 0 0.2 0.2 {}
-C {capa.sym} 750 -560 0 0 {name=Cwp6 m=1 value=25f}
-C {lab_pin.sym} 750 -590 0 0 {name=p45 sig_type=std_logic lab=bp6}
-C {lab_pin.sym} 750 -530 0 0 {name=p46 sig_type=std_logic lab=vss}
-T {estimated bottom-plate wire, drop when the array is drawn} 800 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -340 0 0 {name=Mp5ap l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -370 0 1 {name=p47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 -310 0 1 {name=p48 sig_type=std_logic lab=bp5a}
@@ -93,14 +89,10 @@ C {lab_pin.sym} 20 -220 0 1 {name=p68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 -250 0 0 {name=p69 sig_type=std_logic lab=bp5b}
 C {lab_pin.sym} 20 -250 0 1 {name=p70 sig_type=std_logic lab=vss}
 T {half the load of the MSB driver} 70 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=Cp5[31:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=Cp5[31:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -330 0 0 {name=p71 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 500 -270 0 0 {name=p72 sig_type=std_logic lab=bp5}
 T {32 units, one instance each} 560 -270 0 0 0.2 0.2 {}
-C {capa.sym} 750 -300 0 0 {name=Cwp5 m=1 value=15f}
-C {lab_pin.sym} 750 -330 0 0 {name=p73 sig_type=std_logic lab=bp5}
-C {lab_pin.sym} 750 -270 0 0 {name=p74 sig_type=std_logic lab=vss}
-T {estimated bottom-plate wire, drop when the array is drawn} 800 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -80 0 0 {name=Mp4ap l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -110 0 1 {name=p75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 -50 0 1 {name=p76 sig_type=std_logic lab=bp4a}
@@ -132,7 +124,7 @@ C {lab_pin.sym} 20 40 0 1 {name=p96 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 10 0 0 {name=p97 sig_type=std_logic lab=bp4b}
 C {lab_pin.sym} 20 10 0 1 {name=p98 sig_type=std_logic lab=vss}
 T {quarter size} 70 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -40 0 0 {name=Cp4[15:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -40 0 0 {name=Cp4[15:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -70 0 0 {name=p99 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 500 -10 0 0 {name=p100 sig_type=std_logic lab=bp4}
 T {16 units, one instance each} 560 -10 0 0 0.2 0.2 {}
@@ -167,7 +159,7 @@ C {lab_pin.sym} 20 300 0 1 {name=p122 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 270 0 0 {name=p123 sig_type=std_logic lab=bp3b}
 C {lab_pin.sym} 20 270 0 1 {name=p124 sig_type=std_logic lab=vss}
 T {minimum chain} 70 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 220 0 0 {name=Cp3[7:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 220 0 0 {name=Cp3[7:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 190 0 0 {name=p125 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 500 250 0 0 {name=p126 sig_type=std_logic lab=bp3}
 T {8 units, one instance each} 560 250 0 0 0.2 0.2 {}
@@ -202,7 +194,7 @@ C {lab_pin.sym} 20 560 0 1 {name=p148 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 530 0 0 {name=p149 sig_type=std_logic lab=bp2b}
 C {lab_pin.sym} 20 530 0 1 {name=p150 sig_type=std_logic lab=vss}
 T {minimum chain} 70 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 480 0 0 {name=Cp2[3:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 480 0 0 {name=Cp2[3:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 450 0 0 {name=p151 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 500 510 0 0 {name=p152 sig_type=std_logic lab=bp2}
 T {4 units, one instance each} 560 510 0 0 0.2 0.2 {}
@@ -237,7 +229,7 @@ C {lab_pin.sym} 20 820 0 1 {name=p174 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 790 0 0 {name=p175 sig_type=std_logic lab=bp1b}
 C {lab_pin.sym} 20 790 0 1 {name=p176 sig_type=std_logic lab=vss}
 T {minimum chain} 70 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 740 0 0 {name=Cp1[1:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 740 0 0 {name=Cp1[1:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 710 0 0 {name=p177 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 500 770 0 0 {name=p178 sig_type=std_logic lab=bp1}
 T {2 units, one instance each} 560 770 0 0 0.2 0.2 {}
@@ -272,18 +264,18 @@ C {lab_pin.sym} 20 1080 0 1 {name=p200 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1050 0 0 {name=p201 sig_type=std_logic lab=bp0b}
 C {lab_pin.sym} 20 1050 0 1 {name=p202 sig_type=std_logic lab=vss}
 T {minimum chain} 70 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1000 0 0 {name=Cp0 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1000 0 0 {name=Cp0 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 970 0 0 {name=p203 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 500 1030 0 0 {name=p204 sig_type=std_logic lab=bp0}
 T {1 unit, one instance each} 560 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1260 0 0 {name=Cpdummy model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1260 0 0 {name=Cpdummy model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1230 0 0 {name=p205 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 500 1290 0 0 {name=p206 sig_type=std_logic lab=vdd}
 T {dummy unit, bottom plate stays at vdd} 560 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1420 0 0 {name=Cpatt model=cap_cmim w=15.2u l=15.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1420 0 0 {name=Cpatt model=cap_cmim w=13.25u l=13.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1390 0 0 {name=p207 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 500 1450 0 0 {name=p208 sig_type=std_logic lab=vss}
-T {0.35 pF attenuation, sets C_T near 307 units} 560 1450 0 0 0.2 0.2 {}
+T {attenuation with the edge units sets C_T near 307 units} 560 1450 0 0 0.2 0.2 {}
 T {N array} -400 1680 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1800 0 0 {name=Mn6ap l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 1770 0 1 {name=p209 sig_type=std_logic lab=vdd}
@@ -295,35 +287,31 @@ C {lab_pin.sym} -380 1860 0 1 {name=p213 sig_type=std_logic lab=bn6a}
 C {lab_pin.sym} -380 1920 0 1 {name=p214 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -420 1890 0 0 {name=p215 sig_type=std_logic lab=dn6}
 C {lab_pin.sym} -380 1890 0 1 {name=p216 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 1800 0 0 {name=Mn6bp l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 1800 0 0 {name=Mn6bp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 1770 0 1 {name=p217 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 1830 0 1 {name=p218 sig_type=std_logic lab=bn6b}
 C {lab_pin.sym} -220 1800 0 0 {name=p219 sig_type=std_logic lab=bn6a}
 C {lab_pin.sym} -180 1800 0 1 {name=p220 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 1890 0 0 {name=Mn6bn l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1890 0 0 {name=Mn6bn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 1860 0 1 {name=p221 sig_type=std_logic lab=bn6b}
 C {lab_pin.sym} -180 1920 0 1 {name=p222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -220 1890 0 0 {name=p223 sig_type=std_logic lab=bn6a}
 C {lab_pin.sym} -180 1890 0 1 {name=p224 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=Mn6cp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=Mn6cp l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=p225 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1830 0 1 {name=p226 sig_type=std_logic lab=bn6}
 C {lab_pin.sym} -20 1800 0 0 {name=p227 sig_type=std_logic lab=bn6b}
 C {lab_pin.sym} 20 1800 0 1 {name=p228 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1890 0 0 {name=Mn6cn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1890 0 0 {name=Mn6cn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1860 0 1 {name=p229 sig_type=std_logic lab=bn6}
 C {lab_pin.sym} 20 1920 0 1 {name=p230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1890 0 0 {name=p231 sig_type=std_logic lab=bn6b}
 C {lab_pin.sym} 20 1890 0 1 {name=p232 sig_type=std_logic lab=vss}
-T {64 units and 25 fF of wire settle in 0.3 ns at ss} 70 1830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1840 0 0 {name=Cn6[63:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+T {64 units and about 70 fF of drawn wiring; last stage raised from 2/4 um when the array was drawn} 70 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1840 0 0 {name=Cn6[63:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1810 0 0 {name=p233 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 500 1870 0 0 {name=p234 sig_type=std_logic lab=bn6}
 T {64 units, one instance each} 560 1870 0 0 0.2 0.2 {}
-C {capa.sym} 750 1840 0 0 {name=Cwn6 m=1 value=25f}
-C {lab_pin.sym} 750 1810 0 0 {name=p235 sig_type=std_logic lab=bn6}
-C {lab_pin.sym} 750 1870 0 0 {name=p236 sig_type=std_logic lab=vss}
-T {estimated bottom-plate wire, drop when the array is drawn} 800 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 2060 0 0 {name=Mn5ap l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 2030 0 1 {name=p237 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 2090 0 1 {name=p238 sig_type=std_logic lab=bn5a}
@@ -355,14 +343,10 @@ C {lab_pin.sym} 20 2180 0 1 {name=p258 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 2150 0 0 {name=p259 sig_type=std_logic lab=bn5b}
 C {lab_pin.sym} 20 2150 0 1 {name=p260 sig_type=std_logic lab=vss}
 T {half the load of the MSB driver} 70 2090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=Cn5[31:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=Cn5[31:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2070 0 0 {name=p261 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 500 2130 0 0 {name=p262 sig_type=std_logic lab=bn5}
 T {32 units, one instance each} 560 2130 0 0 0.2 0.2 {}
-C {capa.sym} 750 2100 0 0 {name=Cwn5 m=1 value=15f}
-C {lab_pin.sym} 750 2070 0 0 {name=p263 sig_type=std_logic lab=bn5}
-C {lab_pin.sym} 750 2130 0 0 {name=p264 sig_type=std_logic lab=vss}
-T {estimated bottom-plate wire, drop when the array is drawn} 800 2100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 2320 0 0 {name=Mn4ap l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 2290 0 1 {name=p265 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 2350 0 1 {name=p266 sig_type=std_logic lab=bn4a}
@@ -394,7 +378,7 @@ C {lab_pin.sym} 20 2440 0 1 {name=p286 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 2410 0 0 {name=p287 sig_type=std_logic lab=bn4b}
 C {lab_pin.sym} 20 2410 0 1 {name=p288 sig_type=std_logic lab=vss}
 T {quarter size} 70 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2360 0 0 {name=Cn4[15:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 2360 0 0 {name=Cn4[15:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2330 0 0 {name=p289 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 500 2390 0 0 {name=p290 sig_type=std_logic lab=bn4}
 T {16 units, one instance each} 560 2390 0 0 0.2 0.2 {}
@@ -429,7 +413,7 @@ C {lab_pin.sym} 20 2700 0 1 {name=p312 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 2670 0 0 {name=p313 sig_type=std_logic lab=bn3b}
 C {lab_pin.sym} 20 2670 0 1 {name=p314 sig_type=std_logic lab=vss}
 T {minimum chain} 70 2610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2620 0 0 {name=Cn3[7:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 2620 0 0 {name=Cn3[7:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2590 0 0 {name=p315 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 500 2650 0 0 {name=p316 sig_type=std_logic lab=bn3}
 T {8 units, one instance each} 560 2650 0 0 0.2 0.2 {}
@@ -464,7 +448,7 @@ C {lab_pin.sym} 20 2960 0 1 {name=p338 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 2930 0 0 {name=p339 sig_type=std_logic lab=bn2b}
 C {lab_pin.sym} 20 2930 0 1 {name=p340 sig_type=std_logic lab=vss}
 T {minimum chain} 70 2870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2880 0 0 {name=Cn2[3:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 2880 0 0 {name=Cn2[3:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2850 0 0 {name=p341 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 500 2910 0 0 {name=p342 sig_type=std_logic lab=bn2}
 T {4 units, one instance each} 560 2910 0 0 0.2 0.2 {}
@@ -499,7 +483,7 @@ C {lab_pin.sym} 20 3220 0 1 {name=p364 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 3190 0 0 {name=p365 sig_type=std_logic lab=bn1b}
 C {lab_pin.sym} 20 3190 0 1 {name=p366 sig_type=std_logic lab=vss}
 T {minimum chain} 70 3130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 3140 0 0 {name=Cn1[1:0] model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 3140 0 0 {name=Cn1[1:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 3110 0 0 {name=p367 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 500 3170 0 0 {name=p368 sig_type=std_logic lab=bn1}
 T {2 units, one instance each} 560 3170 0 0 0.2 0.2 {}
@@ -534,15 +518,24 @@ C {lab_pin.sym} 20 3480 0 1 {name=p390 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 3450 0 0 {name=p391 sig_type=std_logic lab=bn0b}
 C {lab_pin.sym} 20 3450 0 1 {name=p392 sig_type=std_logic lab=vss}
 T {minimum chain} 70 3390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 3400 0 0 {name=Cn0 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 3400 0 0 {name=Cn0 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 3370 0 0 {name=p393 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 500 3430 0 0 {name=p394 sig_type=std_logic lab=bn0}
 T {1 unit, one instance each} 560 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 3660 0 0 {name=Cndummy model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 3660 0 0 {name=Cndummy model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 3630 0 0 {name=p395 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 500 3690 0 0 {name=p396 sig_type=std_logic lab=vdd}
 T {dummy unit, bottom plate stays at vdd} 560 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 3820 0 0 {name=Cnatt model=cap_cmim w=15.2u l=15.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 3820 0 0 {name=Cnatt model=cap_cmim w=13.25u l=13.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 3790 0 0 {name=p397 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 500 3850 0 0 {name=p398 sig_type=std_logic lab=vss}
-T {0.35 pF attenuation, sets C_T near 307 units} 560 3850 0 0 0.2 0.2 {}
+T {attenuation with the edge units sets C_T near 307 units} 560 3850 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 500 1580 0 0 {name=Cpedge[33:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 1550 0 0 {name=ppe1 sig_type=std_logic lab=topp}
+C {lab_pin.sym} 500 1610 0 0 {name=ppe2 sig_type=std_logic lab=vss}
+T {34 units at the rim of the drawn array, part of the attenuation} 560 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 3980 0 0 {name=Cnedge[33:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 3950 0 0 {name=pne1 sig_type=std_logic lab=topn}
+C {lab_pin.sym} 500 4010 0 0 {name=pne2 sig_type=std_logic lab=vss}
+T {34 units at the rim of the drawn array, part of the attenuation} 560 4010 0 0 0.2 0.2 {}
