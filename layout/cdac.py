@@ -31,7 +31,7 @@ SMALL_LOWER = {4: (0, 1, 2, 3, 12, 13, 14, 15), 3: (4, 5, 10, 11), 2: (6, 9), 1:
 SMALL_UPPER = {4: (0, 1, 2, 3, 12, 13, 14, 15), 3: (4, 5, 10, 11), 2: (6, 9), 1: (8,), "dummy": (7,)}
 
 # Bottom-plate tracks in Metal4 below each row: offset from the row centre, and
-# whether the Via4 sits at the unit's centre or in its left margin (under the MIM it may not)
+# where its Via4 sits: at the unit's centre, or in its left margin so that no via is under the MIM
 TRACKS = {4: (-0.88, 0.0), 3: (0.88, 0.0), 2: (-0.42, -0.88), 1: (0.0, -0.88), 0: (0.42, -0.88), "dummy": (0.42, -0.88)}
 WIDE_TRACK = (-0.88, 0.0)
 
@@ -194,7 +194,7 @@ def draw_inverter(drawing, x, y_nmos_top, wn, wp, y_vss, y_vdd):
     return (x - 0.2, y_mid), (x + 0.66, y_mid)
 
 
-def draw_drivers(drawing, tracks, spine_p):
+def draw_drivers(drawing, spine_p):
     stage_pitch = 1.6
     chain_pitch = 6.0
     y_vss = -48.0
@@ -202,9 +202,9 @@ def draw_drivers(drawing, tracks, spine_p):
     y_vdd = y_nmos_top + 1.0 + 6.0 + 0.6
     x_start = spine_p[0] + 1.0
 
-    nets = [(side, group) for side in "pn" for group in range(6, -1, -1)] + [("p", "dummy"), ("n", "dummy")]
+    nets = [(side, group) for side in "pn" for group in range(6, -1, -1)]
     outputs = {}
-    for index, (side, group) in enumerate(nets[:14]):
+    for index, (side, group) in enumerate(nets):
         x_chain = x_start + index * chain_pitch
         stages = CHAINS.get(group, MINIMUM_CHAIN)
         previous = None
@@ -295,7 +295,7 @@ def main():
     units = assign_units()
     print(f"placing {len(units)} switched units and {(ROWS + 2) * (COLUMNS + 2) - len(units)} rim units")
     tracks, spine_p = draw_array(drawing, units)
-    outputs = draw_drivers(drawing, tracks, spine_p)
+    outputs = draw_drivers(drawing, spine_p)
     draw_bottom_plates(drawing, tracks, outputs, spine_p)
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     drawing.layout.write(output)
