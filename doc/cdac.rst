@@ -243,6 +243,12 @@ channel is about 7 units lower and the full scale about 1% higher. The ss
 and ff corners of the sampler testbench were not run with the drawn array
 (about 14 minutes of two cores each).
 
+The function testbench with the extracted array (`signoff sim
+signoff/diosar.toml function --corner tt`, commit 87d3e14) converted all 17
+frames with no wrong code (function.wrong_codes = 0, largest code error 1 LSB).
+The dc testbench and the other corners of the channel were not run with the
+drawn array.
+
 Wire loads
 ----------
 
