@@ -78,6 +78,8 @@ crossed: packages all
 		echo "crossed corner $$corner"; \
 		signoff sim signoff/crossed/diosar-crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 \
 			--out $(BUILD)/signoff/crossed-$$corner || status=1; \
+		signoff sim signoff/crossed/cdac-crossed.toml cdac --corner $$corner --samples 0 \
+			--out $(BUILD)/signoff/crossed-cdac-$$corner || status=1; \
 	done; exit $$status
 
 clean:
