@@ -1,0 +1,128 @@
+* diosar filter distortion, both modes
+
+.option method=gear
+
+.param lownoise=0 amplitude=1u tone=3e6 first_hold=1
+.csparam full_scale={vdd/1.2}
+
+* supplies and logic levels
+vvdd vdd 0 {vdd}
+vmode mode 0 {lownoise*vdd}
+
+* Start in hold so that the operating point charges the bootstrap capacitors, then track from 5 ns on.
+vhold hold_src 0 pwl(0 {first_hold*vdd} 5n {first_hold*vdd} 5.05n 0)
+rhold hold_src hold 1k
+
+* PTAT reference into the ibias pin
+bref 0 ibias i=10u*(temper+273.15)/300.15
+rref ibias 0 1meg
+cref ibias 0 1p
+
+* mixer, differential, its 100k returned through a large capacitor to carry no DC
+iinp 0 inp dc 0 ac 0.5 sin(0 {amplitude} {tone})
+rmixp inp mixp 100k
+cmixp mixp 0 1u
+cinp inp 0 0.2p
+iinn 0 inn dc 0 ac -0.5 sin(0 {-amplitude} {tone})
+rmixn inn mixn 100k
+cmixn mixn 0 1u
+cinn inn 0 0.2p
+
+* filter
+xbias vdd 0 ibias sink_core sink_out gate_m1 bias
+xbqp vdd 0 inp outp mode sink_core sink_out gate_m1 biquad
+xbqn vdd 0 inn outn mode sink_core sink_out gate_m1 biquad
+
+* next stage, tracking after the first hold
+xs vdd 0 outp outn topp topn hold sampler
+xd vdd 0 topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
+cwp topp 0 25f
+cwn topn 0 25f
+cwoutp outp 0 15f
+cwoutn outn 0 15f
+
+.control
+set wr_singlescale
+set wr_vecnames
+echo mode tone_hz start_s periods > distortion.txt
+
+foreach mode 0 1
+  if $mode = 0
+    set name = wide
+    set record = distortion_wide.txt
+    let tone = 3e6
+    let step = 0.5n
+  else
+    set name = lownoise
+    set record = distortion_lownoise.txt
+    let tone = 0.8e6
+    let step = 2n
+  end
+  set tone = $&tone
+  set step = $&step
+  let periods = 2
+  let start = 1/tone
+  let stop = start + periods/tone
+  set start = $&start
+  set stop = $&stop
+  set periods = $&periods
+
+  * gain from the input to the tracking top plates at DC and at the tone
+  alterparam lownoise = $mode
+  alterparam first_hold = 0
+  reset
+  op
+  ac lin 1 $tone $tone
+  let gain_tone = mean(abs(v(topp)-v(topn)))
+  set gain_tone = $&gain_tone
+  ac lin 1 1k 1k
+  let gain_dc = mean(abs(v(topp)-v(topn)))
+  set gain_dc = $&gain_dc
+
+  * -1 dBFS at the sampler, half of the differential current on each side
+  let amplitude = 0.891251*full_scale/2/(2*$gain_tone)
+  set amplitude = $&amplitude
+  echo "$name: transresistance $gain_dc ohm, $gain_tone ohm at the tone, $amplitude A peak a side"
+  alterparam amplitude = $amplitude
+  alterparam tone = $tone
+  alterparam first_hold = 1
+  reset
+
+  * transient, settle for one period and record two
+  save outp outn topp topn xbqp.bank1 xbqp.bank2 xbqp.bank3 xbqn.bank1 xbqn.bank2 xbqn.bank3
+  save @n.xbqp.xm1.nsg13_lv_pmos[vds] @n.xbqp.xm1.nsg13_lv_pmos[vdss]
+  save @n.xbqn.xm1.nsg13_lv_pmos[vds] @n.xbqn.xm1.nsg13_lv_pmos[vdss]
+  save @n.xbqp.xm2.nsg13_lv_pmos[vds] @n.xbqp.xm2.nsg13_lv_pmos[vdss]
+  save @n.xbqn.xm2.nsg13_lv_pmos[vds] @n.xbqn.xm2.nsg13_lv_pmos[vdss]
+  save @n.xbqp.xm3.nsg13_lv_pmos[vds] @n.xbqp.xm3.nsg13_lv_pmos[vdss]
+  save @n.xbqn.xm3.nsg13_lv_pmos[vds] @n.xbqn.xm3.nsg13_lv_pmos[vdss]
+  save @n.xbqp.xmb.nsg13_lv_nmos[vds] @n.xbqp.xmb.nsg13_lv_nmos[vdss]
+  save @n.xbqn.xmb.nsg13_lv_nmos[vds] @n.xbqn.xmb.nsg13_lv_nmos[vdss]
+  save @n.xbqp.xms.nsg13_lv_nmos[vds] @n.xbqp.xms.nsg13_lv_nmos[vdss]
+  save @n.xbqn.xms.nsg13_lv_nmos[vds] @n.xbqn.xms.nsg13_lv_nmos[vdss]
+  tran $step $stop 0 $step
+
+  * saturation margins and bank nodes
+  let sat_m1p = @n.xbqp.xm1.nsg13_lv_pmos[vds] - @n.xbqp.xm1.nsg13_lv_pmos[vdss]
+  let sat_m1n = @n.xbqn.xm1.nsg13_lv_pmos[vds] - @n.xbqn.xm1.nsg13_lv_pmos[vdss]
+  let sat_m2p = @n.xbqp.xm2.nsg13_lv_pmos[vds] - @n.xbqp.xm2.nsg13_lv_pmos[vdss]
+  let sat_m2n = @n.xbqn.xm2.nsg13_lv_pmos[vds] - @n.xbqn.xm2.nsg13_lv_pmos[vdss]
+  let sat_m3p = @n.xbqp.xm3.nsg13_lv_pmos[vds] - @n.xbqp.xm3.nsg13_lv_pmos[vdss]
+  let sat_m3n = @n.xbqn.xm3.nsg13_lv_pmos[vds] - @n.xbqn.xm3.nsg13_lv_pmos[vdss]
+  let sat_mbp = @n.xbqp.xmb.nsg13_lv_nmos[vds] - @n.xbqp.xmb.nsg13_lv_nmos[vdss]
+  let sat_mbn = @n.xbqn.xmb.nsg13_lv_nmos[vds] - @n.xbqn.xmb.nsg13_lv_nmos[vdss]
+  let sat_msp = @n.xbqp.xms.nsg13_lv_nmos[vds] - @n.xbqp.xms.nsg13_lv_nmos[vdss]
+  let sat_msn = @n.xbqn.xms.nsg13_lv_nmos[vds] - @n.xbqn.xms.nsg13_lv_nmos[vdss]
+  let bank1p = v(xbqp.bank1)
+  let bank2p = v(xbqp.bank2)
+  let bank3p = v(xbqp.bank3)
+  let bank1n = v(xbqn.bank1)
+  let bank2n = v(xbqn.bank2)
+  let bank3n = v(xbqn.bank3)
+  wrdata $record outp outn topp topn bank1p bank2p bank3p bank1n bank2n bank3n sat_m1p sat_m1n sat_m2p sat_m2n sat_m3p sat_m3n sat_mbp sat_mbn sat_msp sat_msn
+  echo $name $tone $start $periods >> distortion.txt
+  destroy all
+end
+.endc
+
+.end
