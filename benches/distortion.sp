@@ -2,15 +2,15 @@
 
 .option method=gear
 
-.param lownoise=0 amplitude=1u tone=3e6 first_hold=1
+.param lownoise=0 amplitude=1u tone=3e6
 .csparam full_scale={vdd/1.2}
 
 * supplies and logic levels
 vvdd vdd 0 {vdd}
 vmode mode 0 {lownoise*vdd}
 
-* Start in hold so that the operating point charges the bootstrap capacitors, then track from 5 ns on.
-vhold hold_src 0 pwl(0 {first_hold*vdd} 5n {first_hold*vdd} 5.05n 0)
+* One hold phase charges the bootstrap capacitors, then the sampler tracks from 35 ns on
+vhold hold_src 0 pwl(0 0 5n 0 5.05n {vdd} 35n {vdd} 35.05n 0)
 rhold hold_src hold 1k
 
 * PTAT reference into the ibias pin
@@ -67,16 +67,15 @@ foreach mode 0 1
   set stop = $&stop
   set periods = $&periods
 
-  * gain from the input to the tracking top plates at DC and at the tone
+  * gain from the input to the filter outputs at DC and at the tone
   alterparam lownoise = $mode
-  alterparam first_hold = 0
   reset
   op
   ac lin 1 $tone $tone
-  let gain_tone = mean(abs(v(topp)-v(topn)))
+  let gain_tone = mean(abs(v(outp)-v(outn)))
   set gain_tone = $&gain_tone
   ac lin 1 1k 1k
-  let gain_dc = mean(abs(v(topp)-v(topn)))
+  let gain_dc = mean(abs(v(outp)-v(outn)))
   set gain_dc = $&gain_dc
 
   * -1 dBFS at the sampler, half of the differential current on each side
@@ -85,7 +84,6 @@ foreach mode 0 1
   echo "$name: transresistance $gain_dc ohm, $gain_tone ohm at the tone, $amplitude A peak a side"
   alterparam amplitude = $amplitude
   alterparam tone = $tone
-  alterparam first_hold = 1
   reset
 
   * transient, settle for one period and record two
