@@ -40,7 +40,7 @@ C {lab_pin.sym} 280 100 0 0 {name=l24 lab=sink_core}
 C {lab_pin.sym} 320 130 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 320 100 0 0 {name=l26 lab=vss}
 T {MNC: reference of MB, 4 fingers against 9} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MNO l=4u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MNO l=2u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l27 lab=sink_out}
 C {lab_pin.sym} 580 100 0 0 {name=l28 lab=sink_out}
 C {lab_pin.sym} 620 130 0 0 {name=l29 lab=vss}

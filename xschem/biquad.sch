@@ -80,20 +80,20 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l48 lab=y}
 C {lab_pin.sym} 1620 -270 0 0 {name=l49 lab=out}
 C {lab_pin.sym} 1620 -300 0 0 {name=l50 lab=vdd}
 T {M3: k = 7, fourteen fingers of M2; no cascode, to keep headroom} 1640 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MS l=4u w=75.6u ng=63 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MS l=2u w=75.6u ng=63 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l51 lab=out}
 C {lab_pin.sym} 1580 300 0 0 {name=l52 lab=sink_out}
 C {lab_pin.sym} 1620 330 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1620 300 0 0 {name=l54 lab=vss}
-T {MS: 63 fingers of the bias unit carry k I_B; gm/I near 8.5} 1640 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=RU w=1e-6 l=70.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {MS: 63 fingers of the bias unit carry k I_B; 2 um long for a low vdsat at the negative peak at ss 85 C} 1640 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=RU w=1e-6 l=77.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -330 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 2000 -270 0 0 {name=l56 lab=out}
-T {RU: split load to vdd, R_L/0.42} 2020 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 100 0 0 {name=RD w=1e-6 l=50.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RU: split load to vdd, R_L/0.45} 2020 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 100 0 0 {name=RD w=1e-6 l=63.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 70 0 0 {name=l57 lab=out}
 C {lab_pin.sym} 2000 130 0 0 {name=l58 lab=vss}
-T {RD: split load to vss, R_L/0.58, output CM 0.42 vdd} 2020 50 0 0 0.2 0.2 {}
+T {RD: split load to vss, R_L/0.55, output CM 0.45 vdd} 2020 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 -100 0 0 {name=COB model=cap_cmim w=65.83u l=65.83u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -130 0 0 {name=l59 lab=out}
 C {lab_pin.sym} 2300 -70 0 0 {name=l60 lab=bank3}
@@ -128,3 +128,21 @@ C {lab_pin.sym} 1480 -600 0 0 {name=l78 lab=mode_n}
 C {lab_pin.sym} 1520 -570 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1520 -600 0 0 {name=l80 lab=vss}
 T {MIN2: drives 50 um of switch gates} 1540 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=SP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 0 {name=l81 lab=bank1}
+C {lab_pin.sym} 1280 -200 0 0 {name=l82 lab=mode_b}
+C {lab_pin.sym} 1320 -170 0 0 {name=l83 lab=in}
+C {lab_pin.sym} 1320 -200 0 0 {name=l84 lab=vdd}
+T {SP1: shorts the X bank in wide mode so its lower plate follows X inside the rails; carries no signal current} 1340 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=SP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 170 0 0 {name=l85 lab=bank2}
+C {lab_pin.sym} 1280 200 0 0 {name=l86 lab=mode_b}
+C {lab_pin.sym} 1320 230 0 0 {name=l87 lab=y}
+C {lab_pin.sym} 1320 200 0 0 {name=l88 lab=vdd}
+T {SP2: same for the Y bank} 1340 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=SP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 170 0 0 {name=l89 lab=bank3}
+C {lab_pin.sym} 2480 200 0 0 {name=l90 lab=mode_b}
+C {lab_pin.sym} 2520 230 0 0 {name=l91 lab=out}
+C {lab_pin.sym} 2520 200 0 0 {name=l92 lab=vdd}
+T {SP3: same for the output bank, which would otherwise swing below vss through the off S3} 2540 150 0 0 0.2 0.2 {}
