@@ -39,6 +39,13 @@ capacitance of its node, which divides ω0 by about four and keeps Q. It also
 adds a bank of 6.5 pF at the output, which narrows the output node's noise
 band.
 
+Each bank is switched at its lower plate by an NMOS to vss. In wide mode a
+small PMOS (SP1, SP2, SP3) shorts the bank instead, so that its lower plate
+follows its node and stays inside the rails. A bank left floating on its off
+switch sits near 0 V and swings with its node, and the output bank's lower
+plate then reaches about -0.21 V, where the off NMOS conducts. The shorting
+device carries no signal current, so it is a minimum device.
+
 At DC the current of M1 is fixed by the sink, so M2 carries I_B plus the
 input current and the copy to M3 is linear. Only the capacitor currents see
 the curvature of M2.
@@ -62,8 +69,10 @@ at ff and 85 C, and M2, which is shortest at ss and 0 C.
 Y sits one |Vgs| of M2 below vdd (0.58 V at tt and 27 C), so the I_B sink
 is a single long NMOS (gm/I near 6), and the mirrors in the bias cell are
 plain long devices. A cascode does not fit under Y at the Vgs that keeps the
-sink's noise below that of M2. The output sink MS is a single NMOS at gm/I
-near 8.5, fed from its own reference diode.
+sink's noise below that of M2, and the output sink needs all the room below
+the negative peak, so the filter's own sinks are single devices. The output
+sink MS is a single NMOS, 2 µm long, fed from its own reference diode MNO of
+the same length.
 
 I_B is 22.5 µA per side, and M2 and M3 are 2 µm long. Every thermal noise
 source of the filter scales with I_B at a fixed gm/I, while the full-scale
@@ -72,11 +81,12 @@ modulation index m to about 0.27 at full scale, and HD3 grows as m². The
 longer M2 lowers its gm/I and its flicker noise, and pulls Y down by its
 larger overdrive, which is what limits MB at ss and 85 C.
 
-The output common mode is 0.42·vdd, not vdd/3. At ss, 1.08 V and 0 C a
-negative full-scale output reaches 0.135 V at vdd/3, where MS is deep in
-triode. A sink with a saturation voltage that small needs gm/I near 14
-instead of 8.5, and its noise current at the output grows in proportion. The
-higher common mode still leaves the top of the swing 0.4 V below vdd at ss.
+The output common mode is 0.45·vdd, not vdd/3. At ss, 1.08 V and 85 C a
+-1 dBFS tone takes each output 0.2 V below its common mode, and MS, at 4 µm
+long and 0.42·vdd, was in triode at that peak. At 2 µm its saturation
+voltage is lower, and the higher common mode leaves it 41 mV of margin there.
+The top of the swing still leaves M3 more than 100 mV of margin at every
+corner.
 
 Sizes
 -----
@@ -100,8 +110,8 @@ Sizes
      - 5.4/4 µm, 9 fingers
      - I_B = 2.25 times the 10 µA reference
    * - MS
-     - 75.6/4 µm, 63 fingers
-     - k·I_B at the reference's density
+     - 75.6/2 µm, 63 fingers
+     - k·I_B at the reference's density, short for a low saturation voltage at the negative peak
    * - C1, C2
      - 2.67 pF, 0.81 pF cap_cmim
      - set f-3dB at 9.7 MHz; the gates of M3 and M2 add about 3 pF to Y
@@ -111,9 +121,12 @@ Sizes
    * - S1, S2, S3
      - 20/0.13 µm, 20/0.13 µm, 10/0.13 µm
      - bank switches to vss, driven by a buffered copy of mode
+   * - SP1, SP2, SP3
+     - 0.5/0.13 µm
+     - short each bank in wide mode, so its lower plate stays inside the rails
    * - RU, RD
-     - rppd 1 µm wide, 18.2 kΩ and 13.2 kΩ
-     - R_L = 7.6 kΩ, which with the output resistance of M3 and MS gives a transresistance of 42.9 kΩ
+     - rppd 1 µm wide, 77.8 µm and 63.6 µm long
+     - output CM 0.45·vdd, and with the output resistance of M3 and MS a transresistance of 43.7 kΩ
    * - COB
      - 6.5 pF cap_cmim
      - low-noise output bank, also centres f-3dB in low-noise mode
@@ -121,8 +134,8 @@ Sizes
      - 6/2 µm
      - PMOS mirror, 10 µA each
    * - MNC, MNO
-     - 2.4/4 µm and 4.8/4 µm, 4 fingers
-     - references of MB and MS
+     - 2.4/4 µm and 4.8/2 µm, 4 fingers
+     - references of MB and MS, each as long as its sink
    * - MND, MNG
      - 20/2 µm, 4 fingers
      - replica sink, wide because gate_m1 falls to 0.24 V at ss and 85 C
@@ -149,18 +162,17 @@ M1. One bias cell serves both biquads.
 Results
 -------
 
-Every figure below comes from the schematic through the filter testbench,
-which drives both sides from the mixer model and loads them with the sampler
-and the DAC in track. The loop gain is taken at Y of the P side, where the
-biquad has a 0 V source ``Vloop`` in series. The testbench injects a voltage
-there and then a current, and combines both into the loop gain (Middlebrook's
-double injection). The command is::
+Every figure below comes from the schematic on commit 8dbbf9e, through the
+filter testbench, which drives both sides from the mixer model and loads them
+with the sampler and the DAC in track. The loop gain is taken at Y of the P
+side, where the biquad has a 0 V source ``Vloop`` in series. The testbench
+injects a voltage there and then a current, and combines both into the loop
+gain (Middlebrook's double injection). The command is::
 
-    make build/xschem/bias.spice build/xschem/biquad.spice \
-         build/xschem/sampler.spice build/xschem/cdac.spice
-    signoff sim signoff/diosar.toml filter --corner CORNER
+    make netlists
+    signoff sim signoff/diosar.toml filter --corner CORNER -j 2
 
-with ``--at temp=27`` for the first row.
+which runs the corner at 0 and 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -172,55 +184,55 @@ with ``--at temp=27`` for the first row.
      - PM low-noise (deg)
      - out CM (mV)
      - supply (µA)
-   * - tt, 1.2 V, 27 C
-     - 9.72
-     - 2.40
-     - 70.7
-     - 69.7
-     - 520
-     - 479
+     - transresistance (kΩ)
    * - tt, 1.2 V, 0 C
-     - 9.72
-     - 2.41
-     - 70.7
-     - 69.6
-     - 524
-     - 447
-   * - tt, 1.2 V, 85 C
-     - 9.61
-     - 2.36
+     - 9.68
+     - 2.38
      - 70.9
-     - 69.9
-     - 511
-     - 548
-   * - ss, 1.08 V, 0 C
-     - 8.69
-     - 2.10
      - 69.7
-     - 69.6
-     - 463
-     - 407
-   * - ss, 1.08 V, 85 C
-     - 8.99
+     - 526
+     - 440
+     - 44.0
+   * - tt, 1.2 V, 85 C
+     - 9.59
+     - 2.35
+     - 71.0
+     - 70.0
+     - 506
+     - 542
+     - 43.4
+   * - ss, 1.08 V, 0 C
+     - 8.58
      - 2.09
-     - 70.4
-     - 70.3
-     - 444
-     - 504
-   * - ff, 1.32 V, 0 C
-     - 10.37
-     - 2.77
-     - 71.8
      - 69.9
-     - 582
-     - 489
+     - 69.6
+     - 472
+     - 400
+     - 46.7
+   * - ss, 1.08 V, 85 C
+     - 8.98
+     - 2.08
+     - 70.6
+     - 70.3
+     - 446
+     - 498
+     - 45.3
+   * - ff, 1.32 V, 0 C
+     - 10.31
+     - 2.73
+     - 71.9
+     - 69.9
+     - 578
+     - 481
+     - 41.1
    * - ff, 1.32 V, 85 C
-     - 10.05
-     - 2.69
+     - 10.06
+     - 2.66
      - 72.2
      - 70.4
-     - 572
-     - 591
+     - 563
+     - 585
+     - 40.8
 
 The supply current is that of both biquads, the bias cell and the tracking
 sampler. The saturation margins (Vds minus the model's saturation voltage)
@@ -235,53 +247,115 @@ at the operating point are:
      - M3 (mV)
      - MB (mV)
      - MS (mV)
-   * - tt, 27 C
-     - 177
-     - 64
-     - 434
-     - 308
-     - 307
-   * - tt, 0 C
+   * - tt, 1.2 V, 0 C
      - 206
      - 57
-     - 451
+     - 449
      - 347
-     - 334
-   * - tt, 85 C
+     - 370
+   * - tt, 1.2 V, 85 C
      - 109
      - 80
-     - 399
+     - 404
      - 222
-     - 245
-   * - ss, 0 C
+     - 292
+   * - ss, 1.08 V, 0 C
      - 266
      - 42
-     - 397
+     - 388
      - 190
-     - 274
-   * - ss, 85 C
+     - 318
+   * - ss, 1.08 V, 85 C
      - 170
      - 64
-     - 350
+     - 349
      - 65
-     - 180
-   * - ff, 0 C
+     - 234
+   * - ff, 1.32 V, 0 C
      - 146
      - 69
-     - 509
+     - 514
      - 508
-     - 391
-   * - ff, 85 C
-     - 47
-     - 94
-     - 456
+     - 421
+   * - ff, 1.32 V, 85 C
+     - 48
+     - 93
+     - 464
      - 385
-     - 306
+     - 349
 
-The differential transresistance is 42.9 kΩ at tt and 27 C. It does not
-scale with vdd, because I_B is a PTAT current and R_L a resistor, while the DAC's
-full scale does. The difference shows as gain error, which the specification
-reports and does not gate (from 46.2 kΩ at ss and 0 C to 39.7 kΩ at ff and 85 C).
+The transresistance does not scale with vdd, because I_B is a PTAT current
+and R_L a resistor, while the DAC's full scale does. The difference shows as
+gain error, which the specification reports and does not gate. At ff and
+85 C a full-scale output needs 6.7 µA, slightly more than the mixer's 6.6 µA
+at 1.32 V.
+
+Distortion
+----------
+
+The distortion testbench drives both sides from the mixer model with a tone
+of -1 dBFS at the sampler, with the sampler tracking after one hold phase
+and the DAC as load. It first takes the gain to the filter outputs at the
+tone from an AC run, sets the input current from it, then runs one period to
+settle and records two. The measurement (``diosar/distortion.py``) resamples
+the record on a uniform grid and gives HD2, HD3 and THD of the differential
+output in dB below the fundamental, the level at the top plates, the range of
+every bank node, and the saturation margins at both peaks of the output. The
+command is::
+
+    signoff sim signoff/diosar.toml distortion --corner CORNER -j 2
+
+Each run takes about 30 s of CPU time for both modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HD3 wide (dB)
+     - HD3 low-noise (dB)
+     - level wide (dBFS)
+     - smallest margin at a peak (mV)
+   * - tt, 1.2 V, 0 C
+     - 49.2
+     - 50.4
+     - -1.04
+     - M2, 46
+   * - tt, 1.2 V, 85 C
+     - 47.1
+     - 48.8
+     - -1.07
+     - MS, 78
+   * - ss, 1.08 V, 0 C
+     - 48.7
+     - 50.3
+     - -0.97
+     - M2, 42
+   * - ss, 1.08 V, 85 C
+     - 44.8
+     - 46.7
+     - -1.09
+     - MB, 38
+   * - ff, 1.32 V, 0 C
+     - 49.2
+     - 50.3
+     - -1.05
+     - M2, 46
+   * - ff, 1.32 V, 85 C
+     - 47.7
+     - 49.0
+     - -1.06
+     - M1, 8
+
+HD2 is more than 100 dB below the fundamental at every corner, because the
+two sides have no mismatch in these runs. In wide mode the lower plates of
+the banks now stay within 0.25 to 0.83 V at every corner, and in low-noise
+mode within 1 mV of vss.
+
+**HD3 misses the specification's 55 dB at every corner.** The three attempts
+and what remains are in doc/failures/filter-hd3-output-cascode.rst,
+filter-hd3-bias-current.rst and filter-hd3-output-headroom.rst. The
+part that grows with frequency comes from M2's curvature at m near 0.3, and
+at ss and 85 C MS is still close to its knee at the negative peak.
 
 Noise
 -----
@@ -339,13 +413,13 @@ that order at tt and 85 C. Flicker noise of M2 is the largest part below
 Limits
 ------
 
-The output common mode runs from 10 mV below 0.42·vdd (ss, 85 C) to 28 mV
-above it (ff, 0 C), because MB and MS see other drain voltages than their
-reference diodes. Near negative full scale at ss and 0 C the output sink
-enters triode and the filter's gain sags. The dc testbench measures what this
-costs in linearity.
+The output common mode runs from 0.41·vdd (ss, 85 C) to 0.44·vdd (tt and ff
+at 0 C), below its 0.45·vdd target, because MB and MS see other drain
+voltages than their reference diodes. Near negative full scale at ss the
+output sink enters triode and the filter's gain sags. The dc testbench
+measures what this costs in linearity.
 
-At ff, 1.32 V and 0 C, a -1 dBFS tone at 3 MHz gives an HD3 of about
--49 dBc at the filter output, with the sampler and DAC as load. Most of it is
-static and comes from the output stage (-53 dBc at 0.5 MHz), and the rest
-from M2's curvature, which grows with m².
+The specification asks for a cascode-mirror bias, and the bias cell is still
+made of plain mirrors. A cascoded version did not keep its devices saturated
+at ss and 85 C (doc/failures/filter-bias-cascode.rst). The filter's own
+sinks stay single devices for the reasons given above.
