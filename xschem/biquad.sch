@@ -34,14 +34,14 @@ C {lab_pin.sym} -20 300 0 0 {name=l20 lab=sink_core}
 C {lab_pin.sym} 20 330 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l22 lab=vss}
 T {MB: I_B of 22.5 uA, 9 fingers against 4 in bias; gm/I near 6 fits under Y at ss 85 C} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=C1 model=cap_cmim w=42.2u l=42.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l23 lab=in}
 C {lab_pin.sym} 400 -270 0 0 {name=l24 lab=vss}
 T {C1: with C2 sets f0; X also carries the well and Cgs of M1} 420 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C2 model=cap_cmim w=23.25u l=23.25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C2 model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 70 0 0 {name=l25 lab=y}
 C {lab_pin.sym} 400 130 0 0 {name=l26 lab=vss}
-T {C2: small, because the gates of M3 and M2 give about 3 pF at Y} 420 50 0 0 0.2 0.2 {}
+T {C2: small, because the gates of M3 and M2 give about 3 pF at Y; with C1 it puts f0 above the corner, which the output pole brings back} 420 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1B0 model=cap_cmim w=44.1u l=44.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l27 lab=in}
 C {lab_pin.sym} 600 -270 0 0 {name=l28 lab=bank1}
@@ -94,10 +94,10 @@ C {sg13g2_pr/rppd.sym} 2000 100 0 0 {name=RD w=1e-6 l=63.6e-6 model=rppd body=vs
 C {lab_pin.sym} 2000 70 0 0 {name=l57 lab=out}
 C {lab_pin.sym} 2000 130 0 0 {name=l58 lab=vss}
 T {RD: split load to vss, R_L/0.55, output CM 0.45 vdd} 2020 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 -100 0 0 {name=COB model=cap_cmim w=65.83u l=65.83u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 -100 0 0 {name=COB model=cap_cmim w=62.2u l=62.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -130 0 0 {name=l59 lab=out}
 C {lab_pin.sym} 2300 -70 0 0 {name=l60 lab=bank3}
-T {COB: low-noise output bank, narrows the output noise band} 2320 -150 0 0 0.2 0.2 {}
+T {COB: low-noise output bank, narrows the output noise band; less COW, so the low-noise output pole stays put} 2320 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=S3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 170 0 0 {name=l61 lab=bank3}
 C {lab_pin.sym} 2280 200 0 0 {name=l62 lab=mode_b}
@@ -146,3 +146,7 @@ C {lab_pin.sym} 2480 200 0 0 {name=l90 lab=mode_b}
 C {lab_pin.sym} 2520 230 0 0 {name=l91 lab=out}
 C {lab_pin.sym} 2520 200 0 0 {name=l92 lab=vdd}
 T {SP3: same for the output bank, which would otherwise swing below vss through the off S3} 2540 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -400 0 0 {name=COW model=cap_cmim w=21.6u l=21.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 -430 0 0 {name=l93 lab=out}
+C {lab_pin.sym} 2300 -370 0 0 {name=l94 lab=vss}
+T {COW: 0.7 pF in both modes, puts the output pole near 13 MHz, which cuts the output node's noise band in wide mode} 2320 -450 0 0 0.2 0.2 {}
