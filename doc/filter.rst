@@ -33,10 +33,15 @@ With gm1 about 2.5·gm2, Q is 0.707 when the total capacitance at X is about
    \qquad
    V_{CM} = vdd \cdot \frac{R_D}{R_U + R_D}
 
-when the output sink MS carries exactly k·I_B. The mode pin adds a bank of
+when the output sink MS carries exactly k·I_B. R_L and the capacitance at the
+output (the fixed COW, the DAC through the tracking sampler and the drains)
+form a real pole near 13 MHz in wide mode. It narrows the band in which the
+noise of M3, MS and R_L reaches the sampler, and the biquad's f0 sits about
+10% above the corner to make up for it, so that the filter is of third order.
+The mode pin adds a bank of
 three capacitors at X and another at Y, each about three times the whole
 capacitance of its node, which divides ω0 by about four and keeps Q. It also
-adds a bank of 6.5 pF at the output, which narrows the output node's noise
+adds a bank of 5.8 pF at the output, which narrows the output node's noise
 band.
 
 Each bank is switched at its lower plate by an NMOS to vss. In wide mode a
@@ -53,9 +58,16 @@ the curvature of M2.
 Operating point
 ---------------
 
-The bias cell sinks the PTAT reference on its ``ibias`` pin through the NMOS
-diode MNI. MNJ copies it into the diode-connected PMOS MPA, and every bias
-current is a copy of that, so gm stays nearly flat from 0 to 85 C.
+The bias cell sinks the PTAT reference on its ``ibias`` pin through MNI. MNJ
+copies it into the PMOS reference MPA, and every bias current is a copy of
+that, so gm stays nearly flat from 0 to 85 C. Both mirrors are cascoded. The
+NMOS cascodes MNIC and MNJC take their gate from the ibias pin, which sits
+about 0.2 V (the drop across RB) above the gate of MNI, so MNI and MNJ see the
+same drain voltage. The PMOS cascodes MPAC to MPDC take their gate from a
+diode MPK, narrower than MPA and fed by its own copy MNK, and MPA's gate is
+taken above its cascode. Neither cascode bias depends on a current that its
+own mirror makes, so the cell has no state without current, and it reaches
+its operating point from a supply ramp of 1 µs with ibias running.
 
 M2 must stay saturated with X a saturation voltage below vdd, while M1 needs
 X - Y above its own saturation voltage, and X - Y is |Vgs2| - Vsd2. The gate of
@@ -67,8 +79,7 @@ overdrive, and its width divides the headroom between M1, which is shortest
 at ff and 85 C, and M2, which is shortest at ss and 0 C.
 
 Y sits one |Vgs| of M2 below vdd (0.58 V at tt and 27 C), so the I_B sink
-is a single long NMOS (gm/I near 6), and the mirrors in the bias cell are
-plain long devices. A cascode does not fit under Y at the Vgs that keeps the
+is a single long NMOS (gm/I near 6). A cascode does not fit under Y at the Vgs that keeps the
 sink's noise below that of M2, and the output sink needs all the room below
 the negative peak, so the filter's own sinks are single devices. The output
 sink MS is a single NMOS, 2 µm long, fed from its own reference diode MNO of
@@ -86,7 +97,9 @@ The output common mode is 0.45·vdd, not vdd/3. At ss, 1.08 V and 85 C a
 long and 0.42·vdd, was in triode at that peak. At 2 µm its saturation
 voltage is lower, and the higher common mode leaves it 41 mV of margin there.
 The top of the swing still leaves M3 more than 100 mV of margin at every
-corner.
+corner. A cascode on M3, which would hold its drain still, needs about
+0.15 V more at the top and leaves MS in triode at ss and 85 C
+(doc/failures/filter-hd3-output-cascode.rst).
 
 Sizes
 -----
@@ -113,8 +126,11 @@ Sizes
      - 75.6/2 µm, 63 fingers
      - k·I_B at the reference's density, short for a low saturation voltage at the negative peak
    * - C1, C2
-     - 2.67 pF, 0.81 pF cap_cmim
-     - set f-3dB at 9.7 MHz; the gates of M3 and M2 add about 3 pF to Y
+     - 40 µm and 16.3 µm square cap_cmim (2.4 and 0.4 pF)
+     - set f0 about 10% above the corner; the gates of M3 and M2 add about 3 pF to Y
+   * - COW
+     - 21.6 µm square cap_cmim (0.7 pF)
+     - output pole near 13 MHz, against the output node's noise
    * - C1 bank, C2 bank
      - 3 × 2.92 pF, 3 × 2.27 pF
      - low-noise mode, sized for the whole capacitance of X and Y
@@ -128,11 +144,23 @@ Sizes
      - rppd 1 µm wide, 77.8 µm and 63.6 µm long
      - output CM 0.45·vdd, and with the output resistance of M3 and MS a transresistance of 43.7 kΩ
    * - COB
-     - 6.5 pF cap_cmim
+     - 62.2 µm square cap_cmim (5.8 pF)
      - low-noise output bank, also centres f-3dB in low-noise mode
    * - MPA to MPD
-     - 6/2 µm
-     - PMOS mirror, 10 µA each
+     - 24/2 µm
+     - PMOS mirror, 10 µA each, wide for a gate high enough for MNJC at ss and 85 C
+   * - MPAC to MPDC
+     - 24/0.5 µm, own n-wells
+     - PMOS cascodes
+   * - MPK, MNK
+     - 7.5/2 µm, 4.8/4 µm
+     - bias of the PMOS cascodes
+   * - MNI, MNJ, MNIC, MNJC
+     - 3.0/4 µm, 9.6/0.5 µm
+     - input mirror and its cascodes
+   * - RB
+     - rppd 1 µm wide, 39 µm long
+     - about 0.2 V between the cascode gates and MNI's gate
    * - MNC, MNO
      - 2.4/4 µm and 4.8/2 µm, 4 fingers
      - references of MB and MS, each as long as its sink
@@ -162,7 +190,7 @@ M1. One bias cell serves both biquads.
 Results
 -------
 
-Every figure below comes from the schematic on commit 8dbbf9e, through the
+Every figure below comes from the schematic on commit fde7717, through the
 filter testbench, which drives both sides from the mixer model and loads them
 with the sampler and the DAC in track. The loop gain is taken at Y of the P
 side, where the biquad has a 0 V source ``Vloop`` in series. The testbench
@@ -186,53 +214,53 @@ which runs the corner at 0 and 85 C.
      - supply (µA)
      - transresistance (kΩ)
    * - tt, 1.2 V, 0 C
-     - 9.68
-     - 2.38
-     - 70.9
-     - 69.7
-     - 526
-     - 440
-     - 44.0
+     - 9.51
+     - 2.43
+     - 70.2
+     - 69.3
+     - 530
+     - 448
+     - 44.3
    * - tt, 1.2 V, 85 C
-     - 9.59
-     - 2.35
-     - 71.0
-     - 70.0
-     - 506
-     - 542
-     - 43.4
-   * - ss, 1.08 V, 0 C
-     - 8.58
-     - 2.09
-     - 69.9
-     - 69.6
-     - 472
-     - 400
-     - 46.7
-   * - ss, 1.08 V, 85 C
-     - 8.98
-     - 2.08
-     - 70.6
-     - 70.3
-     - 446
-     - 498
-     - 45.3
-   * - ff, 1.32 V, 0 C
-     - 10.31
-     - 2.73
-     - 71.9
-     - 69.9
-     - 578
-     - 481
-     - 41.1
-   * - ff, 1.32 V, 85 C
-     - 10.06
-     - 2.66
-     - 72.2
+     - 9.51
+     - 2.41
      - 70.4
-     - 563
-     - 585
-     - 40.8
+     - 69.6
+     - 512
+     - 559
+     - 43.5
+   * - ss, 1.08 V, 0 C
+     - 8.59
+     - 2.16
+     - 68.9
+     - 69.3
+     - 476
+     - 420
+     - 46.6
+   * - ss, 1.08 V, 85 C
+     - 8.97
+     - 2.16
+     - 69.9
+     - 70.2
+     - 453
+     - 530
+     - 45.0
+   * - ff, 1.32 V, 0 C
+     - 10.09
+     - 2.76
+     - 71.4
+     - 69.5
+     - 581
+     - 477
+     - 41.5
+   * - ff, 1.32 V, 85 C
+     - 9.95
+     - 2.71
+     - 71.7
+     - 70.0
+     - 569
+     - 590
+     - 41.1
 
 The supply current is that of both biquads, the bias cell and the tracking
 sampler. The saturation margins (Vds minus the model's saturation voltage)
@@ -248,41 +276,41 @@ at the operating point are:
      - MB (mV)
      - MS (mV)
    * - tt, 1.2 V, 0 C
-     - 206
-     - 57
-     - 449
-     - 347
-     - 370
+     - 207
+     - 55
+     - 447
+     - 351
+     - 375
    * - tt, 1.2 V, 85 C
-     - 109
-     - 80
-     - 404
+     - 111
+     - 78
+     - 398
      - 222
-     - 292
+     - 299
    * - ss, 1.08 V, 0 C
-     - 266
-     - 42
-     - 388
-     - 190
-     - 318
+     - 268
+     - 41
+     - 382
+     - 187
+     - 322
    * - ss, 1.08 V, 85 C
-     - 170
-     - 64
-     - 349
-     - 65
-     - 234
+     - 173
+     - 62
+     - 338
+     - 55
+     - 240
    * - ff, 1.32 V, 0 C
-     - 146
-     - 69
+     - 147
+     - 67
      - 514
-     - 508
-     - 421
+     - 519
+     - 427
    * - ff, 1.32 V, 85 C
-     - 48
-     - 93
-     - 464
-     - 385
-     - 349
+     - 49
+     - 91
+     - 462
+     - 393
+     - 356
 
 The transresistance does not scale with vdd, because I_B is a PTAT current
 and R_L a resistor, while the DAC's full scale does. The difference shows as
@@ -311,51 +339,53 @@ Each run takes about 30 s of CPU time for both modes.
    :header-rows: 1
 
    * - Corner
-     - HD3 wide (dB)
-     - HD3 low-noise (dB)
+     - HD3 wide, 3 MHz (dB)
+     - HD3 low-noise, 0.8 MHz (dB)
      - level wide (dBFS)
      - smallest margin at a peak (mV)
    * - tt, 1.2 V, 0 C
-     - 49.2
+     - 50.6
      - 50.4
      - -1.04
-     - M2, 46
+     - M2, 35
    * - tt, 1.2 V, 85 C
-     - 47.1
+     - 48.1
      - 48.8
      - -1.07
-     - MS, 78
+     - M2, 57
    * - ss, 1.08 V, 0 C
-     - 48.7
-     - 50.3
+     - 50.2
+     - 50.4
      - -0.97
-     - M2, 42
+     - M2, 23
    * - ss, 1.08 V, 85 C
-     - 44.8
-     - 46.7
+     - 45.5
+     - 46.5
      - -1.09
-     - MB, 38
+     - MB, 26
    * - ff, 1.32 V, 0 C
-     - 49.2
-     - 50.3
-     - -1.05
-     - M2, 46
+     - 50.2
+     - 50.0
+     - -1.04
+     - M2, 44
    * - ff, 1.32 V, 85 C
-     - 47.7
-     - 49.0
+     - 48.7
+     - 49.1
      - -1.06
-     - M1, 8
+     - M1, 9
 
-HD2 is more than 100 dB below the fundamental at every corner, because the
-two sides have no mismatch in these runs. In wide mode the lower plates of
-the banks now stay within 0.25 to 0.83 V at every corner, and in low-noise
-mode within 1 mV of vss.
+THD is within 0.05 dB of HD3, and HD2 is more than 115 dB below the
+fundamental, because the two sides have no mismatch in these runs. In wide
+mode the lower plates of the banks stay within 0.26 to 1.03 V at every
+corner, and in low-noise mode within 1 mV of vss.
 
 **HD3 misses the specification's 55 dB at every corner.** The three attempts
 and what remains are in doc/failures/filter-hd3-output-cascode.rst,
-filter-hd3-bias-current.rst and filter-hd3-output-headroom.rst. The
-part that grows with frequency comes from M2's curvature at m near 0.3, and
-at ss and 85 C MS is still close to its knee at the negative peak.
+filter-hd3-bias-current.rst and filter-hd3-output-headroom.rst. At 0.5 MHz
+HD3 is within 1.5 dB of its 3 MHz figure, so most of it is static. It comes
+from M3, whose drain follows the output while M2's stays still, and at ss
+and 85 C from MS and MB close to their knees at the peaks. At ff and 85 C M1
+keeps only 9 mV at the peaks.
 
 Noise
 -----

@@ -21,7 +21,9 @@ Cause
    triode at the negative peak (-19 mV).
 
 Fix
-   The cascode was dropped. The output sink's headroom is the first lever
+   The cascode was dropped. Tried again on the final design (MS 2 µm long,
+   output common mode 0.45·vdd, COW), it gave 46.4 dB at tt, 85 C and
+   42.6 dB at ss, 85 C, against 48.1 and 45.5 dB without it. The output sink's headroom is the first lever
    at ss and 85 C (see filter-hd3-output-headroom.rst).
 
 The figures come from the distortion and filter testbench decks, run by

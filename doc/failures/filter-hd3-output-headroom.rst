@@ -25,10 +25,42 @@ Fix
 
    HD3 is still short of 55 dB at every corner. This is the third of three
    attempts (with filter-hd3-output-cascode.rst and
-   filter-hd3-bias-current.rst). What remains is M2's curvature at m near
-   0.3, which grows with the tone frequency, and MS near its knee at ss and
-   85 C. Raising R_L instead (MS at 4 µm, output common mode 0.46·vdd)
-   gave 48.2 dB at tt and 41.0 dB at ss, 85 C, with more noise.
+   filter-hd3-bias-current.rst). Raising R_L instead (MS at 4 µm, output
+   common mode 0.46·vdd) gave 48.2 dB at tt and 41.0 dB at ss, 85 C, with
+   more noise.
+
+What remains
+------------
+
+With the fixed output capacitor COW added later (for noise), a 0.5 MHz tone
+gives 49.5 dB at tt, 85 C and 46.0 dB at ss, 85 C, against 48.1 and 45.5 dB
+at 3 MHz. The distortion is therefore mostly static at those corners, not
+the part from M2's curvature that grows with frequency. The drain currents of
+one side at 0.5 MHz, tt and 85 C, show where it comes from:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - Fundamental (µA)
+     - Third harmonic (nA)
+   * - M2
+     - 5.0
+     - 1.5
+   * - M3
+     - 34.6
+     - 73
+   * - MS
+     - 10.4
+     - 9.2
+
+M2 carries I_B plus the input current almost exactly, as it must at low
+frequency. M3 adds about 60 nA of third harmonic of its own, because its
+drain follows the output over 0.44 V while M2's drain stays still. A cascode
+that holds M3's drain would remove this, but at 1.08 V it leaves no room for
+MS below the negative peak. On the final design it gave 46.4 dB at tt, 85 C
+and 42.6 dB at ss, 85 C. Closing the gap needs more headroom at the output
+than the supply range gives with this output stage.
 
 The figures come from the distortion and filter testbench decks, run by
 ngspice at each corner on a copy of the schematic netlist with the change.
