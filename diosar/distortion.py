@@ -16,6 +16,8 @@ BANKS = ("bank1", "bank2", "bank3")
 SIGNALS = ("time", "outp", "outn", "topp", "topn")
 POINTS_PER_PERIOD = 256
 HARMONICS = 9
+LEVEL_DBFS = -1.0
+LEVEL_TOLERANCE_DB = 0.5
 
 
 @dataclass
@@ -101,6 +103,8 @@ def evaluate(table, record, vdd, devices=DEVICES):
     result.hd3 = below(fundamental, amplitudes[2])
     result.thd = below(fundamental, np.sqrt(np.sum(amplitudes[1:] ** 2)))
     result.level_dbfs = float(20 * np.log10(harmonics(held, record.periods)[0] / (vdd / 1.2 / 2)))
+    if abs(result.level_dbfs - LEVEL_DBFS) > LEVEL_TOLERANCE_DB:
+        raise BenchDataError(f"{record.mode}: the tone reached {result.level_dbfs:.2f} dBFS at the sampler, not {LEVEL_DBFS:g} dBFS")
 
     # Range of every bank node over the record
     window = (time >= record.start) & (time <= stop)

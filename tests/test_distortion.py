@@ -11,7 +11,7 @@ TONE = 3e6
 RECORD = Record("wide", TONE, 1 / TONE, 2)
 
 
-def synthetic(hd2_db=70.0, hd3_db=57.2, amplitude=0.22, sign=1.0, tone=TONE, stop=None):
+def synthetic(hd2_db=70.0, hd3_db=57.2, amplitude=0.4456, sign=1.0, tone=TONE, stop=None):
     """Both outputs of a filter with known harmonics, on an uneven time grid like the simulator's."""
     stop = stop or 3 / tone
     steps = np.random.default_rng(5).uniform(0.2e-9, 0.5e-9, int(2 * stop / 0.2e-9))
@@ -37,7 +37,7 @@ def test_known_hd3_and_level():
     result = distortion.evaluate(synthetic(), RECORD, 1.2)
     assert result.hd3 == pytest.approx(57.2, abs=0.1)
     assert result.thd == pytest.approx(57.2, abs=0.1)
-    assert result.level_dbfs == pytest.approx(20 * np.log10(0.22 / 0.5), abs=0.02)
+    assert result.level_dbfs == pytest.approx(-1.0, abs=0.02)
 
 
 def test_even_harmonic_of_one_side_cancels():
@@ -56,8 +56,15 @@ def test_sign_of_the_output_does_not_matter():
 
 
 def test_level_scales_with_the_supply():
-    result = distortion.evaluate(synthetic(amplitude=0.22 * 1.08 / 1.2), RECORD, 1.08)
-    assert result.level_dbfs == pytest.approx(20 * np.log10(0.22 / 0.5), abs=0.02)
+    result = distortion.evaluate(synthetic(amplitude=0.4456 * 1.08 / 1.2), RECORD, 1.08)
+    assert result.level_dbfs == pytest.approx(-1.0, abs=0.02)
+
+
+def test_tone_far_from_its_level_fails():
+    with pytest.raises(BenchDataError):
+        distortion.evaluate(synthetic(amplitude=0.22), RECORD, 1.2)
+    with pytest.raises(BenchDataError):
+        distortion.evaluate(synthetic(amplitude=0.4456), RECORD, 1.08 / 2)
 
 
 def test_bank_range_takes_both_sides_in_either_order():
@@ -91,7 +98,7 @@ def test_short_transient_fails():
 
 def test_silent_output_fails():
     table = synthetic(amplitude=0.0)
-    with pytest.raises(BenchDataError):
+    with pytest.raises(BenchDataError, match="no tone"):
         distortion.evaluate(table, RECORD, 1.2)
 
 
