@@ -393,9 +393,9 @@ Noise
 The noise testbench gives the .noise estimate of filter and sampler in wide
 mode, integrated from 1 kHz to 10 GHz and differential at the DAC top plates
 (``channel_mv``), and adds the comparator's estimate to it (``vn_mv``). The
-command is::
+figures below are from commit fde7717, with the command::
 
-    signoff sim signoff/diosar.toml noise --corner CORNER
+    signoff sim signoff/diosar.toml noise --corner CORNER -j 2
 
 .. list-table::
    :header-rows: 1
@@ -406,39 +406,42 @@ command is::
      - comparator (mV)
      - vn_mv (mV)
    * - tt, 0 C
-     - 0.739
-     - 0.694
+     - 0.641
+     - 0.643
      - 0.338
-     - 0.772
+     - 0.727
    * - tt, 85 C
-     - 0.830
-     - 0.776
-     - 0.399
-     - 0.873
-   * - ss, 0 C
-     - 0.755
-     - 0.697
-     - 0.318
-     - 0.766
-   * - ss, 85 C
-     - 0.842
-     - 0.774
-     - 0.384
-     - 0.863
-   * - ff, 0 C
+     - 0.719
      - 0.722
-     - 0.684
+     - 0.399
+     - 0.825
+   * - ss, 0 C
+     - 0.646
+     - 0.648
+     - 0.318
+     - 0.722
+   * - ss, 85 C
+     - 0.716
+     - 0.718
+     - 0.384
+     - 0.814
+   * - ff, 0 C
+     - 0.632
+     - 0.634
      - 0.361
-     - 0.774
+     - 0.730
    * - ff, 85 C
-     - 0.811
-     - 0.765
+     - 0.711
+     - 0.714
      - 0.416
-     - 0.871
+     - 0.826
 
-The thermal noise of M2, MB, M1, M3 and MS makes up most of the figure, in
-that order at tt and 85 C. Flicker noise of M2 is the largest part below
-1 MHz. Every thermal part scales with I_B.
+Split by band at tt and 85 C (filter, sampler and DAC alone), about 0.26 mV
+lies below 1 MHz, 0.59 mV from 1 to 20 MHz, where the current noise of M2,
+MB and M1 enters like the input current, and 0.30 mV above 20 MHz, which is
+the output node (M3, MS and R_L) and the sampler. COW cut the part above
+20 MHz from 0.40 to 0.30 mV, and the whole channel from 0.80 to 0.72 mV.
+Every thermal part of the filter scales with I_B at a fixed gm/I.
 
 Limits
 ------
