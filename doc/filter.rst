@@ -446,13 +446,17 @@ Every thermal part of the filter scales with I_B at a fixed gm/I.
 Limits
 ------
 
-The output common mode runs from 0.41·vdd (ss, 85 C) to 0.44·vdd (tt and ff
-at 0 C), below its 0.45·vdd target, because MB and MS see other drain
+The output common mode runs from 0.42·vdd (ss, 85 C) to 0.44·vdd (0 C at
+every corner), below its 0.45·vdd target, because MB and MS see other drain
 voltages than their reference diodes. Near negative full scale at ss the
 output sink enters triode and the filter's gain sags. The dc testbench
 measures what this costs in linearity.
 
-The specification asks for a cascode-mirror bias, and the bias cell is still
-made of plain mirrors. A cascoded version did not keep its devices saturated
-at ss and 85 C (doc/failures/filter-bias-cascode.rst). The filter's own
-sinks stay single devices for the reasons given above.
+The cascoded input mirror leaves MNI and MNJ only 5 to 23 mV of saturation
+margin over the corners, because the ibias pin and the PMOS reference share
+about 1 V at ss. The cell was seen to start from a supply ramp of 1 µs with
+ibias running, at ss and ff at 0 and 85 C, with the filter and the tracking
+sampler loaded as in the filter testbench. In that run the mixer's coupling
+capacitor was left out, because uncharged it draws about 8 µA through the
+100 kΩ from X for about 0.1 s, which holds the outputs away from their
+operating point for as long.
