@@ -450,7 +450,9 @@ The output common mode runs from 0.42·vdd (ss, 85 C) to 0.44·vdd (0 C at
 every corner), below its 0.45·vdd target, because MB and MS see other drain
 voltages than their reference diodes. Near negative full scale at ss the
 output sink enters triode and the filter's gain sags. The dc testbench
-measures what this costs in linearity.
+measures what this costs in linearity: 0.472 LSB at ss, against 0.633 LSB
+before the output sink was shortened (``signoff sim signoff/diosar.toml dc
+--corner ss -j 2`` on the filter of commit fde7717).
 
 The cascoded input mirror leaves MNI and MNJ only 5 to 23 mV of saturation
 margin over the corners, because the ibias pin and the PMOS reference share
