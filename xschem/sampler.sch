@@ -56,23 +56,23 @@ C {lab_pin.sym} -280 540 0 1 {name=p37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -320 510 0 0 {name=p38 sig_type=std_logic lab=track2}
 C {lab_pin.sym} -280 510 0 1 {name=p39 sig_type=std_logic lab=vss}
 T {delay only} -230 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 660 0 0 {name=M5p l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 660 0 0 {name=M5p l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 630 0 1 {name=p40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 690 0 1 {name=p41 sig_type=std_logic lab=track3}
 C {lab_pin.sym} -320 660 0 0 {name=p42 sig_type=std_logic lab=hold2}
 C {lab_pin.sym} -280 660 0 1 {name=p43 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 750 0 0 {name=M5n l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 750 0 0 {name=M5n l=0.25u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 720 0 1 {name=p44 sig_type=std_logic lab=track3}
 C {lab_pin.sym} -280 780 0 1 {name=p45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -320 750 0 0 {name=p46 sig_type=std_logic lab=hold2}
 C {lab_pin.sym} -280 750 0 1 {name=p47 sig_type=std_logic lab=vss}
-T {long channel for delay} -230 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 900 0 0 {name=M6p l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L = 0.25u for delay; 0.5u kicked track3 0.18 V past vdd at ff} -230 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 900 0 0 {name=M6p l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 870 0 1 {name=p48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 930 0 1 {name=p49 sig_type=std_logic lab=hold3}
 C {lab_pin.sym} -320 900 0 0 {name=p50 sig_type=std_logic lab=track3}
 C {lab_pin.sym} -280 900 0 1 {name=p51 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 990 0 0 {name=M6n l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 990 0 0 {name=M6n l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 960 0 1 {name=p52 sig_type=std_logic lab=hold3}
 C {lab_pin.sym} -280 1020 0 1 {name=p53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -320 990 0 0 {name=p54 sig_type=std_logic lab=track3}
@@ -220,3 +220,15 @@ C {lab_pin.sym} 1720 530 0 1 {name=p145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 500 0 0 {name=p146 sig_type=std_logic lab=hold3}
 C {lab_pin.sym} 1720 500 0 1 {name=p147 sig_type=std_logic lab=vss}
 T {grounds Cb from after the switch opens until g is up} 1770 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 660 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 630 0 1 {name=p200 sig_type=std_logic lab=cbotp}
+C {lab_pin.sym} 720 690 0 1 {name=p201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 660 0 0 {name=p202 sig_type=std_logic lab=hold2}
+C {lab_pin.sym} 720 660 0 1 {name=p203 sig_type=std_logic lab=vss}
+T {grounds Cb two stages after g falls, so that Cb cannot pull cbot below vss at the hold edge} 770 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 660 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 630 0 1 {name=p204 sig_type=std_logic lab=cbotn}
+C {lab_pin.sym} 1720 690 0 1 {name=p205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1680 660 0 0 {name=p206 sig_type=std_logic lab=hold2}
+C {lab_pin.sym} 1720 660 0 1 {name=p207 sig_type=std_logic lab=vss}
+T {grounds Cb two stages after g falls, so that Cb cannot pull cbot below vss at the hold edge} 1770 650 0 0 0.2 0.2 {}
