@@ -5,6 +5,7 @@ comparator offset and decision time
 .param vd=0 low=0
 .param cm={0.42*vdd - low*vdd/4.8}
 .csparam half={vdd/2}
+.csparam half_lsb={vdd/614}
 
 * supplies, clock and enable
 vddcmp vddcmp 0 {vdd}
@@ -66,9 +67,21 @@ foreach level 0 1
   end
 end
 
-* time a decision with half an LSB of overdrive
+* time a decision with half an LSB of overdrive at the lowest common mode
+let drive = vos_low / 1000 + $&half_lsb
+alterparam vd = $&drive
+reset
+tran 5p 6n
+meas tran tdec_low trig v(clk) val=$&half fall=1 targ v(outp) val=$&half rise=1
+let decision_low_ps = 1e12 * tdec_low
+meas tran qcmp_low integ i(vddcmp) from=2n to=6n
+let cmp_low_ua = -1e6 * qcmp_low / 4e-9
+set decision_low = $&decision_low_ps
+set current_low = $&cmp_low_ua
+
+* time a decision with half an LSB of overdrive at the sampled common mode
 alterparam low = 0
-let drive = vos / 1000 + 0.002
+let drive = vos / 1000 + $&half_lsb
 alterparam vd = $&drive
 reset
 tran 5p 6n
@@ -87,10 +100,14 @@ let clk_ua = -1e6 * qclk / 4e-9
 
 echo "vos_mv = $&const.vos"
 echo "vos_low_mv = $&const.vos_low"
+let shift = const.vos_low - const.vos
+echo "vos_shift_mv = $&shift"
 echo "tdec_ps = $&decision_ps"
+echo "tdec_low_ps = $decision_low"
 echo "clk_cmp_ps = $&clk_cmp_ps"
 echo "clk_logic_ps = $&clk_logic_ps"
 echo "cmp_ua = $&cmp_ua"
+echo "cmp_low_ua = $current_low"
 echo "clk_ua = $&clk_ua"
 .endc
 .end
