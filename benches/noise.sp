@@ -3,7 +3,8 @@ diosar noise, wide mode, a .noise estimate
 .include ../spice/diosar.spice
 
 .param boost_p=0 boost_n=0 force=1e15
-.param cm={0.42*vdd} start=1 rhold=1e12
+.param low=0 start=1 rhold=1e12
+.param cm={0.42*vdd - low*vdd/4.8}
 .csparam third={vdd/3}
 .csparam half={vdd/2}
 
@@ -12,6 +13,7 @@ vdd vdd 0 {vdd}
 bibias 0 ibias i=10u*(temper+273.15)/300.15
 ribias ibias 0 1meg
 cibias ibias 0 1p
+bkelvin kelvin 0 v=temper+273.15
 
 * mixer model, the input of the channel's .noise
 iinp 0 iinp dc 0 ac 1
@@ -60,6 +62,11 @@ cbridgep outp 0 4f
 cbridgen outn 0 4f
 cbridgeclk clk_logic 0 4f
 
+* rppd alone on a capacitor, whose noise must come to kT/C
+vrppd rppd_src 0 dc 0 ac 1
+xrppd rppd_src rppd_out 0 rppd w=1u l=23u m=1 b=0
+crppd rppd_out 0 1p
+
 * Hold the pair drains at their mid-integration level through 1 H chokes for the .noise operating point.
 * The chokes are open above a few kHz, so the drains integrate as they do at the start of evaluation.
 rholdp xcmp.drainp chokep {rhold}
@@ -78,47 +85,70 @@ meas tran boost_p avg gate_p from=92n to=94n
 meas tran boost_n avg gate_n from=92n to=94n
 set boost_p = $&boost_p
 set boost_n = $&boost_n
+meas tran kelvin avg v(kelvin) from=92n to=94n
+set kelvin = $&kelvin
 destroy all
 
-* time the comparator's integration phase
-tran 2p 3n
-meas tran tint trig v(clk_cmp) val=$&half rise=1 targ v(xcmp.drainp) val=$&third rise=1
-set integration = $&tint
-echo "integration phase $&tint s from clk_cmp to the pair drains at vdd/3"
-destroy all
+* comparator noise at the sampled and at the lowest common mode
+foreach level 0 1
+  alterparam low = $level
+  alterparam force = 1e15
+  alterparam rhold = 1e12
+  alterparam start = 1
+  reset
 
-* bias the .noise operating point
-alterparam boost_p = $boost_p
-alterparam boost_n = $boost_n
-alterparam force = 1k
-alterparam rhold = 1m
-alterparam start = 0
-reset
+  * time the integration phase
+  tran 2p 3n
+  meas tran tint trig v(clk_cmp) val=$&half rise=1 targ v(xcmp.drainp) val=$&third rise=1
+  set integration = $&tint
+  echo "integration phase at level $level: $&tint s from clk_cmp to the pair drains at vdd/3"
+  destroy all
 
-* input-referred comparator noise, weighted by the integration window
-noise v(xcmp.drainp, xcmp.drainn) vdiff dec 20 1e6 1e11
-setplot noise1
-let f = frequency
-let n = length(f)
-let window = inoise_spectrum^2 * (sin(pi*f*$integration)/(pi*f*$integration))^2
-let strips = (window[1,n-1] + window[0,n-2]) / 2 * (f[1,n-1] - f[0,n-2])
-let cmp_mv = 1000 * sqrt(mean(strips) * (n - 1))
-set cmp_mv = $&cmp_mv
+  * bias the .noise operating point
+  alterparam boost_p = $boost_p
+  alterparam boost_n = $boost_n
+  alterparam force = 1k
+  alterparam rhold = 1m
+  alterparam start = 0
+  reset
+
+  * input-referred noise, weighted by the integration window
+  noise v(xcmp.drainp, xcmp.drainn) vdiff dec 20 1e6 1e11
+  setplot previous
+  let f = frequency
+  let n = length(f)
+  let window = inoise_spectrum^2 * (sin(pi*f*$integration)/(pi*f*$integration))^2
+  let strips = (window[1,n-1] + window[0,n-2]) / 2 * (f[1,n-1] - f[0,n-2])
+  let cmp_level_mv = 1000 * sqrt(mean(strips) * (n - 1))
+  if $level = 0
+    set cmp_high_mv = $&cmp_level_mv
+  else
+    set cmp_low_mv = $&cmp_level_mv
+  end
+end
+
+* thermal noise of rppd against kT/C
+noise v(rppd_out) vrppd dec 20 1e3 1e12
+let boltzmann = 1.380649e-23
+let rppd_ktc_ratio = onoise_total / sqrt(boltzmann * $kelvin / 1e-12)
+set rppd_ktc_ratio = $&rppd_ktc_ratio
 
 * noise of the channel in track, at the filter outputs and at the top plates
 noise v(xdut.xanalog.outp, xdut.xanalog.outn) iinp dec 20 1k 10g
-setplot noise4
 let filter_mv = 1000 * onoise_total
 set filter_mv = $&filter_mv
 noise v(xdut.xanalog.topp, xdut.xanalog.topn) iinp dec 20 1k 10g
-setplot noise6
 let channel_mv = 1000 * onoise_total
-let vn_mv = sqrt(channel_mv^2 + $cmp_mv^2)
+let cmp_mv = ($cmp_high_mv + $cmp_low_mv + abs($cmp_high_mv - $cmp_low_mv)) / 2
+let vn_mv = sqrt(channel_mv^2 + cmp_mv^2)
 
 echo "the noise is a .noise estimate: ngspice has no periodic noise analysis, and the comparator's regeneration is left out"
 echo "filter_mv = $filter_mv"
 echo "channel_mv = $&channel_mv"
-echo "cmp_mv = $cmp_mv"
+echo "cmp_high_mv = $cmp_high_mv"
+echo "cmp_low_mv = $cmp_low_mv"
+echo "cmp_mv = $&cmp_mv"
+echo "rppd_ktc_ratio = $rppd_ktc_ratio"
 echo "vn_mv = $&vn_mv"
 .endc
 .end
