@@ -22,11 +22,12 @@ Operation
 ``hold`` is a logic level, 0 to track and 1 to hold, and the sampling instant
 is its rising edge. A chain of six inverters makes every phase from it:
 hold1 (two stages) opens both switches, track2 (three stages) controls the
-node nx that turns the boost on, and hold3 (six stages, long channel) grounds
-the bottom of Cb.
+node nx that turns the boost on, hold2 (four stages) grounds the bottom of Cb
+early in hold, and hold3 (six stages, longer channel) keeps it grounded into
+the start of tracking.
 
-In hold, M16 and its cascode M15 pull g to vss, M20 grounds the bottom of Cb
-(cbot) and M13 charges its top (ctop) to vdd. M17 holds nx at vdd, so M14 is
+In hold, M16 and its cascode M15 pull g to vss, M21 and M20 ground the bottom
+of Cb (cbot) and M13 charges its top (ctop) to vdd. M17 holds nx at vdd, so M14 is
 off. When hold falls, M18 connects nx to the still grounded cbot, M14 turns
 on and charges g from Cb, and only then does hold3 release cbot. M12 then
 lifts cbot to the input, and ctop and g follow it to about Vin + 0.88·vdd.
@@ -34,7 +35,10 @@ M19 keeps nx at the input while g is boosted.
 
 The late release of cbot is deliberate. If cbot floats while M14 shares the
 charge of Cb with g, cbot is pushed below vss. See
-:doc:`failures/sampler-track-start-overstress`.
+:doc:`failures/sampler-track-start-overstress`. At the hold edge the
+pull-down drains ctop through M14 while M12 opens, so cbot must be grounded
+early as well. M21 does this from hold2, after the switch has opened, because
+M20 waits for hold3. See :doc:`failures/sampler-stress-full-range`.
 
 Every boosted node stays within vdd of its neighbours in steady state. M13 and
 M14 sit in their own n-well tied to ctop, because ctop rises above vdd while
@@ -47,7 +51,7 @@ Ports
 Port         Direction  Description
 ===========  =========  ==============================================
 vdd, vss     supply     1.08 to 1.32 V
-inp, inn     input      filter outputs, 0.1 to 0.75 V
+inp, inn     input      filter outputs, 0.42·vdd ± vdd·64·Cu/C_T
 topp, topn   inout      DAC top plates
 hold         input      logic level, 0 track, 1 hold
 ===========  =========  ==============================================
@@ -71,11 +75,13 @@ M16, M36        NMOS 2 µm            gate pull-down, sets the sampling edge
 M17, M37        PMOS 0.5 µm          holds nx at vdd in hold
 M18, M38        NMOS 0.5 µm          starts the boost
 M19, M39        NMOS 0.5 µm          keeps nx at the input while boosted
-M20, M40        NMOS 2 µm            grounds cbot in hold
+M20, M40        NMOS 2 µm            grounds cbot from hold3 into the start of tracking
+M21, M41        NMOS 2 µm            grounds cbot from hold2, before Cb can pull it below vss
 M1, M3          0.5/1 µm             light load on hold and track2
 M2              2/4 µm               drives both PMOS gates and both pull-downs
 M4              0.5/1 µm             delay
-M5, M6          0.5/1 and 1/2 µm     L = 0.5 µm, a delay that keeps cbot grounded until g is up
+M5              0.25/0.5 µm          L = 0.25 µm, delay that keeps cbot grounded until g is up
+M6              0.5/1 µm             L = 0.25 µm, the same delay, drives M20 and M40
 ==============  ===================  ==================================================
 
 The measured boost of 0.88·vdd at the typical corner gives Cpar of about
@@ -84,40 +90,49 @@ The measured boost of 0.88·vdd at the typical corner gives Cpar of about
 Results
 -------
 
-The figures below come from the schematic, with the real DAC as load, a 6 kΩ
-rppd per side to a common mode source of vdd/3, 25 fF of estimated wire on
-each top plate and 20 fF on hold. Each row was made by
+The figures below come from the schematic at commit 6bf2eda, with the real
+DAC as load, a 6 kΩ rppd per side from the sampled common mode of 0.42·vdd,
+25 fF of estimated wire on each top plate and 20 fF on hold. They were made by
 
 .. code-block:: sh
 
-   make build/xschem/sampler.spice build/xschem/cdac.spice
-   signoff sim signoff/diosar.toml sampler --corner CORNER
+   make all
+   signoff sim signoff/diosar.toml sampler --corner tt,ss,ff -j 2
 
-The on-resistance is read with a 10 µA test current from each top plate, over
-inputs from 0.1 to 0.75 V. "After hold" means while tracking after one real
-hold phase, "operating point" means the DC solution with hold at 0.
+Each run holds the differential input at +1.05 and then at -1.05 times that
+corner's full scale through two hold phases of 8 ns tracks, so that each side
+meets the track start and the hold edge at both ends of its range, and then
+tracks a ramp over the same range. The range is 0.42·vdd ± 1.05·vdd·64/307
+(0.241 to 0.767 V at tt, 0.217 to 0.690 V at ss, 0.265 to 0.843 V at ff).
+The on-resistance is read on the ramp with a 10 µA test current from each top
+plate. "After hold" means while tracking after a real hold phase, "operating
+point" means the DC solution with hold at 0.
 
 =================================  ========  ========  ========
 Figure                             tt        ss        ff
 =================================  ========  ========  ========
-Ron max after hold (Ω)             219       302       199
-input at Ron max (V)               0.53      0.59      0.44
-Ron at vdd/3 after hold (Ω)        214       280       199
-boost g - inp at vdd/3 (V)         1.058     0.967     1.138
-boost minimum over the range (V)   1.052     0.961     1.124
-g at the operating point (V)       1.143     0.998     1.271
-Ron at vdd/3, operating point (Ω)  417       916       296
-Ron max, operating point (Ω)       2259      14120     750
-acquisition error (mV)             143       187       100
-acquisition time constant (ns)     4.12      5.09      3.33
-largest bootstrap stress (V)       1.34      1.24      1.45
+Ron max after hold, 0 C (Ω)        218       308       177
+Ron max after hold, 85 C (Ω)       239       323       201
+input at Ron max (V)               0.53      0.59      0.43
+Ron at 0.42·vdd after hold (Ω)     218       290       194
+boost g - inp at 0.42·vdd (V)      1.058     0.967     1.142
+boost minimum over the range (V)   1.054     0.963     1.135
+g at the operating point (V)       1.147     1.010     1.272
+Ron max, operating point (Ω)       2259      14119     791
+acquisition error (mV)             -148      -186      -107
+acquisition time constant (ns)     4.08      4.92      3.37
+C_T (units)                        306.5     306.5     306.5
+largest stress (V)                 1.361     1.287     1.446
+worst pair                         M37 d-s   M37 d-s   M14 g-d
 =================================  ========  ========  ========
 
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C) and ff (1.32 V, 85 C). The
-acquisition error is the differential error left after an 8 ns track that
-follows a step from negative to positive full scale. It is set by the 6 kΩ
-source and C_T, and the switch adds about 4% of the time constant. This is
-the linear memory of the previous sample that the filter output must accept.
+stress at the other end of the temperature range is 1.374 V (tt, 0 C),
+1.235 V (ss, 85 C) and 1.466 V (ff, 0 C). The acquisition error is the
+differential error left after an 8 ns track that follows a step from
+positive to negative full scale, about a fifth of the step at ss. It is set
+by the 6 kΩ source and C_T, and the switch adds about 4% of the time
+constant. The nine runs took 12.2 CPU minutes, 1.4 minutes each.
 
 Operating point
 ---------------
@@ -136,9 +151,22 @@ Voltage stress
 --------------
 
 In steady state no gate-source or gate-drain voltage exceeds vdd. At the
-edges of hold, clock feedthrough pushes g, nx and cbot past the rails for
-about 50 ps. The testbench prints the largest terminal voltage of the P-side
-bootstrap (stress_max_v, in the results above). The worst case is at the start
-of tracking, when the falling hold1 edge pulls g below vss through M16 and M15
-while nx is still at vdd, and it falls across M14 and M19. This exceeds vdd
-by 0.14 V at tt and ff and is not yet resolved.
+edges of hold, charge injection and clock feedthrough push g, nx and cbot
+past the rails for about 50 ps. The stress figure (stress_max_v) is the
+largest gate-source, gate-drain or drain-source voltage of any device of the
+cell, and across each Cb, over the whole run. It is computed by
+diosar/stress.py from every node of the cell, and the device list is read
+from the netlist of the run, so a device that is added later is checked too.
+The largest drain or source to bulk voltage is printed apart
+(junction_max_v, 2.0 V at ff across M15, whose drain is the boosted gate),
+because it stands across a reverse-biased junction and not across the oxide.
+
+At tt and ss the worst pair is M37 at the hold edge with that side at the
+bottom of its range, when Cb pulls cbot and nx below vss before M21 grounds
+cbot. At ff the limit equals the supply, so any overshoot of a node that
+swings from rail to rail fails it. The worst pairs there are M14 and M19 at
+the start of tracking, when M16 leaves g about 0.08 V below vss and M17
+leaves nx about 0.05 V above vdd. The first inverter of the phase chain alone
+reaches 1.353 V. The row is not met at tt and ff. See
+:doc:`failures/sampler-stress-full-range` and
+:doc:`failures/sampler-stress-fast-corner`.
