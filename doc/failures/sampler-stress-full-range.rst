@@ -22,7 +22,13 @@ Fix
    M21 and M41 ground cbot from hold2, two stages after the gate starts to
    fall and while M20 still waits for hold3 at the start of tracking. M5 and
    M6 run at L = 0.25 µm with half the width. The stress at ss fell to
-   1.287 V, inside the limit. At ff it fell to 1.446 V and is still missed.
+   1.287 V, inside the limit. At tt it is 1.361 V (M37 at the hold edge,
+   because hold2 comes after the dip has begun) and at ff 1.446 V, both
+   still missed. Driving M21 and M41 from hold1 instead gave 1.338 V at tt
+   and 1.435 V at ff, but it was not kept. M21 then grounds cbot while M12
+   still connects it to the input, and the held difference after a
+   full-scale step moved by 1.1 mV at tt and 2.5 mV at ff (about 0.6 LSB),
+   an error that depends on the input level.
 
 The figures come from the schematic: signoff sim signoff/diosar.toml sampler
 --corner ss --at temp=0 and --corner ff --at temp=85, before and after the
