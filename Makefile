@@ -72,13 +72,14 @@ demo: packages all
 # Run each block's shortest benches at the crossed corners, outside CI
 CROSSED := sf fs ff_low ss_high ss_bcs ff_wcs
 CROSSED_BENCHES := filter startup distortion noise offset sampler
+CROSSED_JOBS ?= 4
 
 crossed: packages all
 	@status=0; for corner in $(CROSSED); do \
 		echo "crossed corner $$corner"; \
-		signoff sim signoff/crossed/diosar-crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 \
+		signoff sim signoff/crossed/diosar-crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 -j $(CROSSED_JOBS) \
 			--out $(BUILD)/signoff/crossed-$$corner || status=1; \
-		signoff sim signoff/crossed/cdac-crossed.toml cdac --corner $$corner --samples 0 \
+		signoff sim signoff/crossed/cdac-crossed.toml cdac --corner $$corner --samples 0 -j $(CROSSED_JOBS) \
 			--out $(BUILD)/signoff/crossed-cdac-$$corner || status=1; \
 	done; exit $$status
 
