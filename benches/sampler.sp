@@ -32,9 +32,9 @@ vamp topp dacp 0
 vamn topn dacn 0
 xd vdd 0 dacp dacn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 
-* estimated wire of the top plates and the hold line
-cwp dacp 0 25f
-cwn dacn 0 25f
+* estimated wire from each DAC spine to the sampler, and the hold line, as in the assembly
+cwp dacp 0 10f
+cwn dacn 0 10f
 cwh hold 0 20f
 
 * second copy for the DAC steps: sample the common mode, then switch dp0 and dp6
@@ -46,8 +46,8 @@ xrp2 cm2 inp2 0 rppd w=1u l=23u m=1 b=0
 xrn2 cm2 inn2 0 rppd w=1u l=23u m=1 b=0
 xs2 vdd 0 inp2 inn2 topp2 topn2 hold2 sampler
 xd2 vdd 0 topp2 topn2 dp6 0 0 0 0 0 dp0 0 0 0 0 0 0 0 cdac
-cwp2 topp2 0 25f
-cwn2 topn2 0 25f
+cwp2 topp2 0 10f
+cwn2 topn2 0 10f
 cwh2 hold2 0 20f
 
 .control
