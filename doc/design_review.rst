@@ -181,3 +181,161 @@ Second review
        bench on the schematic read 0.93 mV at the bare operating point and
        0.96 mV with the gates held.
      - function (the priming frame is not counted), noise
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read again from its netlists, benches and CI logs,
+with transients of both biquads loaded by the sampler and DAC near -1 dBFS.
+Figures in the fix column come from the runs named in the last column, on the
+schematic of the filter, comparator and sampler and the extracted DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Filter HD3 at -1 dBFS was -47.8 dBc at tt, -48.2 dBc at ff and 0 C
+       and -38.5 dBc at ss and 85 C in wide mode at 3 MHz, against the
+       -55 dBc of the SNDR budget. At ss and 85 C the output sink entered
+       triode at the negative peak.
+     - fatal
+     - The output sink is 2 µm long, the output common mode is 0.45·vdd and a
+       fixed 0.7 pF sits on each output. HD3 rose to 45.7 dB below the
+       fundamental at ss and 85 C and 50.6 dB at tt and 0 C. Three recorded
+       attempts (output cascode, larger I_B, sink headroom) leave the static
+       part of the output stage, so the rows stay open.
+     - filter_hd3_wide and filter_hd3_lownoise (distortion bench, every
+       corner at 0 and 85 C), listed in ``signoff/pending``
+   * - R2
+     - In wide mode the low-noise banks floated, and the output bank's lower
+       plate swung from -0.21 to +0.25 V through its off NMOS switch.
+     - serious
+     - A small PMOS shorts each bank in wide mode, so its lower plate follows
+       its node. The bank nodes stay between 0.26 and 1.03 V in wide mode.
+     - distortion bench (``bank*_min_mv`` and ``bank*_max_mv`` in both modes)
+   * - R3
+     - The comparator's offset sigma was 2.2 mV at the sampled common mode
+       and 4.8 mV at the lowest, where the last decisions are made.
+     - serious
+     - Not fixed. A current-limited tail, larger latch devices and a weaker
+       tail each pushed the 1/2 LSB decision at ss past 1.7 ns, which the
+       first cut meets with 16 ps to spare. The offset bench now prints the
+       shift between both common modes with one draw, and the noise bench
+       takes the comparator at both ends of its common mode.
+     - comparator_offset, comparator_offset_low_cm (listed in
+       ``signoff/pending``), comparator_decision and
+       comparator_decision_low_cm, noise
+   * - R4
+     - The stress list left out M15, and the bench ran at vdd/3 over 0.1 to
+       0.75 V while the top plates reach 0.83 V at ff.
+     - serious
+     - The stress figure covers every terminal pair of every device of the
+       sampler through both edges at 0.42·vdd plus and minus 1.05 times that
+       corner's full scale. The bootstrap capacitor's lower plate is grounded
+       from hold2 and the phase chain is shorter. The row is met at ss and
+       missed at tt (1.361 V) and ff (1.446 V), because every rail-to-rail
+       node overshoots a limit equal to the ff supply.
+     - sampler_stress (listed in ``signoff/pending``),
+       sampler_on_resistance over the same range
+   * - R5
+     - The bias had no cascode, against the specification's cascode-mirror
+       bias.
+     - serious
+     - The reference and distribution mirrors of the bias cell are cascoded.
+       The filter's own sinks stay single devices, for the reason in the
+       filter note.
+     - filter bench margins, filter_startup
+   * - R6
+     - Noise had 3% margin (0.873 mV at tt and 85 C) on the schematic DAC.
+     - minor
+     - A fixed output capacitor narrows the output node's noise band. The row
+       now stands on the extracted DAC.
+     - noise (extracted DAC, every corner at 0 and 85 C)
+   * - R7
+     - CI took 42 to 50 minutes on 8 cores, the power run alone 28 to 39.
+     - serious
+     - The power bench averages two frames, the function bench checks 20
+       conversions in 1340 ns instead of 17 in 1750 ns, and each dc level
+       runs 96 ns instead of 140 ns. Each bench's runs and CPU minutes are
+       in the verification note.
+     - CI time in ``doc/verification.rst``
+   * - R8
+     - No start-up was shown for the M1 gate replica and the flipped voltage
+       follower.
+     - minor
+     - A start-up bench ramps vdd from 0 in 1 µs with ibias running, on the
+       bias cell and both biquads with their load, in both modes.
+     - filter_startup (every corner at 0 and 85 C)
+   * - R9
+     - Every bench repeats the same supply, PTAT, mixer and clock section,
+       the function bench checked 17 conversions, and the dc levels follow
+       the nominal full scale.
+     - minor
+     - The function bench checks 20 conversions, 16 of them wide at 15
+       distinct phases. The dc levels follow the corner's vdd and its
+       measured transresistance, and only C_T's MOS part is nominal. The
+       shared section of the benches is still repeated, because moving it
+       touches every deck that the sign-off simulates.
+     - function_tt, function, dc_linearity
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The model had no track memory, while an 8 ns track at ss leaves about
+       a fifth of the previous sample.
+     - serious
+     - The model holds y[n] = (1 - a)·x[n] + a·y[n-1] with a measured at
+       each corner.
+     - model bench and agreement tone (next step, listed in
+       ``signoff/pending``)
+   * - P2
+     - A late decision reached the code register and both DAC control
+       registers through different gates, so the code and the DAC could
+       disagree.
+     - serious
+     - Each decision is stored once, in a set latch for each capacitor, and
+       the code is read from those latches.
+     - logic bench with late decisions (next step)
+   * - P3
+     - A 2.56 µm pitch fails TopMetal1 spacing between rows of different
+       top-plate nets.
+     - serious
+     - Each row of the drawn grid carries one top-plate net, with rows of
+       different nets 3.28 µm apart and units 2.56 µm apart along a row.
+     - DRC of ``signoff/cdac.toml``
+   * - P4
+     - CI could not finish in 30 minutes once the model is in.
+     - serious
+     - Each whole-channel transient is cut to what its figure needs, and a
+       model run is held to 1.5 CPU minutes.
+     - CI time in ``doc/verification.rst``
+   * - P5
+     - cdac_linearity cannot tell a common-centroid array from a bunched one,
+       because the kit's mismatch has no gradient.
+     - serious
+     - The placement bench reads each group's P and N centroids and the
+       units without a full ring of neighbours from the drawn cell.
+     - cdac_centroid and cdac_ring in ``signoff/cdac.toml``
+   * - P6
+     - No clocked register between the comparator and the DAC closes at
+       250 MHz at the slow corner.
+     - serious
+     - The comparator's return-to-zero outputs set one latch for each
+       capacitor while the counter points at it.
+     - flow_setup, flow_hold and the logic bench (next step)
