@@ -77,15 +77,15 @@ vholdp holdp 0 {vdd/6}
 vholdn holdn 0 {vdd/6}
 
 .control
-* measure the boost late in a track phase after a hold phase, first because the logic's clock starts here
-tran 20p 94n
+* measure the boost in the track phase after the priming frame, first because the logic's clock starts here
+tran 20p 54n
 let gate_p = v(xdut.xanalog.xs.gp) - v(xdut.xanalog.outp)
 let gate_n = v(xdut.xanalog.xs.gn) - v(xdut.xanalog.outn)
-meas tran boost_p avg gate_p from=92n to=94n
-meas tran boost_n avg gate_n from=92n to=94n
+meas tran boost_p avg gate_p from=52n to=54n
+meas tran boost_n avg gate_n from=52n to=54n
 set boost_p = $&boost_p
 set boost_n = $&boost_n
-meas tran kelvin avg v(kelvin) from=92n to=94n
+meas tran kelvin avg v(kelvin) from=52n to=54n
 set kelvin = $&kelvin
 destroy all
 

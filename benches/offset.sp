@@ -40,7 +40,7 @@ foreach level 0 1
   let below = -0.03
   let above = 0.03
   let step = 0
-  repeat 11
+  repeat 9
     let middle = (below + above) / 2
     alterparam vd = $&middle
     reset

@@ -143,8 +143,8 @@ Results
 
 Every figure comes from the schematic at commit 6bf2eda. The offset bench
 drives each input through 0.65 pF of cap_cmim (C_T) from the common mode,
-clocks the comparator at 250 MHz through clkgen, and finds each offset by an
-11-step binary search over ±30 mV, to 29 µV, at the sampled common mode
+clocks the comparator at 250 MHz through clkgen, and finds each offset by a
+9-step binary search over ±30 mV, to 0.12 mV, at the sampled common mode
 (0.42·vdd, vos_mv) and at the lowest (0.21·vdd, vos_low_mv). The shift
 vos_shift_mv is the difference of the two for the same mismatch draw. The
 decision time runs from the falling edge of the pad clock to the output
