@@ -15,7 +15,7 @@ vvdd vdd 0 {vdd}
 vhold hold 0 pwl(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0 23n 0 23.05n {vdd} 31n {vdd} 31.05n 0 39n 0 39.05n {vdd} 43n {vdd} 43.05n 0)
 
 * filter output: full scale up, full scale down while holding, then a ramp over the whole range
-vcm cm 0 dc {vcm} pwl(0 {vcm} 42n {vcm} 44n {vcm-fs} 50n {vcm-fs} 150n {vcm+fs+0.1})
+vcm cm 0 dc {vcm} pwl(0 {vcm} 42n {vcm} 44n {vcm-fs} 50n {vcm-fs} 150n {vcm+fs+0.2})
 vstepp srcp cm pwl(0 0 2n 0 2.05n {fs} 27n {fs} 27.05n {-fs} 42n {-fs} 44n 0)
 vstepn srcn cm pwl(0 0 2n 0 2.05n {-fs} 27n {-fs} 27.05n {fs} 42n {fs} 44n 0)
 xrp srcp inp 0 rppd w=1u l=23u m=1 b=0
