@@ -44,11 +44,15 @@ capacitance of its node, which divides ω0 by about four and keeps Q. It also
 adds a bank of 5.8 pF at the output, which narrows the output node's noise
 band.
 
-Each bank is switched at its lower plate by an NMOS to vss. In wide mode a
-small PMOS (SP1, SP2, SP3) shorts the bank instead, so that its lower plate
-follows its node and stays inside the rails. A bank left floating on its off
-switch sits near 0 V and swings with its node, and the output bank's lower
-plate then reaches about -0.21 V, where the off NMOS conducts. The shorting
+Each bank is switched at its lower plate by an NMOS to vss. In wide mode the
+X and Y banks float on their off switches, so their lower plates sit near
+0 V and move only with their nodes, by about 5 mV at X and 40 mV at Y. Each
+bank then holds its node voltage, as it does in low-noise mode, and a mode
+change moves no charge. The output node swings by ±0.25 V, which would take
+a floating lower plate to -0.21 V, where the off NMOS conducts. A small PMOS
+(SP3) shorts the output bank in wide mode instead, so that its lower plate
+follows the output inside the rails. At a mode change that bank takes its
+charge from the output through R_L in a few tens of nanoseconds. The shorting
 device carries no signal current, so it is a minimum device.
 
 At DC the current of M1 is fixed by the sink, so M2 carries I_B plus the
@@ -137,9 +141,9 @@ Sizes
    * - S1, S2, S3
      - 20/0.13 µm, 20/0.13 µm, 10/0.13 µm
      - bank switches to vss, driven by a buffered copy of mode
-   * - SP1, SP2, SP3
+   * - SP3
      - 0.5/0.13 µm
-     - short each bank in wide mode, so its lower plate stays inside the rails
+     - shorts the output bank in wide mode, so its lower plate stays inside the rails
    * - RU, RD
      - rppd 1 µm wide, 77.8 µm and 63.6 µm long
      - output CM 0.45·vdd, and with the output resistance of M3 and MS a transresistance of 43.7 kΩ

@@ -128,24 +128,12 @@ C {lab_pin.sym} 1480 -600 0 0 {name=l78 lab=mode_n}
 C {lab_pin.sym} 1520 -570 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1520 -600 0 0 {name=l80 lab=vss}
 T {MIN2: drives 50 um of switch gates} 1540 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=SP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -230 0 0 {name=l81 lab=bank1}
-C {lab_pin.sym} 1280 -200 0 0 {name=l82 lab=mode_b}
-C {lab_pin.sym} 1320 -170 0 0 {name=l83 lab=in}
-C {lab_pin.sym} 1320 -200 0 0 {name=l84 lab=vdd}
-T {SP1: shorts the X bank in wide mode so its lower plate follows X inside the rails; carries no signal current} 1340 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=SP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 0 {name=l85 lab=bank2}
-C {lab_pin.sym} 1280 200 0 0 {name=l86 lab=mode_b}
-C {lab_pin.sym} 1320 230 0 0 {name=l87 lab=y}
-C {lab_pin.sym} 1320 200 0 0 {name=l88 lab=vdd}
-T {SP2: same for the Y bank} 1340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=SP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 170 0 0 {name=l89 lab=bank3}
 C {lab_pin.sym} 2480 200 0 0 {name=l90 lab=mode_b}
 C {lab_pin.sym} 2520 230 0 0 {name=l91 lab=out}
 C {lab_pin.sym} 2520 200 0 0 {name=l92 lab=vdd}
-T {SP3: same for the output bank, which would otherwise swing below vss through the off S3} 2540 150 0 0 0.2 0.2 {}
+T {SP3: shorts the output bank in wide mode so its lower plate follows out inside the rails. The X and Y banks float on S1 and S2 instead, because their nodes move by tens of mV, and a bank charged to its node voltage would kick Y and the output CM to 1 V at a mode change} 2540 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 -400 0 0 {name=COW model=cap_cmim w=21.6u l=21.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -430 0 0 {name=l93 lab=out}
 C {lab_pin.sym} 2300 -370 0 0 {name=l94 lab=vss}
