@@ -64,7 +64,7 @@ Device                  Size                  Reason
 ======================  ====================  ==========================================
 unit                    cap_cmim 1.15 µm      smallest unit that passes MIM.f
 rim units               34 units a side       edge environment for every switched unit
-attenuation             cap_cmim 13.25 µm     with the rim units, sets C_T near 307 units
+attenuation             cap_cmim 11.35 µm     with the rim units, the comparator and the top-plate coupling, sets C_T near 307 units
 group 6 driver          0.3/0.6, 1/2,         64 units and about 70 fF of drawn wiring
                         3/6 µm
 group 5 driver          0.3/0.6, 0.5/1,       half the load of group 6
@@ -237,9 +237,8 @@ group 6 settling to 1/4 LSB (ns)          0.39       0.58
 ========================================  =========  =========
 
 The group-0 unit of the P side weighs 1.009 mean units on the drawn array, so
-the group-6 step reads 63.5 of its LSB. The sampler testbench adds its own
-25 fF on each top plate, where the assembly now has 10 fF, so C_T in the
-channel is about 7 units lower and the full scale about 1% higher. The ss
+the group-6 step reads 63.5 of its LSB. The sampler testbench then added its own
+25 fF on each top plate, where the assembly has 10 fF. It now adds 10 fF too. The ss
 and ff corners of the sampler testbench were not run with the drawn array
 (about 14 minutes of two cores each).
 
@@ -247,7 +246,22 @@ The function testbench with the extracted array (`signoff sim
 signoff/diosar.toml function --corner tt`, commit 87d3e14) converted all 17
 frames with no wrong code (function.wrong_codes = 0, largest code error 1 LSB).
 The dc testbench and the other corners of the channel were not run with the
-drawn array.
+drawn array on that commit.
+
+Full scale in the channel
+-------------------------
+
+In the channel the comparator's input and the coupling between the top plates
+add to C_T. The coupling is about 36 fF of drawn wiring, and a differential
+step sees it twice. With the first attenuation capacitor (13.25 µm) the
+function testbench measured an LSB of 3.533 mV at tt, a full scale of
+0.905 Vpp (doc/failures/cdac-full-scale.rst). The attenuation capacitor is
+now 11.35 µm, and the same testbench (`signoff sim signoff/diosar.toml
+function --corner tt` on commit 2b0bd8e) measured 3.875 mV, an effective
+C_T of 310 units and a full scale of 0.992 Vpp. The sampler testbench on
+that commit reads 273.5 units, because it sees one top plate without the
+comparator and with the other top plate held. `signoff run
+signoff/cdac.toml` on that commit passed DRC, LVS, the fault and every row.
 
 Wire loads
 ----------

@@ -14,7 +14,7 @@ PITCH_X = 2.56
 PITCH_Y = 3.28
 COLUMNS = 16
 ROWS = 16
-ATTENUATION = 13.25
+ATTENUATION = 11.35
 
 # P and N rows in pairs, so that both sets are symmetric about the centre
 def side_of_row(row):
