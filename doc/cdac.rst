@@ -257,7 +257,7 @@ step sees it twice. With the first attenuation capacitor (13.25 µm) the
 function testbench measured an LSB of 3.533 mV at tt, a full scale of
 0.905 Vpp (doc/failures/cdac-full-scale.rst). The attenuation capacitor is
 now 11.35 µm, and the same testbench (`signoff sim signoff/diosar.toml
-function --corner tt` on commit 2b0bd8e) measured 3.875 mV, an effective
+function --corner tt` on commit ecfa01f) measured 3.875 mV, an effective
 C_T of 310 units and a full scale of 0.992 Vpp. The sampler testbench on
 that commit reads 273.5 units, because it sees one top plate without the
 comparator and with the other top plate held. `signoff run
