@@ -187,8 +187,9 @@ Review of the first cut
 
 The landed first cut was read again from its netlists, benches and CI logs,
 with transients of both biquads loaded by the sampler and DAC near -1 dBFS.
-Figures in the fix column come from the runs named in the last column, on the
-schematic of the filter, comparator and sampler and the extracted DAC.
+Figures in the fix column come from the runs named in the last column, as
+run by ``.ci/run`` on a clean clone of commit 34057b4, on the schematic of
+the filter, comparator and sampler and the extracted DAC.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +207,8 @@ schematic of the filter, comparator and sampler and the extracted DAC.
        triode at the negative peak.
      - fatal
      - The output sink is 2 µm long, the output common mode is 0.45·vdd and a
-       fixed 0.7 pF sits on each output. HD3 rose to 45.7 dB below the
-       fundamental at ss and 85 C and 50.6 dB at tt and 0 C. Three recorded
+       fixed 0.7 pF sits on each output. HD3 rose to 45.6 dB below the
+       fundamental at ss and 85 C and 50.7 dB at tt and 0 C. Three recorded
        attempts (output cascode, larger I_B, sink headroom) leave the static
        part of the output stage, so the rows stay open.
      - filter_hd3_wide and filter_hd3_lownoise (distortion bench, every
@@ -225,7 +226,7 @@ schematic of the filter, comparator and sampler and the extracted DAC.
      - serious
      - Not fixed. A current-limited tail, larger latch devices and a weaker
        tail each pushed the 1/2 LSB decision at ss past 1.7 ns, which the
-       first cut meets with 16 ps to spare. The offset bench now prints the
+       first cut meets with 15 ps to spare. The offset bench now prints the
        shift between both common modes with one draw, and the noise bench
        takes the comparator at both ends of its common mode.
      - comparator_offset, comparator_offset_low_cm (listed in
@@ -239,7 +240,7 @@ schematic of the filter, comparator and sampler and the extracted DAC.
        sampler through both edges at 0.42·vdd plus and minus 1.05 times that
        corner's full scale. The bootstrap capacitor's lower plate is grounded
        from hold2 and the phase chain is shorter. The row is met at ss and
-       missed at tt (1.361 V) and ff (1.446 V), because every rail-to-rail
+       missed at tt (1.360 V) and ff (1.447 V), because every rail-to-rail
        node overshoots a limit equal to the ff supply.
      - sampler_stress (listed in ``signoff/pending``),
        sampler_on_resistance over the same range
@@ -255,7 +256,7 @@ schematic of the filter, comparator and sampler and the extracted DAC.
      - Noise had 3% margin (0.873 mV at tt and 85 C) on the schematic DAC.
      - minor
      - A fixed output capacitor narrows the output node's noise band. The row
-       now stands on the extracted DAC.
+       now stands on the extracted DAC, at 0.823 mV worst (ff, 85 C).
      - noise (extracted DAC, every corner at 0 and 85 C)
    * - R7
      - CI took 42 to 50 minutes on 8 cores, the power run alone 28 to 39.

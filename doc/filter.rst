@@ -194,6 +194,14 @@ M1. One bias cell serves both biquads.
 Results
 -------
 
+The tables of this section come from commit fde7717, before the X and Y banks
+were left floating in wide mode (doc/failures/filter-bank-mode-change.rst)
+and with the DAC's schematic. On the final design with the extracted DAC,
+``.ci/run`` on a clean clone of commit 34057b4 gave a wide-mode corner of
+8.46 to 9.95 MHz, a low-noise corner of 2.149 to 2.751 MHz, phase margins of
+at least 68.9° and 69.3°, noise of at most 0.823 mV (ff, 85 C) and HD3 of
+45.6 to 50.7 dB in wide mode and 46.5 to 50.5 dB in low-noise mode.
+
 Every figure below comes from the schematic on commit fde7717, through the
 filter testbench, which drives both sides from the mixer model and loads them
 with the sampler and the DAC in track. The loop gain is taken at Y of the P

@@ -25,53 +25,90 @@ capacitors, with ω0 = √(gm1·gm2/(C1·C2)) and Q = √(gm2·C1/(gm1·C2)). Th
 switches its capacitor banks. A transmission gate with a bootstrapped NMOS
 samples each output onto the top plate of a binary capacitor DAC of cap_cmim
 units, and a PMOS-input StrongARM comparator with synchronous SAR logic
-resolves eight bits by monotonic switching.
+resolves eight bits by monotonic switching. The bias cell copies ibias through
+cascoded mirrors, and the DAC array with its bottom-plate drivers is drawn
+common-centroid and simulated from its extraction.
 
 ## Results
 
-Every figure below comes from the schematic of every block, simulated by
-`signoff run signoff/diosar.toml` on commit 4fcc235, as the worst over the
-corners and temperatures that the row names. `.ci/run` on a clean clone of
-commit 8351022 gave the same figures, with the comparator's offsets within
-0.01 mV. Rows marked open are in `signoff/pending`.
+Every figure below comes from `.ci/run` on a clean clone of commit 34057b4
+(`signoff run signoff/diosar.toml` and `signoff run signoff/cdac.toml`), as
+the worst over the corners and temperatures that the row names. The source
+column says what was simulated: the schematic of every block, or the
+schematic with the DAC extracted from its drawn layout. Rows marked open are
+in `signoff/pending`.
 
-| Row | Limit | Figure | Worst at | Status |
+| Row | Limit | Figure | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, wrong conversions at tt | 0 | 0 | tt | extracted DAC | met |
+| function, wrong conversions | 0 | 0 | tt, ss, ff | extracted DAC | met |
+| dc_linearity, largest distance from the best-fit line | ≤ 1 LSB | 0.625 LSB | ff | extracted DAC | met |
+| filter_wide, -3 dB corner | 7.5 to 12.5 MHz | 8.46 to 9.95 MHz | ss, 0 C | extracted DAC | met |
+| filter_lownoise, -3 dB corner | 1.875 to 3.125 MHz | 2.149 to 2.751 MHz | ss, 0 C | extracted DAC | met |
+| filter_loop_wide, phase margin | ≥ 45° | 68.9° | ss, 0 C | extracted DAC | met |
+| filter_loop_lownoise, phase margin | ≥ 45° | 69.3° | tt, 0 C | extracted DAC | met |
+| noise, wide mode, .noise estimate | ≤ 0.9 mV rms | 0.823 mV rms | ff, 85 C | extracted DAC | met |
+| comparator_offset, sigma of 50 samples | ≤ 4 mV | 2.12 mV | tt | schematic | met |
+| power, wide mode | ≤ 2.0 mW | 1.143 mW | tt | extracted DAC | met |
+| sndr_wide, sndr_lownoise, model_agreement | | | | | open, model not built |
+| logic_bench, logic_bench_length, logic_reset | | | | | open, not built |
+| flow_violations, flow_setup, flow_hold | | | | | open, not built |
+| comparator_offset_stretch | ≤ 2.5 mV | 2.12 mV | tt | schematic | met (stretch) |
+| sndr_lownoise_stretch | ≥ 47 dB | | | | not built (stretch) |
+| filter_startup (own row), settling after a 1 µs supply ramp | ≤ 1000 ns | 347 ns | ss, 0 C | extracted DAC | met |
+| filter_hd3_wide (own row), dB below the fundamental | ≥ 55 dB | 45.6 dB | ss, 85 C | extracted DAC | open, missed |
+| filter_hd3_lownoise (own row) | ≥ 55 dB | 46.5 dB | ss, 85 C | extracted DAC | open, missed |
+| comparator_offset_low_cm (own row), sigma of 50 samples | ≤ 4 mV | 4.59 mV | tt | schematic | open, missed |
+| comparator_decision (own row), 1/2 LSB at the sampled CM | ≤ 1700 ps | 1685 ps | ss | schematic | met |
+| comparator_decision_low_cm (own row) | ≤ 1700 ps | 1530 ps | ss | schematic | met |
+| sampler_on_resistance (own row) | ≤ 1000 Ω | 323 Ω | ss, 85 C | extracted DAC | met |
+| sampler_on_resistance_ss_high (own row), slow devices at 1.32 V | ≤ 1000 Ω | 213 Ω | ss, 85 C | extracted DAC | met |
+| sampler_stress (own row) | ≤ 1.32 V | 1.447 V | ff | extracted DAC | open, missed |
+| cdac DRC and LVS | clean, matched | clean, matched | | layout | met |
+| cdac_linearity, worst of 20 samples | ≤ 1 LSB | 0.277 LSB | tt | extracted DAC | met |
+| cdac_centroid (own row), groups 6 to 1 | ≤ 0.5 µm | 0.0 µm | | layout | met |
+| cdac_ring (own row), units without four neighbours | 0 | 0 | | layout | met |
+
+The filter's third harmonic per corner, for a -1 dBFS tone at the sampler
+(3 MHz in wide mode, 0.8 MHz in low-noise mode), in dB below the
+fundamental, from the same run:
+
+| Corner | wide, 0 C | wide, 85 C | low-noise, 0 C | low-noise, 85 C |
 |---|---|---|---|---|
-| function_tt, wrong conversions at tt | 0 | 0 | tt | met |
-| function, wrong conversions | 0 | 0 | tt, ss, ff | met |
-| dc_linearity, largest distance from the best-fit line | ≤ 1 LSB | 0.633 LSB | ss | met |
-| filter_wide, -3 dB corner | 7.5 to 12.5 MHz | 8.69 to 10.37 MHz | ss, 0 C | met |
-| filter_lownoise, -3 dB corner | 1.875 to 3.125 MHz | 2.085 to 2.769 MHz | ss, 85 C | met |
-| filter_loop_wide, phase margin | ≥ 45° | 69.7° | ss, 0 C | met |
-| filter_loop_lownoise, phase margin | ≥ 45° | 69.6° | ss, 0 C | met |
-| noise, wide mode, .noise estimate | ≤ 0.9 mV rms | 0.873 mV rms | tt, 85 C | met |
-| comparator_offset, sigma of 50 samples | ≤ 4 mV | 2.12 mV | tt | met |
-| power, wide mode | ≤ 2.0 mW | 1.13 mW | tt | met |
-| sndr_wide, model | ≥ 45 dB | | | open, model not built |
-| sndr_lownoise, model | ≥ 46 dB | | | open, model not built |
-| model_agreement | ≤ 1 LSB | | | open, model not built |
-| logic_bench, logic_bench_length, logic_reset | | | | open, not built |
-| flow_violations, flow_setup, flow_hold | | | | open, not built |
-| comparator_offset_stretch | ≤ 2.5 mV | 2.12 mV | tt | met (stretch) |
-| sndr_lownoise_stretch | ≥ 47 dB | | | not built (stretch) |
-| comparator_offset_low_cm (own row) | ≤ 4 mV | 4.59 mV | tt | open, missed |
-| sampler_on_resistance (own row) | ≤ 1000 Ω | 318 Ω | ss, 85 C | met |
-| sampler_stress (own row) | ≤ 1.32 V | 1.45 V | ff | open, missed |
+| tt | 50.7 | 48.2 | 50.5 | 48.9 |
+| ss | 50.3 | 45.6 | 50.5 | 46.5 |
+| ff | 50.3 | 48.7 | 50.0 | 49.2 |
+
+It stays about 7 dB short of the 55 dB that the SNDR budget asks for. The
+static nonlinearity of the filter's output stage at 1.08 V remains after
+three recorded attempts (`doc/failures/filter-hd3-*.rst`), and the rows are
+listed in `signoff/pending`. So are the comparator's offset at the lowest
+common mode, where each of three attempts made the decision at ss too slow,
+and the sampler's stress, which no rail-to-rail node meets at the ff supply.
+The crossed corners of the specification's ranges are in `doc/corners.rst`.
 
 The channel on transistors converts a -1 dBFS tone at 2.73 MHz in wide mode
 at tt with an SNDR of 46.5 dB over 64 codes (`signoff sim signoff/diosar.toml
-tone --corner tt` on commit 4fcc235). This run has no device noise, because
-ngspice's devices are silent in a transient, so it shows distortion and
-quantization only. `doc/tone_tt.png` is the plot that `make demo` writes
-(diosar/tone.py) from that run.
+tone --corner tt` on commit 4fcc235, the first cut with the schematic DAC).
+This run has no device noise, because ngspice's devices are silent in a
+transient, so it shows distortion and quantization only. `doc/tone_tt.png`
+is the plot that `make demo` writes (diosar/tone.py) from that run.
 
 ![Codes and spectrum of a tone at tt](doc/tone_tt.png)
+
+The DAC is drawn common-centroid by `layout/cdac.py` on KLayout's API: both
+arrays of 1.15 µm units in one 16 by 16 grid with rows of P and N top plates
+in pairs, a rim of units at vss, the attenuation capacitors above and the
+bottom-plate drivers below (`layout/cdac.png`, written by `make picture`).
+
+![Drawn DAC](layout/cdac.png)
 
 ## Getting started
 
 You need the IHP SG13G2 PDK in `PDK_ROOT`, ngspice 45 with d_cosim, Verilator,
-xschem, Yosys with read_slang, Python 3.11 and `signoff`, the project's sign-off
-tool. `signoff` judges every row of the specification against the benches, and
+xschem, Yosys with read_slang, KLayout's Python module (`PYTHON_EXE`, or the
+klayout package of `requirements.txt`), Magic and netgen for the extraction,
+Python 3.11 and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification against the benches, and
 only a run whose last line reads SIGNOFF PASS is signed off.
 
 Convert a -1 dBFS tone near 3 MHz in wide mode at the typical corner, with a
@@ -108,30 +145,37 @@ vdd.
 The benches are plain ngspice decks that `signoff` runs at the corners of the
 specification (tt at 1.2 V and 27 C, ss at 1.08 V and 0 C, ff at 1.32 V and
 85 C), at 0 and 85 C where a row asks for both ends of the range, and over 50
-fixed-seed mismatch samples for the comparator's offset. Every deck drives the
+fixed-seed mismatch samples for the comparator's offset. Every bench that
+holds the DAC simulates the array extracted from its layout. Every deck drives the
 filter from the mixer model (100 kΩ returned through a large capacitor, and
 0.2 pF, on each side), feeds ibias from a PTAT source with 1 MΩ and 1 pF, and
 the clock from 50 Ω with 50 ps edges.
 
 | Bench | Rows | Content |
 |---|---|---|
-| function | function_tt, function | reset, a priming frame, 9 wide frames, a mode change and 8 low-noise frames, with a tone of 1.05 times full scale in each mode; a conversion is wrong when it is missing, more than 1 LSB from the ideal code of the held voltage, or held more than 1 LSB away from the filter output |
+| function | function_tt, function | reset, a priming frame, 16 wide frames at 15 phases of a tone, a mode change and 4 low-noise frames, with a tone of 1.05 times full scale in each mode; a conversion is wrong when it is missing, more than 1 LSB from the ideal code of the held voltage, or held more than 1 LSB away from the filter output |
 | dc | dc_linearity | twelve runs from the operating point over ±80% of full scale, set from the transresistance that the deck measures first |
 | filter | filter_wide, filter_lownoise, filter_loop_wide, filter_loop_lownoise | AC of both sides with the sampler and DAC as load, and the loop gain broken at Y by Middlebrook's method |
-| noise | noise | .noise of the channel in track at the top plates, with the boosted gates at their tracking voltage, and of the comparator's integration phase |
-| offset | comparator_offset, comparator_offset_low_cm | binary search of the comparator's trip point at the sampled and at the lowest common mode, and the decision time for 1/2 LSB |
-| power | power | eight wide frames with the SAR logic synthesised to sg13g2_stdcell |
-| sampler | sampler_on_resistance, sampler_stress | on-resistance of both gates from 0.1 to 0.75 V, acquisition, DAC steps and device stress |
+| distortion | filter_hd3_wide, filter_hd3_lownoise | transient of both biquads with the sampler and DAC as load, -1 dBFS at the sampler in each mode over a coherent record; HD2, HD3, THD, the range of every bank node and the saturation margins at both peaks |
+| startup | filter_startup | vdd ramped from 0 in 1 µs with ibias running, on the bias cell and both biquads with their load, in both modes |
+| noise | noise | .noise of the channel in track at the top plates, with the boosted gates at their tracking voltage, and of the comparator's integration phase at both ends of its common mode |
+| offset | comparator_offset, comparator_offset_low_cm, comparator_decision, comparator_decision_low_cm | binary search of the comparator's trip point at the sampled and at the lowest common mode, their shift, and the decision time for 1/2 LSB |
+| power | power | one wide frame after the priming frame, with the SAR logic synthesised to sg13g2_stdcell |
+| sampler | sampler_on_resistance, sampler_on_resistance_ss_high, sampler_stress | on-resistance of both gates over 0.42·vdd ± 1.05 times full scale, acquisition, DAC steps, and the stress of every device through both edges |
+| cdac (cdac.toml) | cdac_linearity | each group's weight on both sides of the extracted array, and the 256 levels built from them |
+| placement (cdac.toml) | cdac_centroid, cdac_ring | each group's centroids and the units without four neighbours, read from the drawn cell |
 | tone | none | the demonstration run of `make demo` |
 
 The SAR logic runs inside ngspice through d_cosim with Verilator, behind
 bridges with 50 ps edges, and its outputs change 0.6 ns after the clock. The
 noise figures are .noise estimates, because ngspice has no periodic noise
-analysis and its devices are silent in a transient.
+analysis and its devices are silent in a transient. Each bench's runs and CPU
+time are in `doc/verification.rst`. `make crossed` runs the short benches at
+the crossed corners of the specification's ranges, outside CI.
 
 What is not met or not built yet is listed in `signoff/pending`, with the
-figure and the reason. The real-number model, the logic's own benches and
-flow, and the drawn DAC come later.
+figure and the reason. The real-number model and the logic's own benches and
+flow come next.
 
 ## Repository
 
@@ -142,7 +186,8 @@ flow, and the drawn DAC come later.
 | rtl | SAR logic and its d_cosim wrapper |
 | benches | ngspice testbenches |
 | diosar | measurements that the benches call |
+| layout | the drawing script of the DAC and its picture |
 | scripts | synthesis of the logic to kit cells |
-| signoff | configuration, locked limits and the pending list |
+| signoff | configurations, locked limits, the pending list, and the crossed corners (not run by CI) |
 | doc | design notes, the review table and notes on design failures |
 | tests | pytest tests of the measurements |
