@@ -36,8 +36,9 @@ xbqn vdd 0 inn outn mode sink_core sink_out gate_m1 biquad
 * next stage, tracking after the first hold
 xs vdd 0 outp outn topp topn hold sampler
 xd vdd 0 topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
-cwp topp 0 25f
-cwn topn 0 25f
+* wire from each DAC spine to the sampler and the comparator, and from the filter, as in the assembly
+cwp topp 0 10f
+cwn topn 0 10f
 cwoutp outp 0 15f
 cwoutn outn 0 15f
 
