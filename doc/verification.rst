@@ -32,41 +32,46 @@ and the crossed corners of the specification's ranges are ``make crossed``
 Runs and CPU time
 -----------------
 
-The table gives each bench's runs in ``.ci/run`` on a clean clone of commit
-34057b4 with an empty HOME, on 8 cores. ``report.json`` gives only the time
-of each check, so the time of each run is read from its run folder (from the
-deck's creation to its last output file). Every core was busy while the runs
-went, and the cdac configuration ran beside the channel's, so these times
-bound the CPU time of each run from above.
+The table gives each bench's runs in ``.ci/run`` on clean clones with an
+empty HOME, on 8 cores: the first on commit 34057b4, the last on commit
+132d9b6, which changed only the distortion bench's top-plate wire and the
+documents. Both gave the same figures, except HD3, which moved by at most
+0.03 dB. ``report.json`` gives only the time of each check, so the time of
+each run is read from its run folder (from the deck's creation to its last
+output file). Every core was busy while the runs went, and the cdac
+configuration ran beside the channel's, so these times bound the CPU time of
+each run from above. The same runs took about 20% longer in the last CI than
+in the first, on the same machine.
 
-================  ====  ===========  =====================
-Bench             Runs  CPU minutes  Longest run (minutes)
-================  ====  ===========  =====================
-function          3     57.4         19.4
-dc                3     56.4         19.0
-offset            53    19.2         0.5
-noise             6     12.7         2.6
-sampler           11    12.2         1.4
-power             1     10.6         10.6
-startup           6     2.8          0.6
-distortion        6     2.6          0.5
-filter            6     1.3          0.3
-cdac (cdac.toml)  20    13.2         1.2
-================  ====  ===========  =====================
+================  ====  ======================  ======================
+Bench             Runs  CPU minutes, 34057b4    CPU minutes, 132d9b6
+================  ====  ======================  ======================
+function          3     57.4 (longest 19.4)     69.2 (longest 23.3)
+dc                3     56.4 (longest 19.0)     68.0 (longest 23.0)
+offset            53    19.2                    24.8
+noise             6     12.7                    14.2
+sampler           11    12.2                    15.3
+power             1     10.6                    14.3
+startup           6     2.8                     3.9
+distortion        6     2.6                     3.4
+filter            6     1.3                     1.4
+cdac (cdac.toml)  20    13.2                    14.4
+================  ====  ======================  ======================
 
-The channel's configuration took 175 CPU minutes and the drawn DAC's 13,
-about 24 minutes over 8 cores. The fault c2_bank_polarity reruns the filter
-bench at six points (11 s) and the layout fault reruns LVS (5 s). DRC of the
-drawn cell took 38 s. The whole of ``.ci/run`` took 1644 s (27.4 minutes),
-of which the sign-off of the channel took 1600 s. The power run is the last
-to start, because the rows ahead of it in the locked order need 68 runs, so
-it ends the channel's run.
+The channel's configuration took 175 and 215 CPU minutes and the drawn DAC's
+13 and 14, about 24 and 29 minutes over 8 cores. The fault c2_bank_polarity
+reruns the filter bench at six points (11 s) and the layout fault reruns LVS
+(5 s). DRC of the drawn cell took 38 s. The whole of ``.ci/run`` took 1644 s
+(27.4 minutes) on 34057b4 and 2079 s (34.7 minutes) on 132d9b6. The power
+run is the last to start, about 20 minutes in, because the rows ahead of it
+in the locked order need 68 runs, and it then runs alone on one core, so it
+sets the end of the channel's run.
 
 Planted faults
 --------------
 
 ======================================  ==================  ==========================================
-Fault                                   Aimed at            Caught in the CI run above
+Fault                                   Aimed at            Caught in both CI runs
 ======================================  ==================  ==========================================
 c2_bank_polarity (biquad.sch)           filter_wide         2.37 MHz at ss and 0 C, out of its window
 cdac_unit_on_neighbour_group (cdac.py)  LVS of cdac         groups 3 and 2 differ in MIM area

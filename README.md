@@ -36,7 +36,8 @@ Every figure below comes from `.ci/run` on a clean clone of commit 34057b4
 the worst over the corners and temperatures that the row names. The source
 column says what was simulated: the schematic of every block, or the
 schematic with the DAC extracted from its drawn layout. Rows marked open are
-in `signoff/pending`.
+in `signoff/pending`. The last clean-clone CI, on commit 132d9b6, gave the
+same figures, with HD3 within 0.03 dB.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
