@@ -22,8 +22,14 @@ module sar_logic (
     logic       mode_frame;
     logic [5:0] count;
     logic [5:0] last;
-    logic [6:0] code;
+    logic [7:0] pointer;
+    logic       clear;
     logic       primed;
+    // Each pair of set latches locks the other out, a loop that Verilator must settle
+    /* verilator lint_off UNOPTFLAT */
+    logic [7:0] bitp;
+    logic [7:0] bitn;
+    /* verilator lint_on UNOPTFLAT */
 
     // Synchronise mode
     always_ff @(posedge clk or negedge rst_n)
@@ -32,16 +38,15 @@ module sar_logic (
 
     assign last = mode_frame ? 6'(LOWNOISE_TRACK + DECISIONS - 1) : 6'(WIDE_TRACK + DECISIONS - 1);
 
-    // Frame counter and conversion
+    // Frame counter and decision pointer
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mode_frame <= 1'b0;
             count      <= '0;
             hold       <= 1'b0;
             cmp_en     <= 1'b0;
-            dacp       <= '0;
-            dacn       <= '0;
-            code       <= '0;
+            pointer    <= '0;
+            clear      <= 1'b1;
             data       <= '0;
             valid      <= 1'b0;
             primed     <= 1'b0;
@@ -49,38 +54,49 @@ module sar_logic (
             valid <= 1'b0;
 
             if (count == last) begin
-                // Take the last decision, report the code and start tracking
+                // Read the code from the latches and start tracking
                 count      <= '0;
                 mode_frame <= mode_sync[1];
                 hold       <= 1'b0;
                 cmp_en     <= 1'b0;
-                dacp       <= '0;
-                dacn       <= '0;
-                data       <= {code, cmpp};
+                pointer    <= '0;
+                clear      <= 1'b1;
+                data       <= bitp;
                 valid      <= primed;
                 primed     <= 1'b1;
             end else begin
                 count <= count + 6'd1;
 
                 if (count == last - 6'(DECISIONS)) begin
-                    // Open the sampler and enable the comparator
-                    hold   <= 1'b1;
-                    cmp_en <= 1'b1;
-                end else if (hold) begin
-                    // Keep a decision and lower the higher side
-                    code <= {code[5:0], cmpp};
-                    if (cmpp) dacp <= dacp | next_capacitor(count, last);
-                    else      dacn <= dacn | next_capacitor(count, last);
+                    // Open the sampler and point at the MSB
+                    hold    <= 1'b1;
+                    cmp_en  <= 1'b1;
+                    clear   <= 1'b0;
+                    pointer <= 8'b1000_0000;
+                end else begin
+                    pointer <= pointer >> 1;
                 end
             end
         end
     end
 
-    // One-hot capacitor of the decision that ends at this edge
-    function automatic logic [6:0] next_capacitor(input logic [5:0] at, input logic [5:0] end_count);
-        logic [5:0] remaining;
-        remaining = end_count - at;
-        next_capacitor = 7'd1 << (remaining - 6'd1);
-    endfunction
+    // Set latches of the decisions
+    // The comparator's outputs are both low while it resets and it decides while clk is low, so a latch
+    // may set only while clk is low. This keeps a decision from reaching the next pointer at the rising edge.
+    for (genvar bit_index = 0; bit_index < DECISIONS; bit_index++) begin : decision
+        wire window = pointer[bit_index] & ~clk;
+
+        always_latch
+            if (clear)                                  bitp[bit_index] = 1'b0;
+            else if (window & cmpp & ~bitn[bit_index]) bitp[bit_index] = 1'b1;
+
+        always_latch
+            if (clear)                                  bitn[bit_index] = 1'b0;
+            else if (window & cmpn & ~bitp[bit_index]) bitn[bit_index] = 1'b1;
+    end
+
+    // Lower the higher side's capacitor
+    assign dacp = bitp[7:1];
+    assign dacn = bitn[7:1];
 
 endmodule

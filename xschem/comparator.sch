@@ -107,99 +107,27 @@ C {lab_pin.sym} 880 -200 0 1 {name=l66 lab=setn}
 C {lab_pin.sym} 920 -170 1 0 {name=l67 lab=vss}
 C {lab_pin.sym} 920 -200 0 0 {name=l68 lab=vss}
 T {matches MSPN} 950 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -270 1 0 {name=l69 lab=holdp}
-C {lab_pin.sym} 1080 -300 0 1 {name=l70 lab=pullp}
-C {lab_pin.sym} 1120 -330 3 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 1120 -300 0 0 {name=l72 lab=vdd}
-T {set, 1u: stronger than the keeper NMOS} 1150 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MDP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -230 3 0 {name=l73 lab=holdp}
-C {lab_pin.sym} 1080 -200 0 1 {name=l74 lab=setn}
-C {lab_pin.sym} 1120 -170 1 0 {name=l75 lab=vss}
-C {lab_pin.sym} 1120 -200 0 0 {name=l76 lab=vss}
-T {clear, 0.4u: stronger than the keeper PMOS} 1150 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MUN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -270 1 0 {name=l77 lab=holdn}
-C {lab_pin.sym} 1180 -300 0 1 {name=l78 lab=pulln}
-C {lab_pin.sym} 1220 -330 3 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 1220 -300 0 0 {name=l80 lab=vdd}
-T {set, matches MUP} 1250 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MDN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -230 3 0 {name=l81 lab=holdn}
-C {lab_pin.sym} 1180 -200 0 1 {name=l82 lab=setp}
-C {lab_pin.sym} 1220 -170 1 0 {name=l83 lab=vss}
-C {lab_pin.sym} 1220 -200 0 0 {name=l84 lab=vss}
-T {clear, matches MDP} 1250 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MKPP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 30 1 0 {name=l85 lab=holdp}
-C {lab_pin.sym} 1080 0 0 1 {name=l86 lab=keepp}
-C {lab_pin.sym} 1120 -30 3 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 1120 0 0 0 {name=l88 lab=vdd}
-T {keeper, 0.15u x 0.5u: weak, so set and clear win} 1150 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MKPN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 70 3 0 {name=l89 lab=holdp}
-C {lab_pin.sym} 1080 100 0 1 {name=l90 lab=keepp}
-C {lab_pin.sym} 1120 130 1 0 {name=l91 lab=vss}
-C {lab_pin.sym} 1120 100 0 0 {name=l92 lab=vss}
-T {keeper, 0.15u x 0.5u} 1150 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MKNP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 1 0 {name=l93 lab=holdn}
-C {lab_pin.sym} 1180 0 0 1 {name=l94 lab=keepn}
-C {lab_pin.sym} 1220 -30 3 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 1220 0 0 0 {name=l96 lab=vdd}
-T {keeper, matches MKPP} 1250 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MKNN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 70 3 0 {name=l97 lab=holdn}
-C {lab_pin.sym} 1180 100 0 1 {name=l98 lab=keepn}
-C {lab_pin.sym} 1220 130 1 0 {name=l99 lab=vss}
-C {lab_pin.sym} 1220 100 0 0 {name=l100 lab=vss}
-T {keeper, matches MKPN} 1250 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=MBPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -270 1 0 {name=l101 lab=keepp}
-C {lab_pin.sym} 1380 -300 0 1 {name=l102 lab=holdp}
-C {lab_pin.sym} 1420 -330 3 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 1420 -300 0 0 {name=l104 lab=vdd}
-T {first buffer, 1u} 1450 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=MBPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -230 3 0 {name=l105 lab=keepp}
-C {lab_pin.sym} 1380 -200 0 1 {name=l106 lab=holdp}
-C {lab_pin.sym} 1420 -170 1 0 {name=l107 lab=vss}
-C {lab_pin.sym} 1420 -200 0 0 {name=l108 lab=vss}
-T {first buffer, 0.5u} 1450 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MBNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -270 1 0 {name=l109 lab=keepn}
-C {lab_pin.sym} 1480 -300 0 1 {name=l110 lab=holdn}
-C {lab_pin.sym} 1520 -330 3 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 1520 -300 0 0 {name=l112 lab=vdd}
-T {first buffer, 1u} 1550 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MBNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -230 3 0 {name=l113 lab=keepn}
-C {lab_pin.sym} 1480 -200 0 1 {name=l114 lab=holdn}
-C {lab_pin.sym} 1520 -170 1 0 {name=l115 lab=vss}
-C {lab_pin.sym} 1520 -200 0 0 {name=l116 lab=vss}
-T {first buffer, 0.5u} 1550 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MOPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -270 1 0 {name=l117 lab=outp}
-C {lab_pin.sym} 1680 -300 0 1 {name=l118 lab=keepp}
+C {lab_pin.sym} 1680 -300 0 1 {name=l118 lab=pullp}
 C {lab_pin.sym} 1720 -330 3 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 1720 -300 0 0 {name=l120 lab=vdd}
-T {output buffer, 2u: bridge input and wire} 1750 -320 0 0 0.2 0.2 {}
+T {output inverter, 2u: returns to zero with the set node, drives the bridge and its wire} 1750 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -200 0 0 {name=MOPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -230 3 0 {name=l121 lab=outp}
-C {lab_pin.sym} 1680 -200 0 1 {name=l122 lab=keepp}
+C {lab_pin.sym} 1680 -200 0 1 {name=l122 lab=pullp}
 C {lab_pin.sym} 1720 -170 1 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1720 -200 0 0 {name=l124 lab=vss}
 T {output buffer, 1u} 1750 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MONP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -270 1 0 {name=l125 lab=outn}
-C {lab_pin.sym} 1780 -300 0 1 {name=l126 lab=keepn}
+C {lab_pin.sym} 1780 -300 0 1 {name=l126 lab=pulln}
 C {lab_pin.sym} 1820 -330 3 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 1820 -300 0 0 {name=l128 lab=vdd}
 T {output buffer, 2u} 1850 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MONN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -230 3 0 {name=l129 lab=outn}
-C {lab_pin.sym} 1780 -200 0 1 {name=l130 lab=keepn}
+C {lab_pin.sym} 1780 -200 0 1 {name=l130 lab=pulln}
 C {lab_pin.sym} 1820 -170 1 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1820 -200 0 0 {name=l132 lab=vss}
 T {output buffer, 1u} 1850 -220 0 0 0.2 0.2 {}
