@@ -24,10 +24,10 @@ Each side then passes a static odd curvature
 
 .. math::
 
-   y = x - k_3 x^3, \qquad k_3 = \frac{4\,h_3}{A^2 (1 + 3 h_3)}
+   y = x - k_3 x^3, \qquad k_3 = \frac{4\,h_3}{F^2 (1 + 3 h_3)^3}
 
 where h_3 is the measured third harmonic as a fraction of the fundamental
-and A the peak of one side at the level of that run. The model
+and F the fundamental of one side (half the differential) in that run. The model
 discretises both sections with the bilinear transform at a 0.5 ns step, and
 the input current is read every 0.5 ns.
 

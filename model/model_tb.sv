@@ -6,9 +6,10 @@ module model_tb;
 
     localparam real PERIOD = 4.0;
     localparam real INPUT_STEP = 0.5;
+    localparam int  FRAME_LIMIT = 40;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic       mode = 1'b0;
     logic       hold, cmp_en, cmpp, cmpn, valid;
     logic [6:0] dacp, dacn;
@@ -52,19 +53,25 @@ module model_tb;
         end
     end
 
-    // Convert one DC level from its operating point
+    // Convert one DC level from its operating point, which stands 2 ns before a rising edge as at t = 0
     task convert_level(input real level);
         integer target;
-        iin = level;
         rst_n = 1'b0;
-        #(PERIOD);
+        iin = level;
+        @(posedge clk);
+        #(PERIOD - 2.0);
         dut.settle();
         target = written + 1;
-        @(negedge clk) rst_n = 1'b1;
-        while (written < target) @(posedge clk);
+        #(1.0) rst_n = 1'b1;
+        repeat (2 * FRAME_LIMIT) if (written < target) @(posedge clk);
+        if (written < target)
+            $fatal(1, "model_tb: no conversion of the level %g A", level);
     endtask
 
+    // Assert the reset as an edge, which the logic's asynchronous reset needs
     initial begin
+        rst_n = 1'b0;
+        wait (dut.loaded);
         if (!$value$plusargs("codes=%s", codes_path))
             $fatal(1, "model_tb: give +codes=FILE");
         codes_file = $fopen(codes_path, "w");
@@ -105,14 +112,15 @@ module model_tb;
                 $fatal(1, "model_tb: give +tone_hz=F or +levels=FILE");
             if (!$value$plusargs("amplitude_a=%f", amplitude))
                 $fatal(1, "model_tb: give +amplitude_a=A");
-            #(PERIOD);
             dut.settle();
-            @(negedge clk) rst_n = 1'b1;
-            while (written < conversions) begin
+            #(1.0) rst_n = 1'b1;
+            repeat ((conversions + skip + 2) * FRAME_LIMIT) if (written < conversions) begin
                 @(posedge clk);
                 if (written > 0 && written % 256 == 0 && valid)
                     $display("model_tb: %0d conversions", written);
             end
+            if (written < conversions)
+                $fatal(1, "model_tb: %0d of %0d conversions after the clock limit", written, conversions);
             $display("model_tb: converted %0d tone samples in mode %0d", written, mode);
         end
 

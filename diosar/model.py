@@ -1,0 +1,250 @@
+"""Run the real-number model of the channel"""
+
+import argparse
+import math
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from .blocks import MODES, ROOT, Point, biquad, measure
+from .cdac import GROUPS, SIDES
+from .spectrum import sndr
+from .waveforms import BenchDataError
+
+SOURCES = [ROOT / "rtl" / "sar_logic.sv", ROOT / "model" / "diosar_model.sv", ROOT / "model" / "model_tb.sv"]
+NAMES = (["vdd_v"]
+         + [f"{key}_{mode}{unit}" for mode in MODES
+            for key, unit in (("gain", "_ohm"), ("f0", "_hz"), ("q", ""), ("pole", "_hz"), ("k3", "_per_v2"))]
+         + ["track_memory_wide", "track_memory_lownoise", "sample_delay_s", "cm_v"]
+         + [f"weight_{side}{group}_v" for side in SIDES for group in range(GROUPS - 1, -1, -1)]
+         + ["vos_v", "vos_cm_v", "vos_low_v", "vos_low_cm_v", "noise_v", "noise_cmp_v", "noise_cmp_low_v",
+            "tdec_s", "tdec_low_s", "tdec_strong_s", "drive_small_v", "drive_strong_v"])
+
+CLOCK_HZ = 250e6
+FRAME_CLOCKS = {"wide": 10, "lownoise": 40}
+CYCLES = {"wide": 123, "lownoise": 131}
+SKIP = {"wide": 16, "lownoise": 8}
+CONVERSIONS = 1024
+LEVEL_DBFS = -1.0
+
+
+def write_parameters(path, values, comment):
+    """Write a parameter file, every name once, after its comment lines."""
+    if missing := [name for name in NAMES if name not in values]:
+        raise BenchDataError(f"no value for {', '.join(missing)}")
+    if bad := [name for name in NAMES if not math.isfinite(values[name])]:
+        raise BenchDataError(f"{', '.join(bad)} is not a number")
+    lines = [f"# {line}" for line in comment.split("\n")] + [f"{name} {values[name]:.9g}" for name in NAMES]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """The parameter set of a file, which must hold every name exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path} does not exist")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            name, value = words[0], float(words[1])
+        except (IndexError, ValueError):
+            raise BenchDataError(f"{path} has a line that cannot be read: {line}") from None
+        if len(words) != 2 or name not in NAMES or name in values:
+            raise BenchDataError(f"{path} has an unexpected line: {line}")
+        values[name] = value
+    if missing := [name for name in NAMES if name not in values]:
+        raise BenchDataError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def compile_model(folder):
+    """Compile the logic, the model and the testbench with Icarus."""
+    image = Path(folder) / "model_tb.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)], capture_output=True, text=True)
+    (Path(folder) / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not image.is_file():
+        raise BenchDataError(f"iverilog failed on the model, see {folder}/iverilog.log")
+    return image
+
+
+def convert(parameter_file, mode="wide", tone_hz=None, amplitude_a=None, levels_a=None, conversions=CONVERSIONS,
+            skip=None, seed=1, noise=True, folder=None, image=None):
+    """Codes and held voltages of the model for a tone or for DC levels (differential current, A).
+
+    Give either tone_hz with amplitude_a (peak differential current) or levels_a. Each DC level is converted
+    once from its own settled start in wide mode.
+    """
+    if (tone_hz is None) == (levels_a is None):
+        raise ValueError("give either a tone or DC levels")
+    with tempfile.TemporaryDirectory() as scratch:
+        work = Path(folder or scratch)
+        work.mkdir(parents=True, exist_ok=True)
+        image = image or compile_model(work)
+        codes = work / f"codes_{mode if levels_a is None else 'dc'}.txt"
+        arguments = ["vvp", "-n", str(image), f"+params={Path(parameter_file).resolve()}", f"+seed={seed}", f"+codes={codes}"]
+        if not noise:
+            arguments.append("+noise=0")
+        if levels_a is not None:
+            levels = work / "levels.txt"
+            levels.write_text("".join(f"{level:.9e}\n" for level in levels_a))
+            arguments.append(f"+levels={levels}")
+            expected = len(levels_a)
+        else:
+            arguments += [f"+mode={MODES.index(mode)}", f"+tone_hz={tone_hz:.12g}", f"+amplitude_a={amplitude_a:.9g}",
+                          f"+conversions={conversions}", f"+skip={SKIP[mode] if skip is None else skip}"]
+            expected = conversions
+        done = subprocess.run(arguments, capture_output=True, text=True, cwd=work)
+        (work / f"vvp_{codes.stem}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or "FATAL" in done.stdout.upper() or not codes.is_file():
+            raise BenchDataError(f"the model run failed: {(done.stdout + done.stderr).strip()[-300:]}")
+        table = np.loadtxt(codes, ndmin=2)
+    if table.shape != (expected, 2):
+        raise BenchDataError(f"the model wrote {len(table)} conversions, not {expected}")
+    return table[:, 0].astype(int), table[:, 1]
+
+
+def full_scale(values):
+    """Differential full scale (V peak to peak): 256 of the mean unit step of both sides."""
+    total = sum(values[f"weight_{side}{group}_v"] for side in SIDES for group in range(GROUPS))
+    return 256 * total / (2 * (2**GROUPS - 1))
+
+
+def tone(values, mode):
+    """Coherent tone near the mode's frequency and the current that puts it at -1 dBFS at the sampler."""
+    rate = CLOCK_HZ / FRAME_CLOCKS[mode]
+    frequency = rate * CYCLES[mode] / CONVERSIONS
+    gain = abs(biquad(frequency, values[f"gain_{mode}_ohm"], values[f"f0_{mode}_hz"], values[f"q_{mode}"],
+                      values[f"pole_{mode}_hz"]))
+    memory = values[f"track_memory_{mode}"]
+    gain *= (1 - memory) / abs(1 - memory * np.exp(-2j * np.pi * frequency / rate))
+    amplitude = 10 ** (LEVEL_DBFS / 20) * full_scale(values) / 2 / gain
+    return frequency, amplitude
+
+
+def level_dbfs(held, values):
+    """Level of the held voltages against the full scale, from the largest bin."""
+    spectrum = np.abs(np.fft.rfft(held - held.mean())) * 2 / len(held)
+    return float(20 * np.log10(spectrum.max() / (full_scale(values) / 2)))
+
+
+def sndr_of(parameter_file, mode, seed=1, noise=True, folder=None, image=None):
+    values = read_parameters(parameter_file)
+    frequency, amplitude = tone(values, mode)
+    codes, held = convert(parameter_file, mode, frequency, amplitude, seed=seed, noise=noise, folder=folder, image=image)
+    return sndr(codes), level_dbfs(held, values), frequency, codes
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
+    return done.stdout.strip() or "unknown"
+
+
+def print_parameters(values, filters=None):
+    """The parameters as figures in the units of the block benches."""
+    lsb = full_scale(values) / 256
+    for mode in MODES:
+        print(f"gain_{mode}_kohm = {values[f'gain_{mode}_ohm'] / 1e3:.3f}")
+        print(f"f0_{mode}_mhz = {values[f'f0_{mode}_hz'] / 1e6:.4f}")
+        print(f"q_{mode} = {values[f'q_{mode}']:.4f}")
+        print(f"pole_{mode}_mhz = {values[f'pole_{mode}_hz'] / 1e6:.4f}")
+        print(f"k3_{mode}_per_v2 = {values[f'k3_{mode}_per_v2']:.5f}")
+        if filters:
+            print(f"f3db_{mode}_mhz = {filters[mode]['f3db'] / 1e6:.4f}")
+            print(f"fit_error_{mode}_db = {filters[mode]['fit_error_db']:.3f}")
+            print(f"hd3_{mode}_db = {filters[mode]['hd3_db']:.2f}")
+    print(f"track_memory = {values['track_memory_wide']:.4f}")
+    print(f"sample_delay_ps = {values['sample_delay_s'] * 1e12:.1f}")
+    print(f"cm_mv = {values['cm_v'] * 1e3:.1f}")
+    print(f"lsb_mv = {lsb * 1e3:.4f}")
+    print(f"full_scale_v = {full_scale(values):.4f}")
+    for side in SIDES:
+        for group in range(GROUPS - 1, -1, -1):
+            print(f"weight_{side}{group} = {values[f'weight_{side}{group}_v'] / lsb:.4f}")
+    print(f"vos_mv = {values['vos_v'] * 1e3:.3f}")
+    print(f"vos_low_mv = {values['vos_low_v'] * 1e3:.3f}")
+    print(f"noise_mv = {values['noise_v'] * 1e3:.4f}")
+    print(f"noise_cmp_mv = {values['noise_cmp_v'] * 1e3:.4f}")
+    print(f"noise_cmp_low_mv = {values['noise_cmp_low_v'] * 1e3:.4f}")
+    print(f"tdec_ps = {values['tdec_s'] * 1e12:.1f}")
+    print(f"tdec_low_ps = {values['tdec_low_s'] * 1e12:.1f}")
+    print(f"tdec_strong_ps = {values['tdec_strong_s'] * 1e12:.1f}")
+
+
+def bench():
+    """Block runs at signoff's point, the parameter file, and the SNDR of both modes."""
+    point = Point.from_environment()
+    from .blocks import run_channel, run_comparator, run_filter, parameters
+    filters = run_filter(point)
+    values = parameters(point.vdd, filters, run_channel(point), run_comparator(point))
+    path = point.folder / "model_parameters.txt"
+    sample = f"sample {point.seed}" if point.seed else "nominal sample"
+    write_parameters(path, values, f"generated by python3 -m diosar.model bench (signoff's model bench) from commit {commit()}\n"
+                                   f"{point.corner} at {point.vdd:g} V and {point.temp:g} C, {sample}")
+    print(f"wrote {path}", flush=True)
+    image = compile_model(point.folder)
+    results = {}
+    for mode in MODES:
+        print(f"model: {CONVERSIONS} conversions of a -1 dBFS tone in {mode} mode", flush=True)
+        results[mode] = sndr_of(path, mode, seed=point.seed or 1, folder=point.folder, image=image)
+    print_parameters(values, filters)
+    for mode, (ratio, level, frequency, _) in results.items():
+        print(f"tone_{mode}_mhz = {frequency / 1e6:.4f}")
+        print(f"level_{mode}_dbfs = {level:.3f}")
+        print(f"sndr_{mode}_db = {ratio:.2f}")
+
+
+def demo(parameter_file, out):
+    """Spectrum of the model's wide-mode tone at the parameters of the file."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    print(f"model: wide-mode tone with {parameter_file}", flush=True)
+    ratio, level, frequency, codes = sndr_of(parameter_file, "wide", folder=out)
+    power = np.abs(np.fft.rfft((codes - codes.mean()) * np.hanning(len(codes)))) ** 2
+    power_db = 10 * np.log10(power / power.max() + 1e-20)
+    rate = CLOCK_HZ / FRAME_CLOCKS["wide"]
+    bins = np.arange(len(power)) * rate / len(codes) / 1e6
+    figure, axis = plt.subplots(figsize=(8, 4.5))
+    axis.plot(bins, power_db, linewidth=0.8)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power (dB below the tone)")
+    axis.set_ylim(-120, 5)
+    axis.set_title(f"model, wide mode, {frequency / 1e6:.3f} MHz at {level:.2f} dBFS: SNDR {ratio:.2f} dB")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    picture = out / "model_spectrum.png"
+    figure.savefig(picture, dpi=120)
+    print(f"sndr_wide_db = {ratio:.2f}")
+    print(f"wrote {picture}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench", help="block runs and SNDR at signoff's corner and sample")
+    plot = commands.add_parser("demo", help="spectrum of a wide-mode tone from a parameter file")
+    plot.add_argument("parameters")
+    plot.add_argument("--out", default="build/demo")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "bench":
+            bench()
+        else:
+            demo(arguments.parameters, arguments.out)
+    except BenchDataError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
