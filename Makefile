@@ -7,7 +7,7 @@ BUILD := build
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-.PHONY: all netlists cosim synth layout picture test check demo crossed packages clean
+.PHONY: all netlists cosim synth layout picture test check tone crossed packages clean
 
 all: netlists cosim synth layout
 
@@ -63,8 +63,8 @@ test:
 
 check: packages all test
 
-# Convert a tone at the typical corner
-demo: packages all
+# Convert a tone on transistors at the typical corner
+tone: packages all
 	signoff sim signoff/diosar.toml tone --corner tt
 	@mkdir -p $(BUILD)/demo
 	cp $(BUILD)/signoff/diosar.sim.tone/spec/tone/tt/tone.png $(BUILD)/demo/tone.png
@@ -85,3 +85,23 @@ crossed: packages all
 
 clean:
 	rm -rf $(BUILD)
+
+# Real-number model
+.PHONY: model demo model-parameters
+MODEL_SOURCES := rtl/sar_logic.sv model/diosar_model.sv model/model_tb.sv
+
+model: $(BUILD)/model/model_tb.vvp
+
+$(BUILD)/model/model_tb.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(BUILD)/model
+	@echo "compiling the model with Icarus"
+	@iverilog -g2012 -o $@ $(MODEL_SOURCES) > $(BUILD)/model/iverilog.log 2>&1 || { cat $(BUILD)/model/iverilog.log; exit 1; }
+
+# Convert a tone on the model with the committed tt parameters
+demo: packages model
+	$(PYTHON) -m diosar.model demo model/parameters_tt.txt --out $(BUILD)/demo
+
+# Measure the tt parameters again through the model bench
+model-parameters: all
+	signoff sim signoff/diosar.toml model --corner tt --samples 0 -j 2 --out $(BUILD)/signoff/model-parameters
+	cp $(BUILD)/signoff/model-parameters/spec/model/tt/model_parameters.txt model/parameters_tt.txt

@@ -215,9 +215,9 @@ def run_filter(point):
 
 
 def run_channel(point):
-    print("channel: track memory, group steps and sampled noise", flush=True)
+    print("channel: track memory, group steps and sampled noise of both modes", flush=True)
     text = simulate("channel", point)
-    values = figures(text, ["memory", "cm_v", "aperture", "channel_mv"])
+    values = figures(text, ["memory", "cm_v", "aperture", "channel_wide_mv", "channel_lownoise_mv"])
     steps = read_steps(point.folder / "channel_steps.txt")
     if missing := [f"{side}{group}" for side in SIDES for group in range(GROUPS) if (side, group) not in steps]:
         raise BenchDataError(f"no step for group {', '.join(missing)}")
@@ -258,7 +258,8 @@ def parameters(vdd, filters, channel, comparator):
     values["vos_cm_v"] = 0.42 * vdd
     values["vos_low_v"] = comparator["vos_low_v"]
     values["vos_low_cm_v"] = 0.42 * vdd - vdd / 4.8
-    values["noise_v"] = channel["channel_mv"] / 1000
+    values["noise_wide_v"] = channel["channel_wide_mv"] / 1000
+    values["noise_lownoise_v"] = channel["channel_lownoise_mv"] / 1000
     values["noise_cmp_v"] = comparator["noise_cmp_v"]
     values["noise_cmp_low_v"] = comparator["noise_cmp_low_v"]
     values["tdec_s"] = comparator["tdec_s"]

@@ -73,7 +73,7 @@ module diosar_model (
     real memory_wide, memory_lownoise, sample_delay, cm;
     real weight_p[GROUPS], weight_n[GROUPS];
     real vos, vos_cm, vos_low, vos_low_cm;
-    real noise, noise_cmp, noise_cmp_low;
+    real noise_wide, noise_lownoise, noise_cmp, noise_cmp_low;
     real tdec, tdec_low, tdec_strong, drive_small, drive_strong;
 
     real step = 0.5;
@@ -121,7 +121,8 @@ module diosar_model (
         else if (name == "vos_cm_v") vos_cm = value;
         else if (name == "vos_low_v") vos_low = value;
         else if (name == "vos_low_cm_v") vos_low_cm = value;
-        else if (name == "noise_v") noise = value;
+        else if (name == "noise_wide_v") noise_wide = value;
+        else if (name == "noise_lownoise_v") noise_lownoise = value;
         else if (name == "noise_cmp_v") noise_cmp = value;
         else if (name == "noise_cmp_low_v") noise_cmp_low = value;
         else if (name == "tdec_s") tdec = value * 1e9;
@@ -155,8 +156,8 @@ module diosar_model (
             found = found + 1;
         end
         $fclose(file);
-        if (found != 41)
-            $fatal(1, "diosar_model: %0s holds %0d parameters, not 41", path, found);
+        if (found != 42)
+            $fatal(1, "diosar_model: %0s holds %0d parameters, not 42", path, found);
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
         if ($test$plusargs("noise=0"))
@@ -238,7 +239,7 @@ module diosar_model (
         share = ($realtime - update_time) / step;
         output_now = (outp_last - outn_last) + share * ((outp - outn) - (outp_last - outn_last));
         memory = mode ? memory_lownoise : memory_wide;
-        vheld = (1.0 - memory) * output_now + memory * previous + noise_scale * noise * gaussian();
+        vheld = (1.0 - memory) * output_now + memory * previous + noise_scale * (mode ? noise_lownoise : noise_wide) * gaussian();
         previous = vheld;
     end
 

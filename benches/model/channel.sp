@@ -1,11 +1,11 @@
-model block run: track memory, group steps and sampled noise in wide mode
+model block run: track memory and group steps in wide mode, sampled noise in both modes
 
-.param force=1e15 boost_p=0 boost_n=0
+.param force=1e15 boost_p=0 boost_n=0 lownoise=0
 .csparam half={vdd/2}
 
 * supplies and logic levels
 vvdd vdd 0 {vdd}
-vmode mode 0 0
+vmode mode 0 {lownoise*vdd}
 
 * A hold phase charges the bootstrap capacitors, and the first 8 ns track starts from settled top plates.
 * Every group then steps once in hold. All groups but P group 6 return at the start of the second track,
@@ -112,14 +112,19 @@ let memory = (held_first - held_second) / (kick_return - held_second)
 print memory cm_v aperture boost_p boost_n
 destroy all
 
-* noise of the channel in track at the top plates, boosted gates forced
+* noise of the channel in track at the top plates, boosted gates forced, in each mode
 alterparam boost_p = $boost_p
 alterparam boost_n = $boost_n
 alterparam force = 1k
 reset
 noise v(topp, topn) iinp dec 10 1k 10g
-let channel_mv = 1000 * onoise_total
-print channel_mv
+let channel_wide_mv = 1000 * onoise_total
+print channel_wide_mv
+alterparam lownoise = 1
+reset
+noise v(topp, topn) iinp dec 10 1k 10g
+let channel_lownoise_mv = 1000 * onoise_total
+print channel_lownoise_mv
 .endc
 
 .end
