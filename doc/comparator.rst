@@ -1,8 +1,9 @@
 Comparator
 ==========
 
-The comparator is a StrongARM latch with a PMOS input pair, followed by an
-SR latch and output buffers. The pair is PMOS because monotonic switching
+The comparator is a StrongARM latch with a PMOS input pair, followed by two
+inverters on each set node, so that its outputs return to zero in every reset
+phase. The pair is PMOS because monotonic switching
 lowers the top plates during a conversion: the input common mode starts at the
 sampled common mode (0.42·vdd, about 0.5 V at 1.2 V) and ends about a quarter
 of full scale lower (0.21·vdd, about 0.25 V).
@@ -87,14 +88,14 @@ faster. When the drains pass one PMOS threshold, the cross-coupled PMOS pass
 the charge to the set nodes, and once these reach the NMOS threshold the latch
 regenerates. setp ends at vdd when v(inp) > v(inn), setn otherwise.
 
-The output latch is two set-reset stages with weak keepers. setp, through an
-inverter, turns on a PMOS that pulls holdp high, and turns on an NMOS that
-pulls holdn low. setn does the opposite. Both set nodes are low in reset, so
-the keepers hold the last decision through the reset phase. holdp and holdn
-reach outp and outn through two inverters. Each keeper has a strong forward
-inverter and a weak feedback inverter. At the operating point holdp and holdn
-settle low in every run of the offset bench, so both outputs stay low until
-the first decision.
+Each set node reaches its output through two inverters, so outp follows setp
+and outn follows setn. Both outputs are low during reset, and one of them
+rises during evaluation once the latch has decided. The SAR logic takes the
+first output to rise into the set latch of the capacitor under trial (see
+:doc:`logic`), so the comparator needs no output latch of its own. An
+earlier cut held each decision in an SR latch with keepers through the reset
+phase, which added two gate delays to every decision and let the code and
+the DAC take a decision from different registers.
 
 Ports
 -----
@@ -105,8 +106,8 @@ Port       Direction  Description
 vdd, vss   supply     1.08 to 1.32 V
 inp, inn   input      DAC top plates, common mode 0.21·vdd to 0.45·vdd
 clk        input      from clkgen (clk_cmp), high to evaluate
-outp       output     high after a decision with v(inp) > v(inn)
-outn       output     high after a decision with v(inp) < v(inn)
+outp       output     high from a decision with v(inp) > v(inn) to the next reset
+outn       output     high from a decision with v(inp) < v(inn) to the next reset
 =========  =========  ======================================================
 
 Sizes
@@ -131,11 +132,8 @@ MLP, MLN         NMOS 3 µm          latch, minimum L for regeneration at ss
 MRDP, MRDN       NMOS 0.5 µm        reset of the pair drains
 MRSP, MRSN       NMOS 0.5 µm        reset of the set nodes, small load
 MSPx, MSNx       0.6 / 0.6 µm       set inverters, threshold below vdd/2
-MUP, MUN         PMOS 1 µm          set, stronger than the keeper NMOS
-MDP, MDN         NMOS 0.4 µm        clear, stronger than the keeper PMOS
-MKxx             0.15 / 0.5 µm      keepers, weak so that set and clear win
-MBPx, MBNx       1 / 0.5 µm         first buffer
-MOPx, MONx       2 / 1 µm           output buffer for the bridge and its wire
+MOPx, MONx       2 / 1 µm           output inverter for the bridge, the
+                                    logic's input and the wire
 ===============  =================  ===========================================
 
 Results
