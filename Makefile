@@ -85,3 +85,9 @@ crossed: packages all
 
 clean:
 	rm -rf $(BUILD)
+
+# Run the logic bench and the reset test in Icarus
+.PHONY: logic
+
+logic:
+	$(PYTHON) -m diosar.logic --folder $(BUILD)/logic

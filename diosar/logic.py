@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -11,13 +12,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sar_logic.sv"
+MODEL = ROOT / "model" / "diosar_model.sv"
 BENCHES = ROOT / "benches" / "logic"
-PARAMETERS = ROOT / "tests" / "cases" / "logic" / "model.txt"
+CASES = ROOT / "tests" / "cases" / "logic"
+PARAMETERS = (CASES / "model.txt", CASES / "model_slow.txt")
 LOGIC_SEED = 11
 RESET_SEED = 5
 
 BITS = 8
 DECISIONS = 8
+GROUPS = 7
 FRAME = {0: 10, 1: 40}
 MODES = {0: "wide", 1: "lownoise"}
 UNKNOWN = -1
@@ -48,45 +52,85 @@ def read_parameters(path):
 
 @dataclass
 class Converter:
-    """The DAC and comparator of the model, as the parameter file gives them."""
+    """The model's DAC and comparator, with the parameters that the model is given.
+
+    Weights are indexed by DAC group (0 is the smallest), voltages are in V and times in ns.
+    The arithmetic follows the model's own order, so that a decision on the edge of a
+    threshold or of the clock goes the same way in both.
+    """
 
     weights_p: list
     weights_n: list
-    offset_high: float
+    common: float
+    offset: float
+    offset_common: float
     offset_low: float
-    common_high: float
-    common_low: float
+    offset_low_common: float
+    decision: float
+    decision_low: float
+    decision_strong: float
+    drive_small: float
+    drive_strong: float
+    half_period: float = 2.0
 
     @classmethod
     def from_parameters(cls, parameters):
         try:
             return cls(
-                weights_p=[parameters[f"weight_p{bit}"] for bit in range(DECISIONS - 2, -1, -1)],
-                weights_n=[parameters[f"weight_n{bit}"] for bit in range(DECISIONS - 2, -1, -1)],
-                offset_high=parameters["offset_high"],
-                offset_low=parameters["offset_low"],
-                common_high=parameters["common_high"],
-                common_low=parameters["common_low"],
+                weights_p=[parameters[f"weight_p{group}_v"] for group in range(GROUPS)],
+                weights_n=[parameters[f"weight_n{group}_v"] for group in range(GROUPS)],
+                common=parameters["cm_v"],
+                offset=parameters["vos_v"],
+                offset_common=parameters["vos_cm_v"],
+                offset_low=parameters["vos_low_v"],
+                offset_low_common=parameters["vos_low_cm_v"],
+                decision=parameters["tdec_s"] * 1e9,
+                decision_low=parameters["tdec_low_s"] * 1e9,
+                decision_strong=parameters["tdec_strong_s"] * 1e9,
+                drive_small=parameters["drive_small_v"],
+                drive_strong=parameters["drive_strong_v"],
             )
         except KeyError as error:
             raise LogicBenchError(f"the parameter file lacks {error.args[0]}") from None
 
-    def code(self, held):
-        """Successive approximation of one held voltage, noise off."""
-        residue, common, code = held, self.common_high, 0
+    def across(self, level, high, low):
+        """Interpolate between the two measured common modes, held at the ends."""
+        share = (self.offset_common - level) / (self.offset_common - self.offset_low_common)
+        return high + min(max(share, 0.0), 1.0) * (low - high)
+
+    def decision_time(self, drive, level):
+        tau = (self.decision - self.decision_strong) / math.log(self.drive_strong / self.drive_small)
+        start = self.across(level, self.decision, self.decision_low)
+        if drive >= self.drive_strong:
+            return start - tau * math.log(self.drive_strong / self.drive_small)
+        return start + tau * math.log(self.drive_small / drive)
+
+    def in_time(self, drive, level):
+        """A decision counts if it lands, rounded to the simulator's 1 ps, before the next rising edge."""
+        delay = self.decision_time(drive, level)
+        return delay < self.half_period and math.floor(delay * 1000 + 0.5) < round(self.half_period * 1000)
+
+    def convert(self, held):
+        """Successive approximation of one held voltage, noise off: the code and the decisions lost."""
+        switched_p, switched_n = [False] * GROUPS, [False] * GROUPS
+        code, lost = 0, 0
         for index in range(DECISIONS):
-            slope = (common - self.common_high) / (self.common_low - self.common_high)
-            offset = self.offset_high + slope * (self.offset_low - self.offset_high)
-            higher_p = residue > offset
-            code = (code << 1) | int(higher_p)
-            if index == DECISIONS - 1:
-                break
-            if higher_p:
-                residue -= self.weights_p[index]
-            else:
-                residue += self.weights_n[index]
-            common -= (self.weights_p[index] if higher_p else self.weights_n[index]) / 2
-        return code
+            residue, level = held, self.common
+            for group in range(GROUPS):
+                step_p = self.weights_p[group] if switched_p[group] else 0.0
+                step_n = self.weights_n[group] if switched_n[group] else 0.0
+                residue = residue - step_p + step_n
+                level = level - 0.5 * (step_p + step_n)
+            drive = residue - self.across(level, self.offset, self.offset_low)
+            decided = drive != 0.0 and self.in_time(abs(drive), level)
+            lost += not decided
+            code = (code << 1) | int(decided and drive > 0.0)
+            if decided and index < GROUPS:
+                (switched_p if drive > 0.0 else switched_n)[GROUPS - 1 - index] = True
+        return code, lost
+
+    def code(self, held):
+        return self.convert(held)[0]
 
 
 @dataclass
@@ -143,12 +187,20 @@ class Result:
     wrong_hold: int = 0
     resets: int = 0
     mode_changes: int = 0
+    late_decisions: int = 0
     lowest: int = 2**BITS
     highest: int = -1
 
     @property
     def failures(self):
         return self.wrong_frames + self.extra_valid
+
+    def add(self, other):
+        for mode in MODES:
+            self.checked[mode] += other.checked[mode]
+        for name in ("wrong_frames", "wrong_codes", "missing_valid", "extra_valid", "wrong_hold", "resets", "mode_changes", "late_decisions"):
+            setattr(self, name, getattr(self, name) + getattr(other, name))
+        self.lowest, self.highest = min(self.lowest, other.lowest), max(self.highest, other.highest)
 
 
 def evaluate(records, converter):
@@ -189,7 +241,8 @@ def evaluate(records, converter):
             result.extra_valid += record.valid != 0
         else:
             result.checked[frame.mode] += 1
-            expected = converter.code(frame.held) if math.isfinite(frame.held) else UNKNOWN
+            expected, lost = converter.convert(frame.held) if math.isfinite(frame.held) else (UNKNOWN, 0)
+            result.late_decisions += lost
             if expected != UNKNOWN:
                 result.lowest, result.highest = min(result.lowest, expected), max(result.highest, expected)
             if record.valid != 1:
@@ -240,11 +293,19 @@ def build(target, sources, folder):
     return output
 
 
-def simulate(program, folder, plusargs):
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(program, folder, plusargs, name=None):
     """Run one compiled testbench, and return what it printed."""
     command = ["vvp", "-n", str(program), *(f"+{name}={value}" for name, value in plusargs.items())]
+    before = child_seconds()
     done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    log = folder / f"{program.stem}.log"
+    name = name or program.stem
+    print(f"{name} took {child_seconds() - before:.1f} CPU seconds")
+    log = folder / f"{name}.log"
     log.write_text(done.stdout + done.stderr)
     if done.returncode:
         raise LogicBenchError(f"vvp {program.name} exited with {done.returncode}; see {log}")
@@ -254,10 +315,9 @@ def simulate(program, folder, plusargs):
 
 
 def model_sources():
-    sources = sorted((ROOT / "model").glob("*.sv"))
-    if not sources:
-        raise LogicBenchError(f"no model sources in {ROOT / 'model'}")
-    return sources
+    if not MODEL.is_file():
+        raise LogicBenchError(f"{MODEL} was not found")
+    return [MODEL]
 
 
 def run_reset_test(folder, rtl, seed):
@@ -270,32 +330,51 @@ def run_reset_test(folder, rtl, seed):
     return summary
 
 
-def run_logic_bench(folder, rtl, parameters, seed):
-    converter = Converter.from_parameters(read_parameters(parameters))
+def full_scale_current(parameters):
+    """Differential input current that reaches the P side's full DAC range in wide mode."""
+    try:
+        span = sum(parameters[f"weight_p{group}_v"] for group in range(GROUPS)) + parameters["weight_p0_v"]
+        return span / parameters["gain_wide_ohm"]
+    except (KeyError, ZeroDivisionError) as error:
+        raise LogicBenchError(f"the parameter file gives no full scale: {error}") from None
+
+
+def run_logic_bench(folder, rtl, parameter_files, seed):
     print(f"building the logic bench with {rtl} and the model")
     program = build("logic_tb", [BENCHES / "logic_tb.sv", rtl, *model_sources()], folder)
-    records = folder / "logic_records.txt"
-    records.unlink(missing_ok=True)
-    print(f"running the logic bench with seed {seed} and {parameters}")
-    text = simulate(program, folder, {"seed": seed, "parameters": Path(parameters).resolve(), "records": records.name})
-    if not re.search(r"(?m)^logic bench done$", text):
-        raise LogicBenchError("the logic bench did not finish")
-    result = evaluate(read_records(records), converter)
-    print(f"logic bench: {result.resets} resets, {result.mode_changes} mode changes, "
-          f"codes {result.lowest} to {result.highest}, {result.wrong_codes} wrong codes, "
-          f"{result.missing_valid} missing and {result.extra_valid} extra valid pulses, {result.wrong_hold} edges with hold wrong")
-    return result
+    total = Result()
+    for index, parameters in enumerate(map(Path, parameter_files)):
+        values = read_parameters(parameters)
+        converter = Converter.from_parameters(values)
+        records = folder / f"records_{parameters.stem}.txt"
+        records.unlink(missing_ok=True)
+
+        # Run the bench with this parameter file and its own seed
+        print(f"running the logic bench with seed {seed + index} and {parameters}")
+        plusargs = {"seed": seed + index, "params": parameters.resolve(), "noise": 0, "records": records.name,
+                    "full_scale": f"{full_scale_current(values):.6e}"}
+        text = simulate(program, folder, plusargs, f"logic_tb_{parameters.stem}")
+        if not re.search(r"(?m)^logic bench done$", text):
+            raise LogicBenchError(f"the logic bench did not finish with {parameters}")
+
+        result = evaluate(read_records(records), converter)
+        print(f"{parameters.name}: {sum(result.checked.values())} conversions, {result.resets} resets, {result.mode_changes} mode changes, "
+              f"codes {result.lowest} to {result.highest}, {result.late_decisions} decisions too late for their window, "
+              f"{result.wrong_codes} wrong codes, {result.missing_valid} missing and {result.extra_valid} extra valid pulses, "
+              f"{result.wrong_hold} edges with hold wrong")
+        total.add(result)
+    return total
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=None, help="where to build and run (default: $SIGNOFF_DIR, else build/logic)")
     parser.add_argument("--rtl", default=str(RTL))
-    parser.add_argument("--parameters", default=str(PARAMETERS))
+    parser.add_argument("--parameters", nargs="+", default=[str(path) for path in PARAMETERS])
     parser.add_argument("--seed", type=int, default=LOGIC_SEED)
     parser.add_argument("--reset-seed", type=int, default=RESET_SEED)
     arguments = parser.parse_args(argv)
-    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
@@ -309,6 +388,7 @@ def main(argv=None):
     print(f"checked = {sum(result.checked.values())}")
     for mode, name in MODES.items():
         print(f"checked_{name} = {result.checked[mode]}")
+    print(f"late_decisions = {result.late_decisions}")
     print(f"unknown_outputs = {summary.unknown}")
     return 0
 

@@ -11,9 +11,10 @@ LSB = 1.0 / 256
 HELD = (0.1234, -0.3011, 0.4987, -0.0021, 0.2503, -0.4990)
 
 
-def ideal(offset_high=0.0, offset_low=0.0):
-    weights = [0.25 / 2**bit for bit in range(7)]
-    return logic.Converter(weights, list(weights), offset_high, offset_low, 0.504, 0.252)
+def ideal(offset_high=0.0, offset_low=0.0, decision=1.0):
+    weights = [LSB * 2**group for group in range(7)]
+    return logic.Converter(weights, list(weights), 0.504, offset_high, 0.504, offset_low, 0.252,
+                           decision, decision, 0.5, LSB / 2, 0.1)
 
 
 def ideal_code(held):
@@ -151,9 +152,24 @@ def test_offset_follows_the_common_mode():
 
 def test_unequal_weights_of_the_sides():
     converter = ideal()
-    converter.weights_n[0] = 0.26
+    converter.weights_n[6] = 0.26
     assert converter.code(-0.005) == 127
     assert ideal().code(-0.005) == 126
+
+
+def test_late_decision_leaves_its_capacitor():
+    # After the MSB the residue is 0.1 uV, so every later decision is too late and reads 0
+    assert ideal().convert(0.25 + 1e-7) == (128, 7)
+    assert ideal().convert(0.25 + 1e-3) == (192, 0)
+
+
+def test_decision_on_the_rising_edge_is_lost():
+    # Icarus rounds the comparator's delay to 1 ps, and one that lands on the edge is lost
+    held = 64.5 * LSB
+    assert ideal(decision=1.9994).convert(held) == (192, 0)
+    code, lost = ideal(decision=1.9996).convert(held)
+    assert lost > 0
+    assert code < 192
 
 
 def test_parameters_are_read(tmp_path):
