@@ -1,0 +1,22 @@
+Planted fault caught only in part
+=================================
+
+Symptom
+   The first logic fault opened each decision latch while clk is high
+   instead of while it is low, and its note said that no decision could then
+   reach a latch. The logic bench found 888 of 1551 codes wrong with
+   ``model.txt``, not all of them.
+
+Cause
+   Icarus runs the RTL with zero delay. At the rising edge clk changes first,
+   which opens the faulty window, and the model returns cmpp and cmpn to zero
+   by a nonblocking assignment in the same time step, in an order against the
+   pointer's own update that the simulator chooses. A decision that had
+   already risen can therefore set the latch of the old or of the new pointer
+   at the edge, and only some of the codes come out wrong.
+
+Fix
+   The planted fault reads the code from the N-side latches instead
+   (``logic_code_from_n_latches``), which the bench catches through the late
+   decisions of both parameter files. The window fault stays in the table of
+   slips in the logic note, with its count.
