@@ -86,9 +86,9 @@ module logic_tb;
                   reset_at_edge, rst_n_at_edge, mode_at_edge, hold, valid, data, held);
     end
 
-    // Wait for a random clock, then for a phase away from the rising edge
+    // Wait for the next rising edge and some more clocks, then for a phase away from the edge
     task automatic settle(input integer clocks);
-        repeat (clocks) @(posedge clk);
+        repeat (clocks + 1) @(posedge clk);
         #(uniform(1.0, PERIOD - 0.6));
     endtask
 
