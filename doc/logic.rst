@@ -134,16 +134,16 @@ cannot be read. ``make logic`` runs the same command.
 Figure                  Meaning                                           Limit          Result
 ======================  ================================================  =============  ======
 logic.failures          wrong frames and extra valid pulses               0              0
-logic.checked           conversions checked in both modes                 at least 1000  3048
-logic.checked_wide      of these, in wide mode                                           2393
-logic.checked_lownoise  of these, in low-noise mode                                      655
-logic.late_decisions    decisions lost in the reference conversions                      1693
+logic.checked           conversions checked in both modes                 at least 1000  3063
+logic.checked_wide      of these, in wide mode                                           2403
+logic.checked_lownoise  of these, in low-noise mode                                      660
+logic.late_decisions    decisions lost in the reference conversions                      1826
 logic.unknown_outputs   output bits x or z after a reset                  0              0
 ======================  ================================================  =============  ======
 
 The results come from ``signoff sim signoff/diosar.toml logic --corner tt``
-on commit 0598b7e (model). The reset test took 2.1 CPU seconds and the two
-runs of the logic bench 6.5 and 6.3, and the whole command about 18.
+on commit db9c92a (model). The reset test took 2.4 CPU seconds and the two
+runs of the logic bench 7.1 and 6.3, and the whole command about 19.
 
 Planted fault
 -------------
@@ -151,8 +151,8 @@ Planted fault
 The fault ``logic_code_from_n_latches`` (``tests/faults/``) reads the code as
 the inverse of the N-side latches. The two agree unless a decision is lost,
 so it moves only the codes of conversions with a late decision. On a patched
-copy of commit 0598b7e the same command gave 881 failures (23 with
-``model.txt`` and 858 with ``model_slow.txt``).
+copy of commit db9c92a the same command gave 902 failures (27 with
+``model.txt`` and 875 with ``model_slow.txt``).
 
 Other slips of the RTL were run through the same command with ``--rtl`` on
 that commit, and each was caught except the lockout:
@@ -160,11 +160,11 @@ that commit, and each was caught except the lockout:
 ======================================================  ========
 Edit of ``rtl/sar_logic.sv``                            Failures
 ======================================================  ========
-window of the latches on clk instead of its inverse     1237
-pointer shifted up instead of down                      2983
-mode taken after one flip-flop                          84
+window of the latches on clk instead of its inverse     1179
+pointer shifted up instead of down                      2989
+mode taken after one flip-flop                          131
 valid also at the end of the priming frame              28
-hold raised one clock late                              3076
-mode of the frame after reset taken from the mode pin   232
+hold raised one clock late                              3091
+mode of the frame after reset taken from the mode pin   234
 lockout of each latch taken from its own side           0
 ======================================================  ========

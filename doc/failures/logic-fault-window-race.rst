@@ -4,8 +4,9 @@ Planted fault caught only in part
 Symptom
    The first logic fault opened each decision latch while clk is high
    instead of while it is low, and its note said that no decision could then
-   reach a latch. The logic bench found 888 of 1551 codes wrong with
-   ``model.txt``, not all of them.
+   reach a latch. The logic bench found 841 of 1551 codes wrong with
+   ``model.txt`` (``python3 -m diosar.logic --rtl`` with the edited copy, on
+   commit db9c92a), not all of them.
 
 Cause
    Icarus runs the RTL with zero delay. At the rising edge clk changes first,
