@@ -70,6 +70,13 @@ foreach mode 0 1
   let gain_low = gain[0]
   set transimpedance_ohm = "$&gain_low"
 
+  * keep the response for the datasheet
+  if $mode = 0
+    wrdata response_wide.txt gain
+  else
+    wrdata response_lownoise.txt gain
+  end
+
   * voltage injection at Y
   alter @iinp[acmag] = 0
   alter @iinn[acmag] = 0
