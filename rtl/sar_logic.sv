@@ -81,22 +81,25 @@ module sar_logic (
     end
 
     // Set latches of the decisions
-    // The comparator's outputs are both low while it resets and it decides while clk is low, so a latch
-    // may set only while clk is low. This keeps a decision from reaching the next pointer at the rising edge.
+    // Each latch is transparent while clk is low and holds itself through its own output, so a
+    // decision sets it and the comparator's reset after the rising edge cannot clear it. The
+    // comparator and the pointer enter the data pin, never the gate, so that timing analysis follows
+    // cmpp and cmpn through the latch to dacp and dacn.
     for (genvar bit_index = 0; bit_index < DECISIONS; bit_index++) begin : decision
-        wire window = pointer[bit_index] & ~clk;
+        wire set_p = pointer[bit_index] & cmpp & ~bitn[bit_index];
+        wire set_n = pointer[bit_index] & cmpn & ~bitp[bit_index];
 
         always_latch
-            if (clear)                                  bitp[bit_index] = 1'b0;
-            else if (window & cmpp & ~bitn[bit_index]) bitp[bit_index] = 1'b1;
+            if (!clk) bitp[bit_index] = ~clear & (bitp[bit_index] | set_p);
 
         always_latch
-            if (clear)                                  bitn[bit_index] = 1'b0;
-            else if (window & cmpn & ~bitp[bit_index]) bitn[bit_index] = 1'b1;
+            if (!clk) bitn[bit_index] = ~clear & (bitn[bit_index] | set_n);
     end
 
     // Lower the higher side's capacitor
-    assign dacp = bitp[7:1];
-    assign dacn = bitn[7:1];
+    // The latches clear at the next low phase, so gate the outputs with clear to release the DAC at the
+    // edge that starts tracking.
+    assign dacp = bitp[7:1] & ~{7{clear}};
+    assign dacn = bitn[7:1] & ~{7{clear}};
 
 endmodule
