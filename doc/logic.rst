@@ -4,10 +4,12 @@ SAR logic
 sar_logic (``rtl/sar_logic.sv``) runs the frame of the converter from the
 rising edges of clk: it tracks, holds, points at one capacitor after the
 other while the comparator decides, and reads the code at the end of the
-frame. The decisions themselves do not pass a clocked register. The first of
-the comparator's return-to-zero outputs (cmpp, cmpn) to rise while the
-pointer is at capacitor k and clk is low sets a latch, and that latch drives
-the bottom plates of group k directly. The code is read from the same latches,
+frame. The decisions themselves do not pass a clocked register. Each
+capacitor has a latch on each side, transparent while clk is low, that holds
+itself through its own output. The first of the comparator's return-to-zero
+outputs (cmpp, cmpn) to rise while the pointer is at capacitor k sets one of
+the two latches of k, which locks out the other, and that latch drives the
+bottom plates of group k directly. The code is read from the same latches,
 so the code and the DAC cannot disagree.
 
 Frame
@@ -55,13 +57,14 @@ hold          1      0                           sampler open (0) or holding (1)
 cmp_en        1      0                           comparator clock enabled while holding
 data          8      0                           code of the last frame, offset binary
 valid         1      0                           high for one clock when data is updated
-bitp, bitn    8, 8   cleared by clear            decision latches of the P and N sides
+bitp, bitn    8, 8   next low half of clk        decision latches of the P and N sides
 ============  =====  ==========================  ==========================================
 
 dacp[k] and dacn[k] are bitp[k + 1] and bitn[k + 1]. dacp[k] = 1 switches
 group k of the P side from vdd to vss, which lowers topp, so a decision for
-the P side is taken as a 1 of the code. rst_n clears every register at once,
-whatever the clock.
+the P side is taken as a 1 of the code. While clear is high, dacp and dacn
+are held at 0 and the latches clear in the next low half of clk. rst_n clears
+every other register at once, whatever the clock.
 
 Logic bench
 -----------
@@ -101,9 +104,6 @@ File                Seed  Contents
 ``model_slow.txt``  12    the same with 1.85 and 1.8 ns for half an LSB, so that many decisions near a threshold miss their window
 ==================  ====  ===================================================
 
-Note that the bench cannot catch a lockout taken from the wrong side, because
-the model never raises both comparator outputs in one decision.
-
 Reset test
 ----------
 
@@ -142,8 +142,8 @@ logic.unknown_outputs   output bits x or z after a reset                  0     
 ======================  ================================================  =============  ======
 
 The results come from ``signoff sim signoff/diosar.toml logic --corner tt``
-on commit db9c92a (model). The reset test took 2.4 CPU seconds and the two
-runs of the logic bench 7.1 and 6.3, and the whole command about 19.
+on commit 914187b (model). The reset test took 2.8 CPU seconds and the two
+runs of the logic bench 6.8 and 6.7, and the whole command about 19.
 
 Planted fault
 -------------
@@ -151,16 +151,16 @@ Planted fault
 The fault ``logic_code_from_n_latches`` (``tests/faults/``) reads the code as
 the inverse of the N-side latches. The two agree unless a decision is lost,
 so it moves only the codes of conversions with a late decision. On a patched
-copy of commit db9c92a the same command gave 902 failures (27 with
+copy of commit 914187b the same command gave 902 failures (27 with
 ``model.txt`` and 875 with ``model_slow.txt``).
 
 Other slips of the RTL were run through the same command with ``--rtl`` on
-that commit, and each was caught except the lockout:
+that commit:
 
 ======================================================  ========
 Edit of ``rtl/sar_logic.sv``                            Failures
 ======================================================  ========
-window of the latches on clk instead of its inverse     1179
+latches transparent while clk is high                   0
 pointer shifted up instead of down                      2989
 mode taken after one flip-flop                          131
 valid also at the end of the priming frame              28
@@ -168,3 +168,11 @@ hold raised one clock late                              3091
 mode of the frame after reset taken from the mode pin   234
 lockout of each latch taken from its own side           0
 ======================================================  ========
+
+Two of them pass, and the bench cannot catch either. The model never raises
+both comparator outputs in one decision, so the lockout never acts. A latch
+that is transparent while clk is high still sees the decision at the instant
+of the rising edge, because Icarus clears the comparator outputs and moves
+the pointer later in the same time step, and the model takes the DAC state
+only at the next falling edge. That slip is a matter of timing, which the
+flow's analysis covers.

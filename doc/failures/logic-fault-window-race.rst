@@ -21,3 +21,7 @@ Fix
    (``logic_code_from_n_latches``), which the bench catches through the late
    decisions of both parameter files. The window fault stays in the table of
    slips in the logic note, with its count.
+
+   With the later latches, which are transparent while clk is low and hold
+   themselves through their own output, the same slip passes the bench
+   entirely, for the reason given in the logic note.
