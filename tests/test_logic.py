@@ -21,12 +21,12 @@ def ideal_code(held):
     return min(255, max(0, math.floor(held / LSB) + 128))
 
 
-def run(lengths, mode_from=None, reset_clocks=2, codes=None):
+def run(lengths, mode_from=None, reset_clocks=2, codes=None, voltages=HELD):
     """Records of reset and then frames of the given lengths, the first a priming frame."""
     records = [Record(int(edge == 0), 0, 0, 0, 0, 0, 0.0) for edge in range(reset_clocks)]
     edge, data = 0, 0
     for index, length in enumerate(lengths):
-        held = HELD[index % len(HELD)]
+        held = voltages[index % len(voltages)]
         for step in range(1, length + 1):
             edge += 1
             valid = int(step == length and index > 0)
@@ -232,3 +232,22 @@ def test_reset_test_finds_an_unreset_register(tmp_path):
     unreset.write_text(source.replace("            data       <= '0;\n", ""))
     assert logic.run_reset_test(tmp_path, unreset, logic.RESET_SEED).unknown > 0
     assert logic.run_reset_test(tmp_path, logic.RTL, logic.RESET_SEED).unknown == 0
+
+
+def test_results_add_in_either_order():
+    wide = logic.evaluate(run([10, 10, 10], voltages=(0.0, -0.3011, 0.1)), ideal())
+    lownoise = logic.evaluate(run([10, 40, 40], mode_from=1, voltages=(0.0, 0.2, 0.4987)), ideal())
+    assert (wide.lowest, wide.highest, lownoise.lowest, lownoise.highest) == (50, 153, 179, 255)
+    for first, second in ((wide, lownoise), (lownoise, wide)):
+        total = logic.Result()
+        total.add(first)
+        total.add(second)
+        assert total.checked == {0: 2, 1: 2}
+        assert (total.lowest, total.highest) == (50, 255)
+
+
+def test_full_scale_current_spans_the_p_side():
+    parameters = {f"weight_p{group}_v": LSB * 2**group for group in range(7)} | {"gain_wide_ohm": 50e3}
+    assert logic.full_scale_current(parameters) == pytest.approx(0.5 / 50e3)
+    with pytest.raises(LogicBenchError):
+        logic.full_scale_current({"gain_wide_ohm": 50e3})
