@@ -86,6 +86,12 @@ crossed: packages all
 clean:
 	rm -rf $(BUILD)
 
+# Run the logic bench and the reset test in Icarus
+.PHONY: logic
+
+logic:
+	$(PYTHON) -m diosar.logic --folder $(BUILD)/logic
+
 # Real-number model
 .PHONY: model demo model-parameters
 MODEL_SOURCES := rtl/sar_logic.sv model/diosar_model.sv model/model_tb.sv
