@@ -258,7 +258,7 @@ def parameters(vdd, filters, channel, comparator):
     values["vos_cm_v"] = 0.42 * vdd
     values["vos_low_v"] = comparator["vos_low_v"]
     values["vos_low_cm_v"] = 0.42 * vdd - vdd / 4.8
-    values["noise_wide_v"] = channel["channel_wide_mv"] / 1000
+    values["noise_v"] = channel["channel_wide_mv"] / 1000
     values["noise_lownoise_v"] = channel["channel_lownoise_mv"] / 1000
     values["noise_cmp_v"] = comparator["noise_cmp_v"]
     values["noise_cmp_low_v"] = comparator["noise_cmp_low_v"]

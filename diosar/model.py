@@ -20,8 +20,11 @@ NAMES = (["vdd_v"]
             for key, unit in (("gain", "_ohm"), ("f0", "_hz"), ("q", ""), ("pole", "_hz"), ("k3", "_per_v2"))]
          + ["track_memory_wide", "track_memory_lownoise", "sample_delay_s", "cm_v"]
          + [f"weight_{side}{group}_v" for side in SIDES for group in range(GROUPS - 1, -1, -1)]
-         + ["vos_v", "vos_cm_v", "vos_low_v", "vos_low_cm_v", "noise_wide_v", "noise_lownoise_v", "noise_cmp_v", "noise_cmp_low_v",
+         + ["vos_v", "vos_cm_v", "vos_low_v", "vos_low_cm_v", "noise_v", "noise_lownoise_v", "noise_cmp_v", "noise_cmp_low_v",
             "tdec_s", "tdec_low_s", "tdec_strong_s", "drive_small_v", "drive_strong_v"])
+
+# The low-noise mode's sampled noise may be left out, and is then the wide mode's
+OPTIONAL = {"noise_lownoise_v": "noise_v"}
 
 CLOCK_HZ = 250e6
 FRAME_CLOCKS = {"wide": 10, "lownoise": 40}
@@ -58,8 +61,10 @@ def read_parameters(path):
         if len(words) != 2 or name not in NAMES or name in values:
             raise BenchDataError(f"{path} has an unexpected line: {line}")
         values[name] = value
-    if missing := [name for name in NAMES if name not in values]:
+    if missing := [name for name in NAMES if name not in values and name not in OPTIONAL]:
         raise BenchDataError(f"{path} lacks {', '.join(missing)}")
+    for name, default in OPTIONAL.items():
+        values.setdefault(name, values[default])
     return values
 
 
@@ -168,7 +173,7 @@ def print_parameters(values, filters=None):
             print(f"weight_{side}{group} = {values[f'weight_{side}{group}_v'] / lsb:.4f}")
     print(f"vos_mv = {values['vos_v'] * 1e3:.3f}")
     print(f"vos_low_mv = {values['vos_low_v'] * 1e3:.3f}")
-    print(f"noise_mv = {values['noise_wide_v'] * 1e3:.4f}")
+    print(f"noise_mv = {values['noise_v'] * 1e3:.4f}")
     print(f"noise_lownoise_mv = {values['noise_lownoise_v'] * 1e3:.4f}")
     print(f"noise_cmp_mv = {values['noise_cmp_v'] * 1e3:.4f}")
     print(f"noise_cmp_low_mv = {values['noise_cmp_low_v'] * 1e3:.4f}")

@@ -73,7 +73,7 @@ module diosar_model (
     real memory_wide, memory_lownoise, sample_delay, cm;
     real weight_p[GROUPS], weight_n[GROUPS];
     real vos, vos_cm, vos_low, vos_low_cm;
-    real noise_wide, noise_lownoise, noise_cmp, noise_cmp_low;
+    real noise_wide, noise_lownoise = -1.0, noise_cmp, noise_cmp_low;
     real tdec, tdec_low, tdec_strong, drive_small, drive_strong;
 
     real step = 0.5;
@@ -121,8 +121,7 @@ module diosar_model (
         else if (name == "vos_cm_v") vos_cm = value;
         else if (name == "vos_low_v") vos_low = value;
         else if (name == "vos_low_cm_v") vos_low_cm = value;
-        else if (name == "noise_wide_v") noise_wide = value;
-        else if (name == "noise_lownoise_v") noise_lownoise = value;
+        else if (name == "noise_v") noise_wide = value;
         else if (name == "noise_cmp_v") noise_cmp = value;
         else if (name == "noise_cmp_low_v") noise_cmp_low = value;
         else if (name == "tdec_s") tdec = value * 1e9;
@@ -151,13 +150,19 @@ module diosar_model (
                 continue;
             if ($sscanf(line, "%s %f", name, value) != 2)
                 $fatal(1, "diosar_model: unreadable line in %0s: %0s", path, line);
-            if (!assign_parameter(name, value))
+            // Take the low-noise mode's sampled noise where the file gives it, and the wide mode's otherwise
+            if (name == "noise_lownoise_v")
+                noise_lownoise = value;
+            else if (!assign_parameter(name, value))
                 $fatal(1, "diosar_model: unknown parameter %0s in %0s", name, path);
-            found = found + 1;
+            else
+                found = found + 1;
         end
         $fclose(file);
-        if (found != 42)
-            $fatal(1, "diosar_model: %0s holds %0d parameters, not 42", path, found);
+        if (found != 41)
+            $fatal(1, "diosar_model: %0s holds %0d parameters, not 41", path, found);
+        if (noise_lownoise < 0.0)
+            noise_lownoise = noise_wide;
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
         if ($test$plusargs("noise=0"))

@@ -170,7 +170,7 @@ def test_ideal_tone_reaches_quantisation_limit(tmp_path):
 
 
 def test_noise_lowers_the_sndr(tmp_path):
-    path = edited(tmp_path, {"noise_wide_v": 2 * LSB})
+    path = edited(tmp_path, {"noise_v": 2 * LSB})
     ratio, _, _, _ = model.sndr_of(path, "wide", folder=tmp_path)
     quiet, _, _, _ = model.sndr_of(path, "wide", noise=False, folder=tmp_path)
     print(f"sndr {ratio:.2f} dB with noise, {quiet:.2f} dB without")
