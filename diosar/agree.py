@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from .blocks import ROOT, Point, measure, simulate
-from .model import CLOCK_HZ, FRAME_CLOCKS, commit, compile_model, convert, tone, write_parameters
+from .model import commit, compile_model, convert, tone, write_parameters
 from .waveforms import BenchDataError, read_table
 
 LEVELS = 12
