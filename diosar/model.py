@@ -88,9 +88,9 @@ def convert(parameter_file, mode="wide", tone_hz=None, amplitude_a=None, levels_
     if (tone_hz is None) == (levels_a is None):
         raise ValueError("give either a tone or DC levels")
     with tempfile.TemporaryDirectory() as scratch:
-        work = Path(folder or scratch)
+        work = Path(folder or scratch).resolve()
         work.mkdir(parents=True, exist_ok=True)
-        image = image or compile_model(work)
+        image = Path(image).resolve() if image else compile_model(work)
         codes = work / f"codes_{mode if levels_a is None else 'dc'}.txt"
         arguments = ["vvp", "-n", str(image), f"+params={Path(parameter_file).resolve()}", f"+seed={seed}", f"+codes={codes}"]
         if not noise:

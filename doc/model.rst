@@ -4,7 +4,9 @@ Model
 The model is a real-number description of the analog channel in
 SystemVerilog (``model/diosar_model.sv``). It is driven by the SAR logic of
 ``rtl/sar_logic.sv`` in Icarus, as the transistors are in ngspice, and every
-number in it comes from block runs at one corner and mismatch sample.
+number in it comes from block runs at one corner and mismatch sample. Its
+records are long enough for a spectrum, which the channel on transistors
+cannot afford.
 
 Equations
 ---------
@@ -27,9 +29,10 @@ Each side then passes a static odd curvature
    y = x - k_3 x^3, \qquad k_3 = \frac{4\,h_3}{F^2 (1 + 3 h_3)^3}
 
 where h_3 is the measured third harmonic as a fraction of the fundamental
-and F the fundamental of one side (half the differential) in that run. The model
-discretises both sections with the bilinear transform at a 0.5 ns step, and
-the input current is read every 0.5 ns.
+and F the fundamental of one side (half the differential) in that run. The
+sign of k_3 is taken as compressive. The model discretises both sections
+with the bilinear transform at a 0.5 ns step, and the input current is read
+every 0.5 ns.
 
 At the rising edge of hold, delayed by the sampling delay, the held
 differential voltage is
@@ -38,9 +41,9 @@ differential voltage is
 
    v_h[n] = (1 - a)\, y_d[n] + a\, v_h[n-1] + \sigma_s\, g_n
 
-where y_d is the differential filter output, a the track memory of that
-mode, σ_s the sampled noise and g_n a standard normal number. The top plates
-then carry
+where y_d is the differential filter output, interpolated between the last
+two steps, a the track memory of that mode, σ_s the sampled noise of that
+mode and g_n a standard normal number. The top plates then carry
 
 .. math::
 
@@ -49,9 +52,9 @@ then carry
    v_{cm} = V_{cm} - \tfrac{1}{2} \sum_k (d_{p,k} W_{p,k} + d_{n,k} W_{n,k})
 
 with W the differential step of each group in volts. At each falling edge of
-clk while cmp_en is high the comparator compares v_top with its offset
-and adds its noise, both interpolated linearly in v_cm between the sampled
-and the lowest common mode and held at the ends. The winning output rises a
+clk while cmp_en is high, the comparator compares v_top with its offset and
+adds its noise, both interpolated linearly in v_cm between the sampled and
+the lowest common mode and held at the ends. The winning output rises a
 decision time after the falling edge,
 
 .. math::
@@ -59,8 +62,8 @@ decision time after the falling edge,
    t_d = t_{1/2}(v_{cm}) + \tau \ln \frac{v_{1/2}}{|v|}, \qquad
    \tau = \frac{t_{1/2} - t_{strong}}{\ln (v_{strong}/v_{1/2})}
 
-which stops falling at the strong overdrive. A decision that would come
-after the next rising edge of clk is dropped, so both outputs stay low. Both
+which stops falling at the strong drive. A decision that would come after
+the next rising edge of clk is dropped, so both outputs stay low. Both
 outputs return low at every rising edge.
 
 Interface
@@ -104,7 +107,7 @@ Interface
    * - vheld
      - output
      - real
-     - differential voltage held at the last hold edge (V)
+     - differential voltage held at the last hold edge (V), noise and memory included
 
 The task ``settle`` brings both filter sides and the sampler to the DC
 solution of the present input, as an operating point does in ngspice.
@@ -113,43 +116,139 @@ You give the parameters in a plain text file of ``name value`` lines, in SI
 units, named by ``+params=FILE``. Lines that begin with ``#`` are comments.
 The model stops with an error when the file is missing, when a line cannot
 be read or names an unknown parameter, and when it does not hold all 41
-parameters. ``+seed=N`` seeds the noise (1 by default), and ``+noise=0``
-turns both noise sources off.
+required parameters. ``noise_lownoise_v`` may be left out, and the wide
+mode's ``noise_v`` is then used in both modes. ``+seed=N`` seeds the noise
+(1 by default), and ``+noise=0`` turns both noise sources off.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Description
+     - Block run
    * - vdd_v
      - supply
+     - corner
    * - gain_wide_ohm, f0_wide_hz, q_wide, pole_wide_hz
      - R_T, f0, Q and the output pole in wide mode
+     - filter
    * - k3_wide_per_v2
      - curvature of one side in wide mode
+     - filter
    * - gain_lownoise_ohm ... k3_lownoise_per_v2
      - the same in low-noise mode
+     - filter
    * - track_memory_wide, track_memory_lownoise
      - a of each mode
+     - channel
    * - sample_delay_s
      - from the rising edge of hold to the sampling instant
+     - channel, comparator
    * - cm_v
      - common mode of the held top plates
+     - channel
    * - weight_p6_v ... weight_p0_v, weight_n6_v ... weight_n0_v
      - differential step of each group
+     - channel
    * - vos_v, vos_cm_v, vos_low_v, vos_low_cm_v
      - comparator offset at the sampled and at the lowest common mode, and those common modes
-   * - noise_v
-     - rms noise of the held differential voltage
+     - comparator
+   * - noise_v, noise_lownoise_v
+     - rms noise of the held differential voltage in each mode
+     - channel
    * - noise_cmp_v, noise_cmp_low_v
      - rms comparator noise at the two common modes
+     - comparator
    * - tdec_s, tdec_low_s
      - decision time at drive_small_v beyond the offset, at the two common modes
+     - comparator
    * - tdec_strong_s, drive_small_v, drive_strong_v
      - decision time at drive_strong_v at the sampled common mode, and both drives
+     - comparator
 
 The testbench ``model/model_tb.sv`` runs the model with ``sar_logic`` on a
 250 MHz clock and writes each valid code with its held voltage. It converts
 a tone (``+tone_hz``, ``+amplitude_a`` as the peak differential current,
 ``+conversions``, ``+skip``, ``+mode``) or a list of DC currents
-(``+levels=FILE``), each from its own settled start after a reset.
+(``+levels=FILE``), each from its own settled start after a reset. The
+first rising edge comes 2 ns after the start, as in the decks of the channel.
+From Python, ``diosar.model.convert`` runs either and returns the codes and
+held voltages, and ``diosar.model.sndr_of`` converts the -1 dBFS tone of a
+mode and returns its SNDR.
+
+Block runs
+----------
+
+The model bench (``python3 -m diosar.model bench``, a command bench of
+``signoff/diosar.toml``) runs three decks of ``benches/model/`` through the
+header and the cells that signoff gives it, writes ``model_parameters.txt``
+beside the run, and converts 1024 conversions of a coherent -1 dBFS tone in
+each mode (123 cycles at 25 MS/s, 3.003 MHz, and 131 cycles at 6.25 MS/s,
+0.800 MHz). The tone is set against the full scale of the measured weights
+(256 mean unit steps), through the fitted filter and the track memory.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - What it gives
+   * - filter.sp
+     - bias and both biquads, the sampler tracking and the DAC as load
+     - AC of both modes (20 points a decade), fitted up to twice the -3 dB
+       corner, and one period of a -1 dBFS tone after one period of
+       settling in each mode, for HD3
+   * - channel.sp
+     - filter, sampler, DAC and comparator in reset, in wide mode
+     - an 8 ns track from settled top plates, the fourteen group steps in
+       hold, and a second 8 ns track that starts one P group-6 step away
+       from the filter output, which gives the track memory as the part of
+       that step that is left. Then the .noise of the top plates in track
+       in both modes, with the boosted gates held at their tracking voltage
+   * - comparator.sp
+     - comparator and clkgen on held top plates
+     - a 9-step search of the trip point at 0.42·vdd and 0.21·vdd, the
+       decision time for vdd/614 beyond the offset at both, and for 16
+       times that at 0.42·vdd, the delay of clk_logic, and the .noise of the
+       integration phase at both
+
+The low-noise track is 16 times longer than the wide one, and its memory is
+taken as a^16. The sampling delay adds the delay of clk_logic, the 0.6 ns
+output delay of the logic's d_cosim instance and the 35 ps of its bridges,
+none of which Icarus simulates, to the measured delay from hold to the
+boosted gate halfway down.
+
+Agreement
+---------
+
+The agreement bench (``python3 -m diosar.agree``) measures the parameters in
+the same way at the nominal sample, and then converts on both the whole
+channel (``benches/model/agree.sp``, with the assembly and the logic in
+d_cosim, as ``benches/dc.sp``) and the model:
+
+* the twelve DC levels of the dc bench, -0.8 to 0.8 of half the full scale
+  through the fitted transresistance, each its own run from the operating
+  point with the first valid code read,
+* a wide-mode tone at -1 dBFS near 3 MHz from the operating point at zero
+  input, with 8 valid codes after the priming frame.
+
+It prints agree.code_error_lsb, the largest code difference at the DC levels
+(the specification's model_agreement), and agree.tone_rms_lsb, the rms code
+difference on the tone (agree_tone, at most 1 LSB).
+
+Commands
+--------
+
+.. code-block:: sh
+
+   signoff sim signoff/diosar.toml model --corner ss --at temp=85 -j 2
+   signoff sim signoff/diosar.toml agree --corner tt
+   make demo
+   make model-parameters
+
+``make demo`` converts the wide-mode tone on the model with
+``model/parameters_tt.txt`` and writes the spectrum to
+``build/demo/model_spectrum.png`` in a few seconds. ``make
+model-parameters`` writes that file again from the model bench at tt on the
+nominal sample. The transistor tone that ``make demo`` ran before is now
+``make tone``.

@@ -212,3 +212,24 @@ def test_codes_are_read_after_each_valid_edge(tmp_path):
     assert list(agree.read_codes(path, 2)) == [17, 201]
     with pytest.raises(BenchDataError):
         agree.read_codes(path, 3)
+
+
+# Block run logs
+
+def test_figures_are_read_from_a_log():
+    text = "boost_p = 1.05\nmemory = 1.9e-01\nnoise_cmp_v = 0.00036\n"
+    assert blocks.figures(text, ["memory", "noise_cmp_v"]) == {"memory": 0.19, "noise_cmp_v": 0.00036}
+
+
+def test_missing_or_garbled_figure_fails():
+    with pytest.raises(BenchDataError, match="tdec_s"):
+        blocks.figures("vos_v = 0.001\n", ["vos_v", "tdec_s"])
+    with pytest.raises(BenchDataError, match="vos_v"):
+        blocks.figures("vos_v = nan\n", ["vos_v"])
+
+
+def test_records_without_a_mode_fail(tmp_path):
+    path = tmp_path / "filter_records.txt"
+    path.write_text("mode tone_hz start_s periods\nwide 3e6 3.3e-7 1\n")
+    with pytest.raises(BenchDataError, match="lownoise"):
+        blocks.read_records(path)
