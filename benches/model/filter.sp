@@ -1,14 +1,15 @@
 model block run: filter response and third harmonic, both modes
 
-.param lownoise=0 amplitude=1u tone=3e6
+.param lownoise=0 amplitude=1u tone=3e6 held=0
 .csparam full_scale={vdd/1.2}
 
 * supplies and logic levels
 vvdd vdd 0 {vdd}
 vmode mode 0 {lownoise*vdd}
 
-* One hold phase charges the bootstrap capacitors, then the sampler tracks from 35 ns on
-vhold hold_src 0 pwl(0 0 5n 0 5.05n {vdd} 35n {vdd} 35.05n 0)
+* One hold phase charges the bootstrap capacitors, then the sampler tracks from 35 ns on. The AC run
+* holds throughout, because the filter drives the DAC only during the short track.
+vhold hold_src 0 pwl(0 {held*vdd} 5n {held*vdd} 5.05n {vdd} 35n {vdd} 35.05n 0)
 rhold hold_src hold 1k
 
 * PTAT reference into the ibias pin
@@ -63,13 +64,21 @@ foreach mode 0 1
   alterparam lownoise = $mode
   reset
 
-  * differential response for the pole fit
+  * differential response for the pole fit, with the sampler holding
+  alterparam held = 1
+  reset
   op
   ac dec 20 100k 300meg
   let response = v(outp) - v(outn)
   let response_real = real(response)
   let response_imag = imag(response)
   wrdata $response_file response_real response_imag
+  destroy all
+
+  * gain at the tone with the sampler tracking
+  alterparam held = 0
+  reset
+  op
   ac lin 1 $tone $tone
   let gain_tone = mean(abs(v(outp)-v(outn)))
   set gain_tone = $&gain_tone
