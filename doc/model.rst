@@ -252,3 +252,161 @@ Commands
 model-parameters`` writes that file again from the model bench at tt on the
 nominal sample. The transistor tone that ``make demo`` ran before is now
 ``make tone``.
+
+Results
+-------
+
+The block figures of the model bench at tt on the nominal sample agree with
+the benches that they shorten. The model bench ran at 27 C
+(``make model-parameters`` on commit 53f4172, with the filter fitted while
+tracking, as the filter bench measures it), and the benches at 0 and 85 C
+(``signoff sim signoff/diosar.toml filter distortion noise offset --corner
+tt --samples 0`` on the same commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - model bench, 27 C
+     - block bench, 0 C
+     - block bench, 85 C
+   * - f-3dB wide, low-noise (MHz)
+     - 9.354, 2.418
+     - 9.380, 2.425
+     - 9.375, 2.404
+   * - HD3 wide, low-noise (dB)
+     - 50.42, 50.49
+     - 50.66, 50.45
+     - 48.15, 48.85
+   * - noise of the channel in track, wide (mV)
+     - 0.663
+     - 0.638
+     - 0.715
+   * - comparator noise at 0.42·vdd, 0.21·vdd (mV)
+     - 0.356, 0.361
+     - 0.338, 0.344
+     - 0.399, 0.396
+   * - decision time at 0.42·vdd, 0.21·vdd (ps)
+     - 870.0, 824.9
+     - 866.2, 822.1 (offset bench, 27 C)
+     -
+   * - offset at both common modes (mV)
+     - -0.059, -0.059
+     - 0.059, 0.059 (offset bench, 27 C)
+     -
+
+The offset searches end one step (0.117 mV) apart, because the nominal
+offset sits on a step boundary and the model bench's search runs with a
+20 ps step limit. The group weights on the nominal sample (weight_p6 63.85,
+weight_n0 0.979 LSB) lie within one standard deviation of the cdac bench's
+means over 20 samples. The low-noise mode's sampled noise is 0.386 mV, which
+the noise bench does not measure. The track memory is 0.193 at tt, 0.218 at
+ss and 0.169 at ff (0 C).
+
+SNDR of the model for samples 1 and 2 at each corner and both ends of the
+temperature range (``signoff sim signoff/diosar.toml model --corner CORNER
+--samples 2`` on commit 1f22a41, with the filter fitted while tracking):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wide, 0 C
+     - wide, 85 C
+     - low-noise, 0 C
+     - low-noise, 85 C
+     - filter HD3 wide, 85 C
+   * - tt
+     - 45.35, 45.54
+     - 44.35, 44.36
+     - 45.58, 45.92
+     - 44.36, 44.89
+     - 47.55, 47.82
+   * - ss
+     - 44.92, 44.97
+     - 42.13, 42.28
+     - 37.17, 45.62
+     - 43.23, 43.42
+     - 44.96, 45.34
+   * - ff
+     - 45.45, 45.59
+     - 44.57, 44.46
+     - 45.70, 45.59
+     - 44.80, 44.82
+     - 48.41, 48.45
+
+Both SNDR rows are missed. The filter's third harmonic (about 50 dB at 0 C
+and 45 to 48 dB at 85 C) limits every point, as the filter's own HD3 rows
+show. The quantisation (1.12 mV rms) and the noise (0.64 to 0.72 mV sampled,
+0.31 to 0.43 mV in the comparator) would allow about 47 dB.
+
+The low-noise record of sample 1 at ss and 0 C holds one conversion 33 codes
+below the held voltage's own code (31 instead of 64). Its decision for bit 6
+fell on a residue of a few tens of µV, which at ss (1.56 ns for half an LSB,
+τ about 100 ps) decides after the next rising edge, and was dropped. Both
+latches of that bit then stay clear, so neither group 5 switches. The later
+decisions resolve the residue without the N group that a 0 would have
+switched, and the code ends half the lost bit's weight away, not at the
+neighbouring code. One such conversion in 1024 costs 8 dB here.
+
+Agreement
+~~~~~~~~~
+
+``signoff sim signoff/diosar.toml agree --corner tt`` on commit 53f4172 gave
+agree.code_error_lsb = 1 and agree.tone_rms_lsb = 4.49 LSB, with the pole
+fit of the tracking sampler (``failures/model-agree-tone-phase``). The
+twelve levels were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+   * - transistors
+     - 26
+     - 44
+     - 63
+     - 81
+     - 100
+     - 118
+     - 137
+     - 155
+     - 174
+     - 192
+     - 211
+     - 229
+   * - model
+     - 26
+     - 44
+     - 62
+     - 81
+     - 99
+     - 118
+     - 137
+     - 156
+     - 175
+     - 193
+     - 212
+     - 230
+
+The model's slope is about 0.8% steeper than the transistors'. The run took
+1425 CPU seconds, over its budget of 10 minutes
+(``failures/model-agree-runtime``).
+
+Run time
+~~~~~~~~
+
+One run of the model bench takes about 65 CPU seconds: 22 s for the filter
+deck, 12 s for the channel deck, 14 s for the comparator deck and 12 s for
+both records in Icarus (2.8 s wide, 9.1 s low-noise).

@@ -238,11 +238,12 @@ module diosar_model (
     endtask
 
     // Sample with the track memory of the previous sample, and the sampled noise
+    // The output is extrapolated from the last two steps, because the sampling instant follows the last step.
     always @(posedge hold) begin : sample
         real share, output_now, memory;
         #(sample_delay);
         share = ($realtime - update_time) / step;
-        output_now = (outp_last - outn_last) + share * ((outp - outn) - (outp_last - outn_last));
+        output_now = (outp - outn) + share * ((outp - outn) - (outp_last - outn_last));
         memory = mode ? memory_lownoise : memory_wide;
         vheld = (1.0 - memory) * output_now + memory * previous + noise_scale * (mode ? noise_lownoise : noise_wide) * gaussian();
         previous = vheld;

@@ -41,8 +41,9 @@ module model_tb;
     always #(PERIOD / 2.0) clk = ~clk;
 
     // Tone, updated between the filter's steps
+    // Give the value at the filter's next step, half a step later, so that the filter adds no delay.
     always #(INPUT_STEP) if (tone_hz > 0.0)
-        iin = amplitude * $sin(2.0 * 3.141592653589793 * tone_hz * $realtime * 1e-9);
+        iin = amplitude * $sin(2.0 * 3.141592653589793 * tone_hz * ($realtime + INPUT_STEP / 2.0) * 1e-9);
 
     // Record each valid code with its held voltage
     always @(posedge clk) if (valid) begin
