@@ -352,10 +352,12 @@ neighbouring code. One such conversion in 1024 costs 8 dB here.
 Agreement
 ~~~~~~~~~
 
-``signoff sim signoff/diosar.toml agree --corner tt`` on commit 53f4172 gave
-agree.code_error_lsb = 1 and agree.tone_rms_lsb = 4.49 LSB, with the pole
-fit of the tracking sampler (``failures/model-agree-tone-phase``). The
-twelve levels were:
+``signoff sim signoff/diosar.toml agree --corner tt`` and ``--corner ss`` on
+commit 53f4172 met model_agreement at both corners (agree.code_error_lsb =
+1) and missed agree_tone with 4.49 LSB at tt and 5.09 LSB at ss. That model
+fitted the filter with the tracking sampler as load. The tone difference and
+the changes made since are in ``failures/model-agree-tone-phase``, and the
+tone row stays missed. The twelve levels were:
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +375,7 @@ twelve levels were:
      - 9
      - 10
      - 11
-   * - transistors
+   * - tt, transistors
      - 26
      - 44
      - 63
@@ -386,7 +388,7 @@ twelve levels were:
      - 192
      - 211
      - 229
-   * - model
+   * - tt, model
      - 26
      - 44
      - 62
@@ -399,14 +401,43 @@ twelve levels were:
      - 193
      - 212
      - 230
+   * - ss, transistors
+     - 27
+     - 45
+     - 63
+     - 82
+     - 100
+     - 118
+     - 137
+     - 155
+     - 173
+     - 192
+     - 210
+     - 228
+   * - ss, model
+     - 27
+     - 45
+     - 63
+     - 82
+     - 100
+     - 118
+     - 137
+     - 156
+     - 174
+     - 192
+     - 210
+     - 228
 
-The model's slope is about 0.8% steeper than the transistors'. The run took
-1425 CPU seconds, over its budget of 10 minutes
-(``failures/model-agree-runtime``).
+At tt the model's slope is about 0.8% steeper than the transistors'. The
+run at tt took 1425 CPU seconds, over its budget of 10 minutes
+(``failures/model-agree-runtime``). The ff corner was not run.
 
 Run time
 ~~~~~~~~
 
-One run of the model bench takes about 65 CPU seconds: 22 s for the filter
-deck, 12 s for the channel deck, 14 s for the comparator deck and 12 s for
-both records in Icarus (2.8 s wide, 9.1 s low-noise).
+One run of the model bench takes about 64 CPU seconds (63.3 s for ``make
+model-parameters`` on commit 73f1d0c, signoff included): about 22 s for the
+filter deck, 12 s for the channel deck, 14 s for the comparator deck and
+12 s for both records in Icarus. ``model/parameters_tt.txt`` comes from that
+run, which gave 45.74 dB in wide mode and 45.64 dB in low-noise mode at tt
+and 27 C.
