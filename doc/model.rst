@@ -261,7 +261,7 @@ the benches that they shorten. The model bench ran at 27 C
 (``make model-parameters`` on commit 53f4172, with the filter fitted while
 tracking, as the filter bench measures it), and the benches at 0 and 85 C
 (``signoff sim signoff/diosar.toml filter distortion noise offset --corner
-tt --samples 0`` on the same commit).
+tt --samples 0`` on commit e113534, whose block benches are those of 53f4172).
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,7 @@ ss and 0.169 at ff (0 C).
 
 SNDR of the model for samples 1 and 2 at each corner and both ends of the
 temperature range (``signoff sim signoff/diosar.toml model --corner CORNER
---samples 2`` on commit 1f22a41, with the filter fitted while tracking):
+--samples 2`` on commit 53f4172, with the filter fitted while tracking):
 
 .. list-table::
    :header-rows: 1
@@ -352,8 +352,8 @@ neighbouring code. One such conversion in 1024 costs 8 dB here.
 Agreement
 ~~~~~~~~~
 
-``signoff sim signoff/diosar.toml agree --corner tt`` and ``--corner ss`` on
-commit 53f4172 met model_agreement at both corners (agree.code_error_lsb =
+``signoff sim signoff/diosar.toml agree --corner tt`` on commit 1f22a41 and
+``--corner ss`` on commit 53f4172, whose model is the same, met model_agreement at both corners (agree.code_error_lsb =
 1) and missed agree_tone with 4.49 LSB at tt and 5.09 LSB at ss. That model
 fitted the filter with the tracking sampler as load. The tone difference and
 the changes made since are in ``failures/model-agree-tone-phase``, and the

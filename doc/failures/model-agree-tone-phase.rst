@@ -3,7 +3,7 @@ Model tone lagging the transistors
 
 Symptom
    The first agreement run at tt (``signoff sim signoff/diosar.toml agree
-   --corner tt`` on commit 53f4172) matched the twelve DC levels within
+   --corner tt`` on commit 1f22a41) matched the twelve DC levels within
    1 LSB, but the 8 tone codes differed by 4.49 LSB rms (transistors
    167 225 239 194 113 40 15 50, model 163 222 240 200 120 45 15 45). A
    sine fit of both gave the same amplitude (114.3 LSB) and a model that lags
