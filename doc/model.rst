@@ -356,8 +356,11 @@ Agreement
 ``--corner ss`` on commit 53f4172, whose model is the same, met model_agreement at both corners (agree.code_error_lsb =
 1) and missed agree_tone with 4.49 LSB at tt and 5.09 LSB at ss. That model
 fitted the filter with the tracking sampler as load. The tone difference and
-the changes made since are in ``failures/model-agree-tone-phase``, and the
-tone row stays missed. The twelve levels were:
+the changes made since are in ``failures/model-agree-tone-phase``. With the
+filter fitted while the sampler holds (commit 24e5fe1) the run at tt gave
+1.66 LSB, and the tone row stays missed. The current model, which also
+samples the filter at the exact instant, has not been through the whole
+agreement bench. The twelve levels were:
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,10 @@ Fix
    169 226 238 193 111 39 15 51, 1.27 LSB rms, with the model now sampling
    about 0.8 ns later than the transistors. The DC levels did not move. The
    third harmonic is still taken with the sampler tracking, as in the
-   distortion bench.
+   distortion bench. The whole agreement bench at tt on that commit
+   (24e5fe1) gave agree.tone_rms_lsb = 1.66 LSB (transistors
+   167 224 237 193 113 41 17 52, model 169 226 238 193 111 39 15 51) and
+   agree.code_error_lsb = 1.
 
    That model still held two timing errors of its own. The held sample was
    interpolated between the last two filter steps, which reads the output
