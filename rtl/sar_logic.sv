@@ -29,6 +29,8 @@ module sar_logic (
     /* verilator lint_off UNOPTFLAT */
     logic [7:0] bitp;
     logic [7:0] bitn;
+    logic [7:0] set_p;
+    logic [7:0] set_n;
     /* verilator lint_on UNOPTFLAT */
 
     // Synchronise mode
@@ -55,13 +57,15 @@ module sar_logic (
 
             if (count == last) begin
                 // Read the code from the latches and start tracking
+                // The LSB is decided in the half cycle before this edge, so take it at its latch's data
+                // pin to avoid the latch's own delay.
                 count      <= '0;
                 mode_frame <= mode_sync[1];
                 hold       <= 1'b0;
                 cmp_en     <= 1'b0;
                 pointer    <= '0;
                 clear      <= 1'b1;
-                data       <= bitp;
+                data       <= {bitp[7:1], bitp[0] | set_p[0]};
                 valid      <= primed;
                 primed     <= 1'b1;
             end else begin
@@ -84,16 +88,17 @@ module sar_logic (
     // Each latch is transparent while clk is low and holds itself through its own output, so a
     // decision sets it and the comparator's reset after the rising edge cannot clear it. The
     // comparator and the pointer enter the data pin, never the gate, so that timing analysis follows
-    // cmpp and cmpn through the latch to dacp and dacn.
+    // cmpp and cmpn through the latch to dacp and dacn. The pointer is zero whenever clear is high,
+    // so clear gates only the hold term and stays off the comparator's path.
     for (genvar bit_index = 0; bit_index < DECISIONS; bit_index++) begin : decision
-        wire set_p = pointer[bit_index] & cmpp & ~bitn[bit_index];
-        wire set_n = pointer[bit_index] & cmpn & ~bitp[bit_index];
+        assign set_p[bit_index] = pointer[bit_index] & cmpp & ~bitn[bit_index];
+        assign set_n[bit_index] = pointer[bit_index] & cmpn & ~bitp[bit_index];
 
         always_latch
-            if (!clk) bitp[bit_index] = ~clear & (bitp[bit_index] | set_p);
+            if (!clk) bitp[bit_index] = (bitp[bit_index] & ~clear) | set_p[bit_index];
 
         always_latch
-            if (!clk) bitn[bit_index] = ~clear & (bitn[bit_index] | set_n);
+            if (!clk) bitn[bit_index] = (bitn[bit_index] & ~clear) | set_n[bit_index];
     end
 
     // Lower the higher side's capacitor
