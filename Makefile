@@ -85,3 +85,8 @@ crossed: packages all
 
 clean:
 	rm -rf $(BUILD)
+
+# Place and route the logic through the stock flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py --work $(BUILD)/flow
