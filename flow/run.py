@@ -105,6 +105,12 @@ if {{$worst == ""}} {{
 }}
 puts "result dac_path slow $worst"
 
+# Time the clock to the other outputs
+foreach path_end [find_timing_paths -corner slow -path_delay max -to [get_ports {{hold cmp_en data[*] valid}}] -group_path_count 100 -endpoint_path_count 1] {{
+  set arrival [get_property [lindex [get_property $path_end points] end] arrival]
+  puts "output [get_full_name [get_property $path_end endpoint]] [format %.4f $arrival]"
+}}
+
 # Print the worst paths
 report_checks -corner slow -path_delay max -from [get_ports {{cmpp cmpn}}] -digits 3
 report_checks -corner slow -path_delay max -from $latches -to $dac_ports -digits 3
@@ -176,6 +182,8 @@ def read_timing(work, results):
                       f"endpoints, at {fields[5]}", flush=True)
         elif len(fields) == 6 and fields[0] == "path":
             print(f"cmp to {fields[1]} through {fields[2]}: {float(fields[5]):.3f} ns", flush=True)
+        elif len(fields) == 3 and fields[0] == "output":
+            print(f"clk to {fields[1]} at slow: {float(fields[2]):.3f} ns", flush=True)
 
     expected = [(check, corner) for check in ("setup", "hold") for corner in CORNERS] + [("dac_path", "slow")]
     missing = [f"{check} {corner}" for check, corner in expected if (check, corner) not in results_found]
