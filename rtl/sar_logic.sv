@@ -85,11 +85,9 @@ module sar_logic (
     end
 
     // Set latches of the decisions
-    // Each latch is transparent while clk is low and holds itself through its own output, so a
-    // decision sets it and the comparator's reset after the rising edge cannot clear it. The
-    // comparator and the pointer enter the data pin, never the gate, so that timing analysis follows
-    // cmpp and cmpn through the latch to dacp and dacn. The pointer is zero whenever clear is high,
-    // so clear gates only the hold term and stays off the comparator's path.
+    // Each latch is transparent while clk is low and holds itself through its own output. The comparator
+    // enters the data pin, never the gate, so that timing follows cmpp and cmpn through the latch to the
+    // DAC. clear needs to gate only the hold term, because the pointer is zero whenever clear is high.
     for (genvar bit_index = 0; bit_index < DECISIONS; bit_index++) begin : decision
         assign set_p[bit_index] = pointer[bit_index] & cmpp & ~bitn[bit_index];
         assign set_n[bit_index] = pointer[bit_index] & cmpn & ~bitp[bit_index];
