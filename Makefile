@@ -91,3 +91,8 @@ clean:
 
 logic:
 	$(PYTHON) -m diosar.logic --folder $(BUILD)/logic
+
+# Place and route the logic through the stock flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py --work $(BUILD)/flow
