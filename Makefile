@@ -92,6 +92,11 @@ clean:
 logic:
 	$(PYTHON) -m diosar.logic --folder $(BUILD)/logic
 
+# Place and route the logic through the stock flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py --work $(BUILD)/flow
+
 # Real-number model
 .PHONY: model demo model-parameters
 MODEL_SOURCES := rtl/sar_logic.sv model/diosar_model.sv model/model_tb.sv
