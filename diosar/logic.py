@@ -125,8 +125,8 @@ class Converter:
             decided = drive != 0.0 and self.in_time(abs(drive), level)
             lost += not decided
             code = (code << 1) | int(decided and drive > 0.0)
-            if decided and index < GROUPS:
-                (switched_p if drive > 0.0 else switched_n)[GROUPS - 1 - index] = True
+            if index < GROUPS:
+                (switched_p if decided and drive > 0.0 else switched_n)[GROUPS - 1 - index] = True
         return code, lost
 
     def code(self, held):

@@ -132,8 +132,10 @@ all paths        derate 0.95 early, 1.05 late    specification
 
 The comparator's input delay holds only for a half-LSB decision. A smaller
 residue decides later, and a decision too late for the window leaves both
-latches clear, which costs at most the neighbouring code. The slow input
-delay also applies at the fast corner.
+latches clear. The logic then lowers that capacitor's N side once the
+pointer has moved on, which the constraints hold to 1.2 ns after the rising
+edge, and the code lands at most one step away. The slow input delay also
+applies at the fast corner.
 
 The DAC outputs are launched by latches that open at the falling edge and
 are captured at the next rising edge, so the 1.2 ns beyond that edge is

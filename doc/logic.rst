@@ -31,7 +31,12 @@ track + 8                      10          40               last decision read, 
 The pointer selects decision k between the edge that points at it and the
 next edge, and its latch is open only in the low half of that clock. A
 decision that arrives after the next rising edge leaves both latches of that
-capacitor clear, so the DAC stays where it was and the bit reads 0. The eighth
+capacitor clear and the bit reads 0. Once the pointer has moved on, the N
+side of that capacitor is lowered as if the comparator had decided 0, because
+monotonic switching lowers one side at every decision and a capacitor left
+unswitched would offset every later decision by its weight. The later
+decisions then resolve the residue, and the code lands at most one step from
+that of a decision in time. The eighth
 decision (pointer bit 0) drives no capacitor and only sets bit 0 of the code.
 
 The mode input passes two flip-flops, and the value that they hold at the
@@ -142,7 +147,8 @@ logic.unknown_outputs   output bits x or z after a reset                  0     
 ======================  ================================================  =============  ======
 
 The results come from ``signoff sim signoff/diosar.toml logic --corner tt``
-on commit 914187b (model). The reset test took 2.8 CPU seconds and the two
+on commit 914187b (model), and the same figures again after the N side was
+lowered for late decisions (working tree of commit f3b2405 with that change). The reset test took 2.8 CPU seconds and the two
 runs of the logic bench 6.8 and 6.7, and the whole command about 19.
 
 Planted fault

@@ -347,7 +347,10 @@ fell on a residue of a few tens of µV, which at ss (1.56 ns for half an LSB,
 latches of that bit then stay clear, so neither group 5 switches. The later
 decisions resolve the residue without the N group that a 0 would have
 switched, and the code ends half the lost bit's weight away, not at the
-neighbouring code. One such conversion in 1024 costs 8 dB here.
+neighbouring code. One such conversion in 1024 costs 8 dB here. The logic
+now lowers the N side of a capacitor whose decision came too late
+(``doc/failures/logic-late-decision.rst``), and the figures of this section
+were made before that change.
 
 Agreement
 ~~~~~~~~~

@@ -48,6 +48,15 @@ set_false_path -setup -from $lsb_latches -to $lsb_data
 # negative output delay.
 set_output_delay -clock clk -max -1.2 [get_ports {dacp[*] dacn[*]}]
 
+# A decision too late for its window lowers the N side once the pointer has moved on. That switch
+# must settle before the next evaluation, so it is due 1.2 ns after the rising edge (2.064 ns less the
+# 0.864 ns of driver and settling), counted through the clock tree.
+set pointer_registers [get_cells -regexp {pointer\[[0-6]\].*}]
+if {[llength $pointer_registers] != 7} {
+  error "the pointer registers are not found by name"
+}
+set_max_delay 1.2 -from $pointer_registers -to [get_ports {dacn[*]}]
+
 # Sampler and comparator clock gate
 # hold must switch within 1.0 ns of the edge to leave the sampler's drivers about 1 ns before the
 # first evaluation. cmp_en must reach the gate in clkgen by 1.5 ns, 0.4 ns ahead of the pad's

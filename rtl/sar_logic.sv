@@ -100,9 +100,17 @@ module sar_logic (
     end
 
     // Lower the higher side's capacitor
-    // The latches clear at the next low phase, so gate the outputs with clear to release the DAC at the
-    // edge that starts tracking.
+    // A decision too late for its window leaves both latches clear. Monotonic switching must still lower one
+    // side, or every later decision is off by that capacitor, so once the pointer has moved on the N side
+    // is lowered, as the code's 0 for that bit says. The latches clear at the next low phase, so gate the
+    // outputs with clear to release the DAC at the edge that starts tracking.
+    logic [7:1] passed;
+
+    for (genvar bit_index = 1; bit_index < DECISIONS; bit_index++) begin : window
+        assign passed[bit_index] = |pointer[bit_index - 1:0];
+    end
+
     assign dacp = bitp[7:1] & ~{7{clear}};
-    assign dacn = bitn[7:1] & ~{7{clear}};
+    assign dacn = (bitn[7:1] | (passed & ~bitp[7:1])) & ~{7{clear}};
 
 endmodule

@@ -157,9 +157,10 @@ def test_unequal_weights_of_the_sides():
     assert ideal().code(-0.005) == 126
 
 
-def test_late_decision_leaves_its_capacitor():
-    # After the MSB the residue is 0.1 uV, so every later decision is too late and reads 0
-    assert ideal().convert(0.25 + 1e-7) == (128, 7)
+def test_late_decision_lowers_the_n_side():
+    # After the MSB the residue is 0.1 uV, so the next decision is too late and reads 0, and lowering
+    # the N side leaves a residue that the later decisions resolve to the neighbouring code
+    assert ideal().convert(0.25 + 1e-7) == (191, 1)
     assert ideal().convert(0.25 + 1e-3) == (192, 0)
 
 
