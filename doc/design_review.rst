@@ -155,10 +155,12 @@ Second review
      - Half-cycle paths between comparator, logic and DAC were neither budgeted
        nor timed, and a logic with no delay flatters them.
      - serious
-     - The d_cosim outputs change 0.6 ns after the clock, a slow-corner
-       estimate for kit flip-flops, in every bench. Input and output delays of
-       the flow follow with the flow.
-     - function and dc_linearity at every corner, flow rows (later step)
+     - The d_cosim outputs change 1.3 ns after their cause in every bench,
+       above the routed logic's slowest path from the comparator to the DAC
+       (1.27 ns at the slow corner), and the flow holds the comparator's
+       arrival as its input delay and the DAC's settling as its output
+       requirement.
+     - function and dc_linearity at every corner, flow_setup and flow_hold
    * - S4
      - Monotonic switching lowers the comparator's common mode during a
        conversion, so its offset moves, and an offset measured at one common

@@ -170,27 +170,28 @@ not find exactly 16 latches and 8 register bits.
 Results
 -------
 
-The figures come from ``signoff sim signoff/diosar.toml flow -j 2 --out
-build/signoff/sim-flow`` on commit 42884e3 (RTL of commit a1cadbe), the
-routed block with its extracted parasitics. The run took 218 s of CPU time
-(191 s user, 27 s system) and 251 s of wall time on one thread.
+The figures come from ``signoff sim signoff/diosar.toml flow -j 1 --out
+build/signoff/sim-flow2`` on the RTL and constraints of commit d568c71, the
+routed block with its extracted parasitics. An earlier run on commit
+42884e3, before the late-decision switch of the N side, took 218 s of CPU
+time (191 s user, 27 s system) on one thread.
 
 ===========================  ==========  ==========  ======
 Figure                       slow        fast        Limit
 ===========================  ==========  ==========  ======
-worst setup slack            0.031 ns    0.312 ns    ≥ 0
-worst hold slack             0.245 ns    0.074 ns    ≥ 0
-worst latch margin           0.162 ns    0.352 ns
+worst setup slack            0.003 ns    0.297 ns    ≥ 0
+worst hold slack                         0.073 ns    ≥ 0
 routing DRC errors           0                       0
 nets with antenna violation  0                       0
-cmpp/cmpn to dacp/dacn       1.066 ns
+cmpp/cmpn to dacp/dacn       1.272 ns
 ===========================  ==========  ==========  ======
 
 The routing and antenna counts come from the one routed block. The latch
-margin is the worst borrow left before a latch closes, and is included in
-the setup figure. The flow placed 216 cells of 3571 µm² (45 registers and latches,
-13 clock buffers and 15 timing-repair buffers), and the electrical
-checks (maximum slew, capacitance and fanout) report no violation.
+margin, the worst borrow left before a latch closes, is included in the
+setup figure. On commit 42884e3 the flow placed 216 cells of 3571 µm² (45
+registers and latches, 13 clock buffers and 15 timing-repair buffers), and
+the electrical checks (maximum slew, capacitance and fanout) reported no
+violation.
 
 .. image:: flow_routing.png
    :width: 400
@@ -199,17 +200,16 @@ Worst paths
 -----------
 
 The worst setup path at both corners reads the LSB into data[0]. At the slow
-corner cmpp arrives at 3.476 ns, passes a nand3b, a nand2b and the enable
-mux of the register, and reaches data[0] at 4.056 ns against 4.087 ns
-required (clock insertion 0.33 ns, setup 0.19 ns). The latch of the same
-bit closes 0.162 ns after its data settles. The worst hold paths are
-mode_sync[1] (0.074 ns at the fast corner) and the latches' data pins, where
-the pointer changes after the closing edge (0.157 ns at the fast corner).
-Among the outputs, hold has the least slack (0.09 ns at the slow corner, 0.86
-ns after the edge against 0.95 ns).
+corner cmpp arrives at 3.476 ns and passes two gates and the enable mux of
+the register, with 0.003 ns to spare on commit d568c71 (0.031 ns on commit
+42884e3). The worst hold path is mode_sync[1] at the fast corner. Among the
+outputs, hold has the least slack at the slow corner (0.81 ns after the
+edge).
 
-The worst path from the comparator to the DAC is cmpn to dacn[6] through
-bitn[7] at the slow corner:
+The worst path from the comparator to the DAC is now cmpp to dacn[6]
+through bitp[7] at the slow corner, 1.272 ns, because the P latch of a
+capacitor also gates the late-decision switch of its N side. On commit
+42884e3, before that switch, it was cmpn to dacn[6] through bitn[7]:
 
 ==================================  ========
 Stage                               Delay
@@ -220,16 +220,14 @@ clear gate to dacn[6]               0.230 ns
 total                               1.066 ns
 ==================================  ========
 
-dacn[6] is valid at 4.542 ns, 0.61 ns ahead of its 5.15 ns requirement.
-
 Comparator to DAC in the channel benches
 ----------------------------------------
 
-Every channel bench gives the d_cosim outputs a delay of 0.6 ns after their
-cause (``spice/diosar.spice``). The flow's worst path from cmpp or cmpn to
-dacp or dacn is 1.066 ns at the slow corner, so it exceeds that delay, and
-the channel's delay must be raised to at least 1.07 ns and the channel
-benches rerun. The clock to the register outputs takes up to 0.857 ns at
-the slow corner (hold and cmp_en, 0.715 to 0.755 ns for data and valid),
-which also exceeds 0.6 ns. Three attempts to shorten the comparator's path
-are in ``doc/failures/flow-dac-path.rst``.
+Every channel bench gives the d_cosim outputs a delay of 1.3 ns after their
+cause (``spice/diosar.spice``), above the flow's worst path from cmpp or
+cmpn to dacp or dacn (1.272 ns at the slow corner) and the clock to the
+register outputs (up to 0.81 ns). A decision for half an LSB then switches
+the DAC 4.87 ns after the rising edge that started its cycle at ss, and the
+MSB settles by 5.74 ns, ahead of the next evaluation at 6.16 ns, all counted from the pad clock's rising edge. Three
+attempts to shorten the comparator's path are in
+``doc/failures/flow-dac-path.rst``.
