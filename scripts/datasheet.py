@@ -13,7 +13,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from diosar import model
+from diosar.blocks import biquad
+from diosar.spectrum import sndr
+
 MODES = {"wide": "wide, 25 MS/s", "lownoise": "low-noise, 6.25 MS/s"}
+POINTS = 1024
+TONE_CYCLES = [11, 43, 83, 123, 163, 211, 251, 293, 331, 373, 409]
+LEVELS_DBFS = [-40, -30, -20, -12, -6, -3, -2, -1, -0.5]
+RAMP_POINTS = 8192
+EDGES_HZ = {"wide": 10e6, "lownoise": 2.5e6}
 
 
 def read_response(path):
@@ -41,6 +51,126 @@ def plot_filter(runs, output):
     figure.savefig(output, dpi=110)
     plt.close(figure)
     print(f"wrote {output}")
+
+
+class Model:
+    """The model at one parameter file, compiled once."""
+
+    def __init__(self, parameters, folder):
+        self.parameters = parameters
+        self.values = model.read_parameters(parameters)
+        self.folder = folder
+        self.image = model.compile_model(folder)
+        self.full_scale = model.full_scale(self.values)
+
+    def rate(self, mode):
+        return model.CLOCK_HZ / model.FRAME_CLOCKS[mode]
+
+    def amplitude(self, mode, frequency, level_dbfs):
+        """Peak differential current that puts a tone at level_dbfs at the sampler."""
+        values = self.values
+        gain = abs(biquad(frequency, values[f"gain_{mode}_ohm"], values[f"f0_{mode}_hz"], values[f"q_{mode}"],
+                          values[f"pole_{mode}_hz"]))
+        memory = values[f"track_memory_{mode}"]
+        gain *= (1 - memory) / abs(1 - memory * np.exp(-2j * np.pi * frequency / self.rate(mode)))
+        return 10 ** (level_dbfs / 20) * self.full_scale / 2 / gain
+
+    def tone(self, mode, cycles, level_dbfs=-1.0):
+        frequency = self.rate(mode) * cycles / POINTS
+        codes, _ = model.convert(self.parameters, mode, frequency, self.amplitude(mode, frequency, level_dbfs),
+                                 conversions=POINTS, folder=self.folder, image=self.image)
+        return frequency, codes
+
+    def ramp(self):
+        """Codes of a slow ramp over 1.02 times full scale, noise off."""
+        levels = np.linspace(-1.02, 1.02, RAMP_POINTS) * self.full_scale / 2 / self.values["gain_wide_ohm"]
+        codes, _ = model.convert(self.parameters, "wide", levels_a=levels, noise=False, folder=self.folder,
+                                 image=self.image)
+        return codes
+
+
+# Draw the spectrum of both modes
+def plot_spectrum(channel, output):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    figures = {}
+    for axis, mode in zip(axes, MODES):
+        cycles = model.CYCLES[mode]
+        frequency, codes = channel.tone(mode, cycles)
+        power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+        power_db = 10 * np.log10(np.maximum(power / power.max(), 1e-12)) - 1.0
+        bins = np.arange(len(power)) * channel.rate(mode) / POINTS
+        figures[mode] = sndr(codes)
+        axis.plot(bins / 1e6, power_db, linewidth=0.6)
+        axis.set_title(f"{MODES[mode]}, {frequency / 1e6:.2f} MHz: SNDR {figures[mode]:.1f} dB", fontsize=9)
+        axis.set_xlabel("frequency (MHz)")
+        axis.set_ylim(-110, 5)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("power (dBFS)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+    print(f"wrote {output}: SNDR {figures['wide']:.2f} dB wide, {figures['lownoise']:.2f} dB low-noise")
+    return figures
+
+
+# Sweep SNDR over input frequency and level
+def plot_sweeps(channel, output):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    table = []
+    for mode in MODES:
+        points = [channel.tone(mode, cycles) for cycles in TONE_CYCLES]
+        ratios = [sndr(codes) for _, codes in points]
+        axes[0].plot([frequency / 1e6 for frequency, _ in points], ratios, "o-", markersize=3, label=MODES[mode])
+        table += [(mode, "frequency", frequency, ratio) for (frequency, _), ratio in zip(points, ratios)]
+        print(f"SNDR over frequency, {mode}: {' '.join(f'{ratio:.1f}' for ratio in ratios)} dB")
+    axes[0].set_xscale("log")
+    axes[0].set_xlabel("input frequency (MHz), -1 dBFS")
+    axes[0].set_ylabel("SNDR (dB)")
+    axes[0].legend(fontsize=8)
+
+    for mode in MODES:
+        ratios = []
+        for level in LEVELS_DBFS:
+            frequency = channel.rate(mode) * model.CYCLES[mode] / POINTS
+            codes, _ = model.convert(channel.parameters, mode, frequency, channel.amplitude(mode, frequency, level),
+                                     conversions=POINTS, folder=channel.folder, image=channel.image)
+            ratios.append(sndr(codes))
+        axes[1].plot(LEVELS_DBFS, ratios, "o-", markersize=3, label=MODES[mode])
+        table += [(mode, "level", level, ratio) for level, ratio in zip(LEVELS_DBFS, ratios)]
+        print(f"SNDR over level, {mode}: {' '.join(f'{ratio:.1f}' for ratio in ratios)} dB")
+    axes[1].set_xlabel("input level (dBFS)")
+    for axis in axes:
+        axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+    print(f"wrote {output}")
+    return table
+
+
+# Draw DNL and INL from a slow ramp
+def plot_linearity(channel, output):
+    codes = channel.ramp()
+    counts = np.bincount(codes, minlength=256).astype(float)
+    inner = counts[1:255]
+    if inner.min() == 0:
+        print(f"missing codes: {np.flatnonzero(inner == 0) + 1}")
+    dnl = inner / inner.mean() - 1
+    inl = np.cumsum(dnl)
+    inl -= np.polyval(np.polyfit(np.arange(len(inl)), inl, 1), np.arange(len(inl)))
+    figure, axes = plt.subplots(2, 1, figsize=(8, 3.6), sharex=True)
+    axes[0].plot(np.arange(1, 255), dnl, linewidth=0.7)
+    axes[1].plot(np.arange(1, 255), inl, linewidth=0.7)
+    axes[0].set_ylabel("DNL (LSB)")
+    axes[1].set_ylabel("INL (LSB)")
+    axes[1].set_xlabel("code")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+    print(f"wrote {output}: DNL {dnl.min():.3f} to {dnl.max():.3f} LSB, INL {inl.min():.3f} to {inl.max():.3f} LSB")
+    return dnl, inl
 
 
 # Write every row at every corner as a table
@@ -72,13 +202,24 @@ def results_table(values, output, source):
 
 
 # Give the jitter that costs 1 dB of SNDR at each band edge
-def jitter_budget(sndr_db, edges_hz, neighbour_ratio):
-    budget = []
-    for mode, edge in edges_hz.items():
+def jitter_budget(sndr_db, response_folder, neighbour=3.0):
+    """The sigma that costs 1 dB at the band edge, and what a full-scale neighbour at neighbour times the edge asks."""
+    lines = []
+    for mode, edge in EDGES_HZ.items():
         allowed_snr = sndr_db[mode] - 10 * math.log10(10 ** 0.1 - 1)
         sigma = 10 ** (-allowed_snr / 20) / (2 * math.pi * edge)
-        budget.append((mode, edge, sndr_db[mode], allowed_snr, sigma, sigma / neighbour_ratio))
-    return budget
+        frequency, gain = read_response(response_folder / f"response_{mode}.txt")
+        relative = gain / gain[0]
+        at_edge = float(np.interp(edge, frequency, relative))
+        at_neighbour = float(np.interp(neighbour * edge, frequency, relative))
+        filtered = sigma * at_edge / (neighbour * at_neighbour)
+        direct = sigma / neighbour
+        lines.append((mode, edge, sndr_db[mode], allowed_snr, sigma, at_edge, at_neighbour, filtered, direct))
+        print(f"jitter, {mode}: worst SNDR {sndr_db[mode]:.2f} dB, jitter SNR for 1 dB {allowed_snr:.2f} dB, "
+              f"sigma {sigma * 1e12:.1f} ps at the {edge / 1e6:g} MHz edge; response {at_edge:.3f} at the edge and "
+              f"{at_neighbour:.4f} at {neighbour:g} times it; a full-scale neighbour there asks {filtered * 1e12:.0f} ps "
+              f"behind the filter and {direct * 1e12:.1f} ps sampled directly")
+    return lines
 
 
 def main():
@@ -87,6 +228,7 @@ def main():
     parser.add_argument("--filter-extracted", type=pathlib.Path, help="filter bench run with the extracted DAC")
     parser.add_argument("--values", type=pathlib.Path, help="spec/values.csv of a signoff run")
     parser.add_argument("--source", default="a signoff run", help="the run that made --values")
+    parser.add_argument("--parameters", type=pathlib.Path, help="parameter file of the model")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc"))
     arguments = parser.parse_args()
 
@@ -94,9 +236,26 @@ def main():
         print("drawing the filter response")
         plot_filter({"schematic DAC": arguments.filter_schematic, "extracted DAC": arguments.filter_extracted},
                     arguments.out / "datasheet_filter.png")
+    if arguments.parameters:
+        folder = pathlib.Path("build/datasheet")
+        folder.mkdir(parents=True, exist_ok=True)
+        channel = Model(arguments.parameters, folder)
+        print("running the model")
+        plot_spectrum(channel, arguments.out / "datasheet_spectrum.png")
+        plot_sweeps(channel, arguments.out / "datasheet_sndr.png")
+        plot_linearity(channel, arguments.out / "datasheet_linearity.png")
     if arguments.values:
         print("writing the results table")
         results_table(arguments.values, arguments.out / "datasheet_results.rst", arguments.source)
+        if arguments.filter_extracted:
+            worst = {}
+            for record in csv.DictReader(open(arguments.values)):
+                for mode in MODES:
+                    if record["row"] == f"sndr_{mode}":
+                        worst[mode] = min(worst.get(mode, math.inf), float(record["value"]))
+            if set(worst) != set(MODES):
+                raise SystemExit(f"{arguments.values}: no sndr_wide or sndr_lownoise figures")
+            jitter_budget(worst, arguments.filter_extracted)
     return 0
 
 
