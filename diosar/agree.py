@@ -22,7 +22,8 @@ def fractions():
 
 def stop_ns(conversions):
     """End of a run that reads the given number of valid codes after the priming frame."""
-    return FIRST_EDGE_NS + FRAME_NS * conversions + 36.0 + 1.5
+    # Leave 1 ns after the last code's read, which comes 1.3 ns (the logic's delay) and READ_DELAY_NS after its edge
+    return FIRST_EDGE_NS + FRAME_NS * conversions + 36.0 + 2.7
 
 
 def read_codes(path, expected):
