@@ -48,3 +48,63 @@ test tone                   -1 dBFS at the sampler, of that corner's
 full scale                  2·vdd·128·Cu/C_T, 0.99 Vpp differential at
                             1.2 V on the extracted DAC
 ==========================  =========================================
+
+Typical performance
+-------------------
+
+The model converts with the block figures of the typical corner, measured by
+its own block runs on the nominal sample (``model/parameters_tt.txt``, made
+by ``make model-parameters`` on commit 73f1d0c), driven by the SAR logic in
+Icarus. The curves below come from ``python3 scripts/datasheet.py`` on
+commit 3198bf9, 1024 conversions a record.
+
+==================================  ===============  ================
+Figure at tt, model                 wide             low-noise
+==================================  ===============  ================
+SNDR, -1 dBFS near 3 MHz / 0.8 MHz  45.74 dB         45.64 dB
+filter -3 dB corner                 9.35 MHz         2.42 MHz
+filter HD3 at -1 dBFS               50.4 dB          50.5 dB
+sampled noise, rms                  0.663 mV         0.386 mV
+comparator noise, rms               0.356 mV         0.356 mV
+track memory                        0.193
+DNL, INL (noise off, slow ramp)     -0.18 to 0.10 LSB, -0.82 to 0.84 LSB
+==================================  ===============  ================
+
+The filter response of both modes, on the schematic DAC and on the DAC
+extracted from its layout (``signoff sim signoff/diosar.toml filter --corner
+tt``, with and without ``--schematic``, at 85 C on commit a0d9af1):
+
+.. image:: datasheet_filter.png
+
+The output spectrum of both modes at tt. The largest spur is the filter's
+third harmonic, at 9 MHz in wide mode and 2.4 MHz in low-noise mode:
+
+.. image:: datasheet_spectrum.png
+
+SNDR against input frequency at -1 dBFS, and against input level near
+3 MHz (wide) and 0.8 MHz (low-noise). In wide mode the track memory lowers
+the held amplitude above a few MHz, so the filter must swing further for
+-1 dBFS at the sampler and its third harmonic grows:
+
+.. image:: datasheet_sndr.png
+
+DNL and INL from a slow ramp of 8192 DC levels over 1.02 times full scale,
+with noise off. The S-shaped INL is the filter's static curvature, and the
+step at mid-scale is the mismatch of the MSB groups:
+
+.. image:: datasheet_linearity.png
+
+Clock jitter
+------------
+
+A sampling clock with rms jitter σ limits the SNR of a full-scale tone at
+frequency f to
+
+.. math::
+
+   SNR_j = -20 \log_{10} (2 \pi f \sigma)
+
+The filter confines the sampled band, so the highest full-scale frequency at
+the sampler is the band edge of the mode. Jitter costs 1 dB of SNDR when its
+noise is 10·log10(10^0.1 - 1) = -5.87 dB below the noise and distortion that
+are already there, that is when SNR_j is 5.87 dB above the worst SNDR.

@@ -305,8 +305,11 @@ Review of the revised plan
      - serious
      - The model holds y[n] = (1 - a)·x[n] + a·y[n-1] with a measured at
        each corner.
-     - model bench and agreement tone (next step, listed in
-       ``signoff/pending``)
+     - The model bench measures a at each corner and sample and prints it
+       (model.track_memory: 0.193 at tt, 0.218 at ss, 0.169 at ff, from
+       ``signoff sim signoff/diosar.toml model`` on commit 53f4172). The
+       agreement bench's tone row agree_tone is missed (1.66 LSB rms at tt,
+       commit 24e5fe1) and listed in ``signoff/pending``.
    * - P2
      - A late decision reached the code register and both DAC control
        registers through different gates, so the code and the DAC could
@@ -314,7 +317,12 @@ Review of the revised plan
      - serious
      - Each decision is stored once, in a set latch for each capacitor, and
        the code is read from those latches.
-     - logic bench with late decisions (next step)
+     - The logic bench checks 3063 conversions against its own reference,
+       1826 of their decisions too late for their window, with a slow
+       comparator in one of its two parameter files (``signoff sim
+       signoff/diosar.toml logic`` on commit d568c71, 0 failures). A
+       late decision now lowers the N side of its capacitor
+       (``doc/failures/logic-late-decision.rst``).
    * - P3
      - A 2.56 µm pitch fails TopMetal1 spacing between rows of different
        top-plate nets.
@@ -341,4 +349,7 @@ Review of the revised plan
      - serious
      - The comparator's return-to-zero outputs set one latch for each
        capacitor while the counter points at it.
-     - flow_setup, flow_hold and the logic bench (next step)
+     - flow_setup (0.003 ns) and flow_hold (0.073 ns) on the routed block,
+       with the comparator's arrival as input delay and the DAC's settling
+       as output requirement (``signoff sim signoff/diosar.toml flow`` on
+       the RTL of commit d568c71), and the logic bench.

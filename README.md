@@ -24,8 +24,9 @@ Each biquad is a flipped voltage follower of two PMOS devices and two
 capacitors, with ω0 = √(gm1·gm2/(C1·C2)) and Q = √(gm2·C1/(gm1·C2)). The mode pin
 switches its capacitor banks. A transmission gate with a bootstrapped NMOS
 samples each output onto the top plate of a binary capacitor DAC of cap_cmim
-units, and a PMOS-input StrongARM comparator with synchronous SAR logic
-resolves eight bits by monotonic switching. The bias cell copies ibias through
+units, and a PMOS-input StrongARM comparator resolves eight bits by monotonic
+switching. Each decision sets the DAC through a set latch of the SAR logic,
+from which the code is also read. The bias cell copies ibias through
 cascoded mirrors, and the DAC array with its bottom-plate drivers is drawn
 common-centroid and simulated from its extraction.
 
@@ -93,7 +94,7 @@ at tt with an SNDR of 46.5 dB over 64 codes (`signoff sim signoff/diosar.toml
 tone --corner tt` on commit 4fcc235, the first cut with the schematic DAC).
 This run has no device noise, because ngspice's devices are silent in a
 transient, so it shows distortion and quantization only. `doc/tone_tt.png`
-is the plot that `make demo` writes (diosar/tone.py) from that run.
+is the plot that `make tone` writes (diosar/tone.py) from that run.
 
 ![Codes and spectrum of a tone at tt](doc/tone_tt.png)
 
@@ -107,13 +108,15 @@ bottom-plate drivers below (`layout/cdac.png`, written by `make picture`).
 ## Getting started
 
 You need the IHP SG13G2 PDK in `PDK_ROOT`, ngspice 45 with d_cosim, Verilator,
-xschem, Yosys with read_slang, KLayout's Python module (`PYTHON_EXE`, or the
-klayout package of `requirements.txt`), Magic and netgen for the extraction,
+Icarus Verilog, xschem, Yosys with read_slang, KLayout's Python module
+(`PYTHON_EXE`, or the klayout package of `requirements.txt`), Magic and netgen
+for the extraction, OpenROAD-flow-scripts in `FLOW_HOME` for the logic's flow,
 Python 3.11 and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification against the benches, and
 only a run whose last line reads SIGNOFF PASS is signed off.
 
-Convert a -1 dBFS tone near 3 MHz in wide mode at the typical corner, with a
-plot of the codes in `build/demo/tone.png`:
+Convert a -1 dBFS tone near 3 MHz in wide mode on the real-number model with
+the typical corner's block figures (`model/parameters_tt.txt`), in about ten
+seconds, with its spectrum in `build/demo/model_spectrum.png`:
 
     make demo
 
@@ -122,7 +125,9 @@ Run the tests:
     make check
 
 Both commands install the Python packages of `requirements.txt` and build
-everything they need first.
+what they need first. The same tone on transistors, the whole channel in
+ngspice at tt, is `make tone` (about 25 minutes, plot in
+`build/demo/tone.png`).
 
 ## Ports
 
@@ -165,18 +170,22 @@ the clock from 50 Ω with 50 ps edges.
 | sampler | sampler_on_resistance, sampler_on_resistance_ss_high, sampler_stress | on-resistance of both gates over 0.42·vdd ± 1.05 times full scale, acquisition, DAC steps, and the stress of every device through both edges |
 | cdac (cdac.toml) | cdac_linearity | each group's weight on both sides of the extracted array, and the 256 levels built from them |
 | placement (cdac.toml) | cdac_centroid, cdac_ring | each group's centroids and the units without four neighbours, read from the drawn cell |
-| tone | none | the demonstration run of `make demo` |
+| model | sndr_wide, sndr_lownoise, sndr_wide_typical | command bench: short runs of the filter (AC and HD3 in both modes), the channel in track (track memory, group steps, sampled noise) and the comparator (offset, decision time and noise at both common modes) at the corner and sample, then the real-number model driven by rtl/sar_logic.sv in Icarus on a coherent -1 dBFS tone of 1024 conversions in each mode |
+| agree | model_agreement, agree_tone | command bench: the twelve DC levels of dc_linearity and a short wide-mode tone on transistors and on the model with the same run's parameters |
+| logic | logic_bench, logic_bench_length, logic_reset | command bench: sar_logic around the model in Icarus against the bench's own reference conversion, over both modes, DC levels, tones, mode changes, resets and late decisions, and a reset test from unknown state |
+| flow | flow_violations, flow_setup, flow_hold | command bench: the stock OpenROAD-flow-scripts flow on sg13g2_stdcell, timed at the slow and fast Liberty corners with a 5% derate |
+| tone | none | the transistor run of `make tone` |
 
 The SAR logic runs inside ngspice through d_cosim with Verilator, behind
-bridges with 50 ps edges, and its outputs change 0.6 ns after the clock. The
+bridges with 50 ps edges, and its outputs change 1.3 ns after their cause,
+above the routed logic's slowest path from the comparator to the DAC. The
 noise figures are .noise estimates, because ngspice has no periodic noise
 analysis and its devices are silent in a transient. Each bench's runs and CPU
 time are in `doc/verification.rst`. `make crossed` runs the short benches at
 the crossed corners of the specification's ranges, outside CI.
 
-What is not met or not built yet is listed in `signoff/pending`, with the
-figure and the reason. The real-number model and the logic's own benches and
-flow come next.
+What is not met is listed in `signoff/pending`, with the figure and the
+reason. The datasheet is `doc/datasheet.rst`.
 
 ## Repository
 
@@ -185,10 +194,12 @@ flow come next.
 | xschem | leaf cells: bias, biquad, sampler, cdac, comparator, clkgen |
 | spice | hand-written assembly of the channel |
 | rtl | SAR logic and its d_cosim wrapper |
-| benches | ngspice testbenches |
+| model | real-number model of the analog channel, its Icarus testbench and the typical parameter file |
+| flow | configuration, constraints and script of the logic's OpenROAD flow |
+| benches | ngspice testbenches, the model's block decks (benches/model) and the logic's Icarus testbenches (benches/logic) |
 | diosar | measurements that the benches call |
 | layout | the drawing script of the DAC and its picture |
-| scripts | synthesis of the logic to kit cells |
+| scripts | synthesis of the logic to kit cells, and the datasheet's curves and tables |
 | signoff | configurations, locked limits, the pending list, and the crossed corners (not run by CI) |
 | doc | design notes, the review table and notes on design failures |
-| tests | pytest tests of the measurements |
+| tests | pytest tests of the measurements and the logic bench, their inputs and the planted faults |
