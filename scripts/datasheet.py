@@ -76,6 +76,7 @@ class Model:
         return 10 ** (level_dbfs / 20) * self.full_scale / 2 / gain
 
     def tone(self, mode, cycles, level_dbfs=-1.0):
+        """Codes of a coherent tone with the given cycles in the record."""
         frequency = self.rate(mode) * cycles / POINTS
         codes, _ = model.convert(self.parameters, mode, frequency, self.amplitude(mode, frequency, level_dbfs),
                                  conversions=POINTS, folder=self.folder, image=self.image)
@@ -131,10 +132,7 @@ def plot_sweeps(channel, output):
     for mode in MODES:
         ratios = []
         for level in LEVELS_DBFS:
-            frequency = channel.rate(mode) * model.CYCLES[mode] / POINTS
-            codes, _ = model.convert(channel.parameters, mode, frequency, channel.amplitude(mode, frequency, level),
-                                     conversions=POINTS, folder=channel.folder, image=channel.image)
-            ratios.append(sndr(codes))
+            ratios.append(sndr(channel.tone(mode, model.CYCLES[mode], level)[1]))
         axes[1].plot(LEVELS_DBFS, ratios, "o-", markersize=3, label=MODES[mode])
         table += [(mode, "level", level, ratio) for level, ratio in zip(LEVELS_DBFS, ratios)]
         print(f"SNDR over level, {mode}: {' '.join(f'{ratio:.1f}' for ratio in ratios)} dB")
