@@ -40,6 +40,12 @@ cwn topn 0 10f
 cwoutp outp 0 15f
 cwoutn outn 0 15f
 
+* Give the top plates a DC path while the sampler holds, or the operating point of the AC run has floating
+* nodes and fails at some corners. 1 Gohm against C_T puts the leak below 1 kHz.
+rleakp topp cm_leak 1g
+rleakn topn cm_leak 1g
+vleak cm_leak 0 {0.42*vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
