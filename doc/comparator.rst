@@ -170,14 +170,14 @@ frame this is 0.8·vdd·I, or 48 µW at tt.
      - 2.59 mV (-0.05 mV)
      -
      - 3.51 mV (-0.11 mV)
-   * - decision time at 0.42·vdd (``tdec_ps``)
-     - 929 ps
-     - 1684 ps
-     - 630 ps
-   * - decision time at 0.21·vdd (``tdec_low_ps``)
-     - 887 ps
-     - 1529 ps
-     - 612 ps
+   * - decision time at 0.42·vdd (``tdec_ps``), return-to-zero outputs
+     - 866 ps
+     - 1573 ps
+     - 583 ps
+   * - decision time at 0.21·vdd (``tdec_low_ps``), return-to-zero outputs
+     - 822 ps
+     - 1414 ps
+     - 568 ps
    * - supply current at 0.42·vdd and 0.21·vdd
      - 49.6, 64.6 µA
      - 37.7, 51.1 µA
@@ -187,8 +187,12 @@ frame this is 0.8·vdd·I, or 48 µW at tt.
      - 0.384, 0.370 mV
      - 0.416, 0.426 mV
 
-The decision times at tt and ff are the means of the 50 samples. The figures
-were made with these commands:
+The decision times come from ``.ci/run`` on a clean clone of commit 4d25029,
+with the output latch removed and the outputs returning to zero, on the
+nominal sample of each corner. The offset over 50 samples there was 2.16 mV at
+the sampled and 4.69 mV at the lowest common mode at tt. The other figures
+are those of the earlier cut with the output latch, made with these
+commands:
 
 .. code-block:: sh
 

@@ -32,57 +32,72 @@ and the crossed corners of the specification's ranges are ``make crossed``
 Runs and CPU time
 -----------------
 
-The table gives each bench's runs in ``.ci/run`` on clean clones with an
-empty HOME, on 8 cores: the first on commit 34057b4, the last on commit
-132d9b6, which changed only the distortion bench's top-plate wire and the
-documents. Both gave the same figures, except HD3, which moved by at most
-0.03 dB. ``report.json`` gives only the time of each check, so the time of
-each run is read from its run folder (from the deck's creation to its last
-output file). Every core was busy while the runs went, and the cdac
+The table gives each bench's runs in ``.ci/run`` on a clean clone of commit
+4d25029 with an empty HOME, on 8 cores, and the time of the whole run.
+``report.json`` gives only the time of each check, so the time of each run
+is read from its run folder (from the deck's or the command's creation to its
+last output file). Every core was busy while most runs went, and the cdac
 configuration ran beside the channel's, so these times bound the CPU time of
-each run from above. The same runs took about 20% longer in the last CI than
-in the first, on the same machine.
+each run from above. The model bench took 63 CPU seconds on an idle machine
+and 2.5 minutes on average in CI. Twelve of its runs (tt and ff at 0 C) ended
+early with a failed operating point on that commit, which commit 575749b
+mends; they add about 30 CPU minutes once they run to the end.
 
-================  ====  ======================  ======================
-Bench             Runs  CPU minutes, 34057b4    CPU minutes, 132d9b6
-================  ====  ======================  ======================
-function          3     57.4 (longest 19.4)     69.2 (longest 23.3)
-dc                3     56.4 (longest 19.0)     68.0 (longest 23.0)
-offset            53    19.2                    24.8
-noise             6     12.7                    14.2
-sampler           11    12.2                    15.3
-power             1     10.6                    14.3
-startup           6     2.8                     3.9
-distortion        6     2.6                     3.4
-filter            6     1.3                     1.4
-cdac (cdac.toml)  20    13.2                    14.4
-================  ====  ======================  ======================
+================  ====  ===========  ===========
+Bench             Runs  CPU minutes  Longest run
+================  ====  ===========  ===========
+model             37    93.5         5.3
+agree             3     55.6         19.3
+function          3     52.5         18.0
+dc                3     50.6         17.0
+power             1     15.0         15.0
+offset            53    14.3         0.3
+sampler           11    13.6         1.3
+noise             6     10.3         2.2
+flow              1     3.5          3.5
+startup           6     3.1          0.6
+distortion        6     2.7          0.5
+filter            6     1.3          0.2
+logic             1     0.3          0.3
+cdac (cdac.toml)  20    12.6         1.1
+================  ====  ===========  ===========
 
-The channel's configuration took 175 and 215 CPU minutes and the drawn DAC's
-13 and 14, about 24 and 29 minutes over 8 cores. The fault c2_bank_polarity
-reruns the filter bench at six points (11 s) and the layout fault reruns LVS
-(5 s). DRC of the drawn cell took 38 s. The whole of ``.ci/run`` took 1644 s
-(27.4 minutes) on 34057b4 and 2079 s (34.7 minutes) on 132d9b6. The power
-run is the last to start, about 20 minutes in, because the rows ahead of it
-in the locked order need 68 runs, and it then runs alone on one core, so it
-sets the end of the channel's run.
+The channel's configuration took 316 CPU minutes and the drawn DAC's 13,
+about 41 minutes over 8 cores, and the three faults of the channel took 70 s
+of reruns (the model bench once at tt for the filter fault, the logic bench
+and the filter bench's six points). The whole of ``.ci/run`` took 3034 s
+(50.6 minutes), above the 40 minutes that CI aims at. The agreement runs
+start last, about 29 minutes in, behind the 37 model runs of the rows ahead
+of them in the locked order, and then run alone for about 19 minutes. The
+whole-channel transients (function, dc, agree and power) cost 174 CPU
+minutes, and the model's block runs at 36 points another 94 under the load
+of a full machine. The CI time is listed in ``signoff/pending``.
 
 Planted faults
 --------------
 
-======================================  ==================  ==========================================
-Fault                                   Aimed at            Caught in both CI runs
-======================================  ==================  ==========================================
-c2_bank_polarity (biquad.sch)           filter_wide         2.37 MHz at ss and 0 C, out of its window
-cdac_unit_on_neighbour_group (cdac.py)  LVS of cdac         groups 3 and 2 differ in MIM area
-======================================  ==================  ==========================================
+=====================================  ==================  ==================================================
+Fault                                  Aimed at            Caught on commit 4d25029
+=====================================  ==================  ==================================================
+c2_bank_polarity (biquad.sch)          filter_wide         2.37 MHz at ss and 0 C, out of its window
+filter_load_halves_swapped             sndr_wide_typical   43.83 dB at tt against 45 dB (45.74 dB without it)
+(biquad.sch)
+logic_code_from_n_latches              logic_bench         914 wrong conversions
+(sar_logic.sv)
+cdac_unit_on_neighbour_group           LVS of cdac         groups 3 and 2 differ in MIM area
+(cdac.py)
+=====================================  ==================  ==================================================
 
 What is not verified
 --------------------
 
-The real-number model, the agreement bench, the logic's own benches and its
-flow are not built, so their rows stand in ``signoff/pending``. The
-comparator's offset over mismatch runs at tt alone in CI, as ``samples``
-rows do. Its 7.19 mV at the lowest common mode at ff comes from ``signoff sim
-signoff/diosar.toml offset --corner ff --samples 50`` on the schematic. The
-noise is a .noise estimate, because ngspice has no periodic noise analysis.
+The comparator's offset over mismatch runs at tt alone in CI, as
+``samples`` rows do. Its 7.19 mV at the lowest common mode at ff comes from
+``signoff sim signoff/diosar.toml offset --corner ff --samples 50`` on the
+schematic, before the comparator's outputs returned to zero. The noise is a
+.noise estimate, because ngspice has no periodic noise analysis. The model
+bench's block runs are shortened versions of the block benches, compared
+with them at tt only (``doc/model.rst``). The logic bench cannot catch a
+lockout taken from the wrong side or a latch open while clk is high
+(``doc/logic.rst``), and the flow's timing assumes a 10 fF load on every
+output.

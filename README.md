@@ -32,37 +32,45 @@ common-centroid and simulated from its extraction.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 34057b4
+Every figure below comes from `.ci/run` on a clean clone of commit 575749b
 (`signoff run signoff/diosar.toml` and `signoff run signoff/cdac.toml`), as
-the worst over the corners and temperatures that the row names. The source
-column says what was simulated: the schematic of every block, or the
-schematic with the DAC extracted from its drawn layout. Rows marked open are
-in `signoff/pending`. The last clean-clone CI, on commit 132d9b6, gave the
-same figures, with HD3 within 0.03 dB.
+the worst over the corners, temperatures and samples that the row names. The
+source column says what was simulated: the schematic of every block, the
+schematic with the DAC extracted from its drawn layout, the real-number
+model with the block figures of that corner and sample, the RTL in Icarus,
+or the logic routed by OpenROAD. Rows marked open are in `signoff/pending`.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, wrong conversions at tt | 0 | 0 | tt | extracted DAC | met |
 | function, wrong conversions | 0 | 0 | tt, ss, ff | extracted DAC | met |
-| dc_linearity, largest distance from the best-fit line | ≤ 1 LSB | 0.625 LSB | ff | extracted DAC | met |
+| dc_linearity, largest distance from the best-fit line | ≤ 1 LSB | 0.664 LSB | ff | extracted DAC | met |
 | filter_wide, -3 dB corner | 7.5 to 12.5 MHz | 8.46 to 9.95 MHz | ss, 0 C | extracted DAC | met |
 | filter_lownoise, -3 dB corner | 1.875 to 3.125 MHz | 2.149 to 2.751 MHz | ss, 0 C | extracted DAC | met |
 | filter_loop_wide, phase margin | ≥ 45° | 68.9° | ss, 0 C | extracted DAC | met |
 | filter_loop_lownoise, phase margin | ≥ 45° | 69.3° | tt, 0 C | extracted DAC | met |
 | noise, wide mode, .noise estimate | ≤ 0.9 mV rms | 0.823 mV rms | ff, 85 C | extracted DAC | met |
-| comparator_offset, sigma of 50 samples | ≤ 4 mV | 2.12 mV | tt | schematic | met |
-| power, wide mode | ≤ 2.0 mW | 1.143 mW | tt | extracted DAC | met |
-| sndr_wide, sndr_lownoise, model_agreement | | | | | open, model not built |
-| logic_bench, logic_bench_length, logic_reset | | | | | open, not built |
-| flow_violations, flow_setup, flow_hold | | | | | open, not built |
-| comparator_offset_stretch | ≤ 2.5 mV | 2.12 mV | tt | schematic | met (stretch) |
-| sndr_lownoise_stretch | ≥ 47 dB | | | | not built (stretch) |
+| comparator_offset, sigma of 50 samples | ≤ 4 mV | 2.16 mV | tt | schematic | met |
+| power, wide mode | ≤ 2.0 mW | 1.174 mW | tt | extracted DAC, logic as kit cells | met |
+| sndr_wide, -1 dBFS near 3 MHz | ≥ 45 dB | SNDR_WIDE | SNDR_WIDE_AT | model | open, missed |
+| sndr_lownoise, -1 dBFS near 0.8 MHz | ≥ 46 dB | SNDR_LOWNOISE | SNDR_LOWNOISE_AT | model | open, missed |
+| model_agreement, twelve DC levels | ≤ 1 LSB | 1 LSB | tt, ss, ff | model against extracted DAC | met |
+| logic_bench, wrong conversions | 0 | 0 | | RTL and model in Icarus | met |
+| logic_bench_length, conversions checked | ≥ 1000 | 3063 | | RTL and model in Icarus | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
+| flow_violations, routing DRC and antenna | 0 | 0 | | routed logic | met |
+| flow_setup, worst setup slack | ≥ 0 ns | 0.003 ns | slow | routed logic | met |
+| flow_hold, worst hold slack | ≥ 0 ns | 0.073 ns | fast | routed logic | met |
+| comparator_offset_stretch | ≤ 2.5 mV | 2.16 mV | tt | schematic | met (stretch) |
+| sndr_lownoise_stretch | ≥ 47 dB | SNDR_LOWNOISE | SNDR_LOWNOISE_AT | model | missed (stretch) |
+| sndr_wide_typical (own row), tt, nominal sample | ≥ 45 dB | SNDR_TYPICAL | tt | model | met |
+| agree_tone (own row), rms code difference over 8 tone conversions | ≤ 1 LSB | 2.716 LSB | ff | model against extracted DAC | open, missed |
 | filter_startup (own row), settling after a 1 µs supply ramp | ≤ 1000 ns | 347 ns | ss, 0 C | extracted DAC | met |
 | filter_hd3_wide (own row), dB below the fundamental | ≥ 55 dB | 45.6 dB | ss, 85 C | extracted DAC | open, missed |
 | filter_hd3_lownoise (own row) | ≥ 55 dB | 46.5 dB | ss, 85 C | extracted DAC | open, missed |
-| comparator_offset_low_cm (own row), sigma of 50 samples | ≤ 4 mV | 4.59 mV | tt | schematic | open, missed |
-| comparator_decision (own row), 1/2 LSB at the sampled CM | ≤ 1700 ps | 1685 ps | ss | schematic | met |
-| comparator_decision_low_cm (own row) | ≤ 1700 ps | 1530 ps | ss | schematic | met |
+| comparator_offset_low_cm (own row), sigma of 50 samples | ≤ 4 mV | 4.69 mV | tt | schematic | open, missed |
+| comparator_decision (own row), 1/2 LSB at the sampled CM | ≤ 1700 ps | 1573 ps | ss | schematic | met |
+| comparator_decision_low_cm (own row) | ≤ 1700 ps | 1414 ps | ss | schematic | met |
 | sampler_on_resistance (own row) | ≤ 1000 Ω | 323 Ω | ss, 85 C | extracted DAC | met |
 | sampler_on_resistance_ss_high (own row), slow devices at 1.32 V | ≤ 1000 Ω | 213 Ω | ss, 85 C | extracted DAC | met |
 | sampler_stress (own row) | ≤ 1.32 V | 1.447 V | ff | extracted DAC | open, missed |
@@ -71,6 +79,18 @@ same figures, with HD3 within 0.03 dB.
 | cdac_centroid (own row), groups 6 to 1 | ≤ 0.5 µm | 0.0 µm | | layout | met |
 | cdac_ring (own row), units without four neighbours | 0 | 0 | | layout | met |
 
+Four planted faults are caught: a C2 bank switch on the wrong mode polarity
+(filter_wide), the two halves of the filter's load swapped (the model's SNDR
+at tt falls to 43.83 dB), the code read from the N latches (logic_bench) and
+a DAC unit strapped to its neighbouring group (LVS of cdac).
+
+The model's SNDR misses at most points because of the filter's third
+harmonic. With its curvature set to zero, the parameters of ss at 85 C give
+46.75 dB in wide mode and 47.56 dB in low-noise mode
+(`doc/failures/model-sndr-filter-hd3.rst`). The datasheet
+(`doc/datasheet.rst`) has the curves of the model at tt, the results of
+every row at every corner and the clock jitter budget.
+
 The filter's third harmonic per corner, for a -1 dBFS tone at the sampler
 (3 MHz in wide mode, 0.8 MHz in low-noise mode), in dB below the
 fundamental, from the same run:
@@ -78,8 +98,8 @@ fundamental, from the same run:
 | Corner | wide, 0 C | wide, 85 C | low-noise, 0 C | low-noise, 85 C |
 |---|---|---|---|---|
 | tt | 50.7 | 48.2 | 50.5 | 48.9 |
-| ss | 50.3 | 45.6 | 50.5 | 46.5 |
-| ff | 50.3 | 48.7 | 50.0 | 49.2 |
+| ss | 50.2 | 45.6 | 50.5 | 46.5 |
+| ff | 50.3 | 48.6 | 50.0 | 49.2 |
 
 It stays about 7 dB short of the 55 dB that the SNDR budget asks for. The
 static nonlinearity of the filter's output stage at 1.08 V remains after
