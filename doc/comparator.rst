@@ -187,7 +187,7 @@ frame this is 0.8·vdd·I, or 48 µW at tt.
      - 0.384, 0.370 mV
      - 0.416, 0.426 mV
 
-The decision times come from ``.ci/run`` on a clean clone of commit 4d25029,
+The decision times come from ``.ci/run`` on a clean clone of commit 575749b,
 with the output latch removed and the outputs returning to zero, on the
 nominal sample of each corner. The offset over 50 samples there was 2.16 mV at
 the sampled and 4.69 mV at the lowest common mode at tt. The other figures

@@ -108,3 +108,55 @@ The filter confines the sampled band, so the highest full-scale frequency at
 the sampler is the band edge of the mode. Jitter costs 1 dB of SNDR when its
 noise is 10·log10(10^0.1 - 1) = -5.87 dB below the noise and distortion that
 are already there, that is when SNR_j is 5.87 dB above the worst SNDR.
+
+The worst SNDR of each mode is that of the model at ss, 85 C, sample 3 in
+``.ci/run`` on a clean clone of commit 575749b, and the filter response is
+that of the extracted DAC above. The figures are printed by
+``python3 scripts/datasheet.py`` with that run's values.
+
+==========================================  ===============  ================
+Jitter budget                               wide             low-noise
+==========================================  ===============  ================
+band edge                                   10 MHz           2.5 MHz
+worst SNDR, model                           42.53 dB         42.59 dB
+SNR_j that costs 1 dB                       48.40 dB         48.46 dB
+σ that costs 1 dB, full scale at the edge   60.5 ps          240 ps
+filter response at the edge, at 3 times it  0.675, 0.107     0.687, 0.094
+σ for a neighbour at 3 times the edge,      128 ps           583 ps
+behind the filter
+σ for a full-scale neighbour at 3 times     20.2 ps          80.1 ps
+the edge, sampled directly
+==========================================  ===============  ================
+
+Behind the filter the band edge sets the budget, because a neighbouring band
+of the same input current at three times the edge reaches the sampler at a
+sixth of the edge tone's amplitude and asks for 128 ps only. Without the
+filter the sampler would see the mixer's band directly, and a full-scale
+neighbour at three times the edge would need 20 ps. The filter relaxes the
+clock by that ratio, 3 in σ or 9.5 dB, for a neighbour at three times the
+edge, and by more for neighbours further out. A clock of 60 ps rms therefore
+costs at most 1 dB in wide mode at every corner, and 240 ps in low-noise
+mode.
+
+Layout
+------
+
+The DAC array and its bottom-plate drivers are drawn as one cell by
+``layout/cdac.py``: both arrays of 1.15 µm cap_cmim units in one 16 by 16
+common-centroid grid, a rim of units at vss, the attenuation capacitors above
+and the drivers below. It is clean in DRC and matches its schematic in LVS,
+and every channel bench simulates its extraction. The SAR logic is routed by
+the stock OpenROAD flow on sg13g2_stdcell (``doc/flow.rst``).
+
+.. image:: ../layout/cdac.png
+   :width: 400
+
+Results at every corner
+-----------------------
+
+Every row of the specification and of the project, at every corner,
+temperature and sample that it names, as the sign-off run wrote them. Rows
+marked missed in the README are listed in ``signoff/pending`` with their
+reasons.
+
+.. include:: datasheet_results.rst

@@ -335,7 +335,7 @@ Review of the revised plan
      - serious
      - Each whole-channel transient is cut to what its figure needs, and a
        model run is held to 1.5 CPU minutes.
-     - CI time in ``doc/verification.rst``
+     - CI time in ``doc/verification.rst``: 2223 s (37.1 minutes) for ``.ci/run`` on a clean clone of commit 575749b, 236 CPU minutes in all, with the model's 37 runs at 31 and the three faults' reruns at 1 CPU minute
    * - P5
      - cdac_linearity cannot tell a common-centroid array from a bunched one,
        because the kit's mismatch has no gradient.

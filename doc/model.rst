@@ -335,6 +335,11 @@ temperature range (``signoff sim signoff/diosar.toml model --corner CORNER
      - 44.80, 44.82
      - 48.41, 48.45
 
+In ``.ci/run`` on a clean clone of commit 575749b, with the late-decision
+switch of the logic, the 36 points (three corners, two temperatures, six
+samples) gave 42.53 to 45.97 dB in wide mode and 42.59 to 45.94 dB in
+low-noise mode, worst at ss and 85 C in both.
+
 Both SNDR rows are missed. The filter's third harmonic (about 50 dB at 0 C
 and 45 to 48 dB at 85 C) limits every point, as the filter's own HD3 rows
 show. The quantisation (1.12 mV rms) and the noise (0.64 to 0.72 mV sampled,

@@ -33,51 +33,50 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's runs in ``.ci/run`` on a clean clone of commit
-4d25029 with an empty HOME, on 8 cores, and the time of the whole run.
-``report.json`` gives only the time of each check, so the time of each run
-is read from its run folder (from the deck's or the command's creation to its
-last output file). Every core was busy while most runs went, and the cdac
-configuration ran beside the channel's, so these times bound the CPU time of
-each run from above. The model bench took 63 CPU seconds on an idle machine
-and 2.5 minutes on average in CI. Twelve of its runs (tt and ff at 0 C) ended
-early with a failed operating point on that commit, which commit 575749b
-mends; they add about 30 CPU minutes once they run to the end.
+575749b with an empty HOME, on 8 cores. ``report.json`` gives only the time
+of each check, so the time of each run is read from its run folder (from the
+deck's or the command's creation to its last output file). Every core was
+busy while most runs went, and the cdac configuration ran beside the
+channel's, so these times bound the CPU time of each run from above.
 
 ================  ====  ===========  ===========
 Bench             Runs  CPU minutes  Longest run
 ================  ====  ===========  ===========
-model             37    93.5         5.3
-agree             3     55.6         19.3
-function          3     52.5         18.0
-dc                3     50.6         17.0
-power             1     15.0         15.0
-offset            53    14.3         0.3
-sampler           11    13.6         1.3
-noise             6     10.3         2.2
-flow              1     3.5          3.5
-startup           6     3.1          0.6
-distortion        6     2.7          0.5
-filter            6     1.3          0.2
-logic             1     0.3          0.3
-cdac (cdac.toml)  20    12.6         1.1
+agree             3     48.5         16.4
+function          3     45.4         15.9
+dc                3     44.2         15.1
+model             37    31.1         1.0
+offset            53    12.2         0.3
+power             1     11.4         11.4
+noise             6     11.0         2.5
+sampler           11    9.6          0.9
+flow              1     2.5          2.5
+startup           6     2.5          0.5
+distortion        6     2.1          0.4
+filter            6     1.3          0.3
+logic             1     0.2          0.2
+cdac (cdac.toml)  20    14.1         1.1
 ================  ====  ===========  ===========
 
-The channel's configuration took 316 CPU minutes and the drawn DAC's 13,
-about 41 minutes over 8 cores, and the three faults of the channel took 70 s
-of reruns (the model bench once at tt for the filter fault, the logic bench
-and the filter bench's six points). The whole of ``.ci/run`` took 3034 s
-(50.6 minutes), above the 40 minutes that CI aims at. The agreement runs
-start last, about 29 minutes in, behind the 37 model runs of the rows ahead
-of them in the locked order, and then run alone for about 19 minutes. The
-whole-channel transients (function, dc, agree and power) cost 174 CPU
-minutes, and the model's block runs at 36 points another 94 under the load
-of a full machine. The CI time is listed in ``signoff/pending``.
+The channel's configuration took 222 CPU minutes and the drawn DAC's 14,
+about 30 minutes over 8 cores. The three faults of the channel reran their
+rows in 59 s (the model bench once at tt for the filter fault, the logic
+bench, and the filter bench at six points), and the layout fault reran LVS
+in 5 s. The whole of ``.ci/run`` took 2223 s (37.1 minutes). The agreement
+runs start about 20 minutes in, behind the 37 model runs of the rows ahead
+of them in the locked order, and set the end. The whole-channel transients
+(function, dc, agree and power) cost 150 of the 236 CPU minutes.
+
+An earlier pass on commit 4d25029 took 3034 s (50.6 minutes) and 329 CPU
+minutes, while other simulations ran on the same machine. Twelve of its
+model runs, tt and ff at 0 C, stopped on a failed operating point of the
+model's filter deck, which commit 575749b mends.
 
 Planted faults
 --------------
 
 =====================================  ==================  ==================================================
-Fault                                  Aimed at            Caught on commit 4d25029
+Fault                                  Aimed at            Caught on commit 575749b
 =====================================  ==================  ==================================================
 c2_bank_polarity (biquad.sch)          filter_wide         2.37 MHz at ss and 0 C, out of its window
 filter_load_halves_swapped             sndr_wide_typical   43.83 dB at tt against 45 dB (45.74 dB without it)

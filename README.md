@@ -52,8 +52,8 @@ or the logic routed by OpenROAD. Rows marked open are in `signoff/pending`.
 | noise, wide mode, .noise estimate | ≤ 0.9 mV rms | 0.823 mV rms | ff, 85 C | extracted DAC | met |
 | comparator_offset, sigma of 50 samples | ≤ 4 mV | 2.16 mV | tt | schematic | met |
 | power, wide mode | ≤ 2.0 mW | 1.174 mW | tt | extracted DAC, logic as kit cells | met |
-| sndr_wide, -1 dBFS near 3 MHz | ≥ 45 dB | SNDR_WIDE | SNDR_WIDE_AT | model | open, missed |
-| sndr_lownoise, -1 dBFS near 0.8 MHz | ≥ 46 dB | SNDR_LOWNOISE | SNDR_LOWNOISE_AT | model | open, missed |
+| sndr_wide, -1 dBFS near 3 MHz | ≥ 45 dB | 42.53 dB | ss, 85 C, sample 3 | model | open, missed |
+| sndr_lownoise, -1 dBFS near 0.8 MHz | ≥ 46 dB | 42.59 dB | ss, 85 C, sample 3 | model | open, missed |
 | model_agreement, twelve DC levels | ≤ 1 LSB | 1 LSB | tt, ss, ff | model against extracted DAC | met |
 | logic_bench, wrong conversions | 0 | 0 | | RTL and model in Icarus | met |
 | logic_bench_length, conversions checked | ≥ 1000 | 3063 | | RTL and model in Icarus | met |
@@ -62,9 +62,9 @@ or the logic routed by OpenROAD. Rows marked open are in `signoff/pending`.
 | flow_setup, worst setup slack | ≥ 0 ns | 0.003 ns | slow | routed logic | met |
 | flow_hold, worst hold slack | ≥ 0 ns | 0.073 ns | fast | routed logic | met |
 | comparator_offset_stretch | ≤ 2.5 mV | 2.16 mV | tt | schematic | met (stretch) |
-| sndr_lownoise_stretch | ≥ 47 dB | SNDR_LOWNOISE | SNDR_LOWNOISE_AT | model | missed (stretch) |
-| sndr_wide_typical (own row), tt, nominal sample | ≥ 45 dB | SNDR_TYPICAL | tt | model | met |
-| agree_tone (own row), rms code difference over 8 tone conversions | ≤ 1 LSB | 2.716 LSB | ff | model against extracted DAC | open, missed |
+| sndr_lownoise_stretch | ≥ 47 dB | 42.59 dB | ss, 85 C, sample 3 | model | missed (stretch) |
+| sndr_wide_typical (own row), tt, nominal sample | ≥ 45 dB | 45.74 dB | tt | model | met |
+| agree_tone (own row), rms code difference over 8 tone conversions | ≤ 1 LSB | 1.5 LSB | ss, ff | model against extracted DAC | open, missed |
 | filter_startup (own row), settling after a 1 µs supply ramp | ≤ 1000 ns | 347 ns | ss, 0 C | extracted DAC | met |
 | filter_hd3_wide (own row), dB below the fundamental | ≥ 55 dB | 45.6 dB | ss, 85 C | extracted DAC | open, missed |
 | filter_hd3_lownoise (own row) | ≥ 55 dB | 46.5 dB | ss, 85 C | extracted DAC | open, missed |
