@@ -14,20 +14,18 @@ pin chooses a 10 MHz filter at 25 MS/s or a 2.5 MHz filter at 6.25 MS/s.
 Pins
 ----
 
-=========  ==============  ====================================================
-Pin        Direction       Description
-=========  ==============  ====================================================
-vdd, vss   supply          1.08 to 1.32 V, one supply for analog and logic
-iinp, iinn input, current  mixer output current, zero DC, full scale ±6 µA peak
-                           per side at 1.2 V, scaled with vdd
-ibias      input, current  PTAT reference, 10 µA at 27 C, sunk by the IP
-clk        input           250 MHz, 50% duty
-rst_n      input           reset, active low, asynchronous assert
-mode       input           0 wide, 1 low-noise, taken at a frame boundary
-data[7:0]  output          code, offset binary, 0 at negative full scale
-valid      output          high for one clock in every frame, from the second
-                           frame after reset
-=========  ==============  ====================================================
+==========  ==============  =======================================================================================
+Pin         Direction       Description
+==========  ==============  =======================================================================================
+vdd, vss    supply          1.08 to 1.32 V, one supply for analog and logic
+iinp, iinn  input, current  mixer output current, zero DC, full scale ±6 µA peak per side at 1.2 V, scaled with vdd
+ibias       input, current  PTAT reference, 10 µA at 27 C, sunk by the IP
+clk         input           250 MHz, 50% duty
+rst_n       input           reset, active low, asynchronous assert
+mode        input           0 wide, 1 low-noise, taken at a frame boundary
+data[7:0]   output          code, offset binary, 0 at negative full scale
+valid       output          high for one clock in every frame, from the second frame after reset
+==========  ==============  =======================================================================================
 
 Operating conditions
 --------------------
@@ -58,17 +56,18 @@ by ``make model-parameters`` on commit 73f1d0c), driven by the SAR logic in
 Icarus. The curves below come from ``python3 scripts/datasheet.py`` on
 commit 3198bf9, 1024 conversions a record.
 
-==================================  ===============  ================
-Figure at tt, model                 wide             low-noise
-==================================  ===============  ================
-SNDR, -1 dBFS near 3 MHz / 0.8 MHz  45.74 dB         45.64 dB
-filter -3 dB corner                 9.35 MHz         2.42 MHz
-filter HD3 at -1 dBFS               50.4 dB          50.5 dB
-sampled noise, rms                  0.663 mV         0.386 mV
-comparator noise, rms               0.356 mV         0.356 mV
-track memory                        0.193
-DNL, INL (noise off, slow ramp)     -0.18 to 0.10 LSB, -0.82 to 0.84 LSB
-==================================  ===============  ================
+===================================  =================  =========
+Figure at tt, model                  wide               low-noise
+===================================  =================  =========
+SNDR, -1 dBFS near 3 MHz or 0.8 MHz  45.74 dB           45.64 dB
+filter -3 dB corner                  9.35 MHz           2.42 MHz
+filter HD3 at -1 dBFS                50.4 dB            50.5 dB
+sampled noise, rms                   0.663 mV           0.386 mV
+comparator noise, rms                0.356 mV           0.356 mV
+track memory                         0.193
+DNL, slow ramp, noise off            -0.18 to 0.10 LSB
+INL, slow ramp, noise off            -0.82 to 0.84 LSB
+===================================  =================  =========
 
 The filter response of both modes, on the schematic DAC and on the DAC
 extracted from its layout (``signoff sim signoff/diosar.toml filter --corner
@@ -114,19 +113,17 @@ The worst SNDR of each mode is that of the model at ss, 85 C, sample 3 in
 that of the extracted DAC above. The figures are printed by
 ``python3 scripts/datasheet.py`` with that run's values.
 
-==========================================  ===============  ================
-Jitter budget                               wide             low-noise
-==========================================  ===============  ================
-band edge                                   10 MHz           2.5 MHz
-worst SNDR, model                           42.53 dB         42.59 dB
-SNR_j that costs 1 dB                       48.40 dB         48.46 dB
-σ that costs 1 dB, full scale at the edge   60.5 ps          240 ps
-filter response at the edge, at 3 times it  0.675, 0.107     0.687, 0.094
-σ for a neighbour at 3 times the edge,      128 ps           583 ps
-behind the filter
-σ for a full-scale neighbour at 3 times     20.2 ps          80.1 ps
-the edge, sampled directly
-==========================================  ===============  ================
+==================================================================  ============  ============
+Jitter budget                                                       wide          low-noise
+==================================================================  ============  ============
+band edge                                                           10 MHz        2.5 MHz
+worst SNDR, model                                                   42.53 dB      42.59 dB
+SNR_j that costs 1 dB                                               48.40 dB      48.46 dB
+σ that costs 1 dB, full scale at the edge                           60.5 ps       240 ps
+filter response at the edge and at 3 times it                       0.675, 0.107  0.687, 0.094
+σ for a neighbour at 3 times the edge, behind the filter            128 ps        583 ps
+σ for a full-scale neighbour at 3 times the edge, sampled directly  20.2 ps       80.1 ps
+==================================================================  ============  ============
 
 Behind the filter the band edge sets the budget, because a neighbouring band
 of the same input current at three times the edge reaches the sampler at a
