@@ -7,10 +7,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 
 from .cdac import GROUPS, SIDES, read_steps
+from .distortion import harmonics, read_records, uniform
 from .waveforms import BenchDataError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,12 +150,9 @@ def third_harmonic(time, signal, tone, start, periods):
     stop = start + periods / tone
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise BenchDataError(f"the record does not cover {start:.4g} to {stop:.4g} s")
-    keep = np.concatenate(([True], np.diff(time) > 0))
     points = 256 * periods
-    instants = start + np.arange(points) * (stop - start) / points
-    samples = CubicSpline(time[keep], signal[keep])(instants)
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / points
-    return float(spectrum[periods]), float(spectrum[3 * periods])
+    amplitudes = harmonics(uniform(time, signal, start + np.arange(points) * (stop - start) / points), periods, 3)
+    return float(amplitudes[0]), float(amplitudes[2])
 
 
 def curvature(fundamental, third):
@@ -171,25 +168,6 @@ def curvature(fundamental, third):
     return 4 * ratio / (amplitude**2 * (1 + 3 * ratio) ** 3)
 
 
-def read_records(path):
-    """Tone, record start and period count of each mode from the filter deck."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path} was not written")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["mode", "tone_hz", "start_s", "periods"]:
-        raise BenchDataError(f"{path} lacks its header line")
-    records = {}
-    for words in lines[1:]:
-        try:
-            records[words[0]] = (float(words[1]), float(words[2]), int(float(words[3])))
-        except (IndexError, ValueError):
-            raise BenchDataError(f"{path} has a line that cannot be read: {' '.join(words)}") from None
-    if missing := [mode for mode in MODES if mode not in records]:
-        raise BenchDataError(f"{path} lacks the mode {', '.join(missing)}")
-    return records
-
-
 def filter_parameters(folder):
     """Poles, gain and curvature of each mode from the filter deck's files."""
     folder = Path(folder)
@@ -198,9 +176,9 @@ def filter_parameters(folder):
     for mode in MODES:
         table = read_table(folder / f"filter_ac_{mode}.txt", ["frequency", "response_real", "response_imag"])
         fit = fit_filter(table["frequency"], table["response_real"] + 1j * table["response_imag"])
-        tone, start, periods = records[mode]
+        tone = records[mode]
         record = read_table(folder / f"filter_tone_{mode}.txt", ["time", "output"])
-        fundamental, third = third_harmonic(record["time"], record["output"], tone, start, periods)
+        fundamental, third = third_harmonic(record["time"], record["output"], tone.tone, tone.start, tone.periods)
         fit["hd3_db"] = 20 * np.log10(fundamental / max(third, 1e-30))
         fit["k3"] = curvature(fundamental, third)
         fit["level_v"] = fundamental
