@@ -110,7 +110,7 @@ $(BUILD)/model/model_tb.vvp: $(MODEL_SOURCES)
 
 # Convert a tone on the model with the committed tt parameters
 demo: packages model
-	$(PYTHON) -m diosar.model demo model/parameters_tt.txt --out $(BUILD)/demo
+	$(PYTHON) -m diosar.model demo model/parameters_tt.txt --out $(BUILD)/demo --image $(BUILD)/model/model_tb.vvp
 
 # Measure the tt parameters again through the model bench
 model-parameters: all

@@ -9,28 +9,17 @@ diosar whole channel, both modes
 .param mode_change=660n
 .param stop=1340n
 
-* supply and references
-vdd vdd 0 {vdd}
-bibias 0 ibias i=10u*(temper+273.15)/300.15
-ribias ibias 0 1meg
-cibias ibias 0 1p
+* supply, reference, mixer model and clock
+.include sources.inc
 
-* mixer model, one side each, 100 kohm returned through a large capacitor so that it carries no DC
+* mixer current
 * The wide tone puts each of 15 frames at its own phase, and the low-noise tone continues that phase at the mode
 * change, so that its four samples fall on both sides of zero.
 .param tone_phase={2*3.14159265358979*wide_tone*mode_change}
 binp 0 iinp i=(time < {mode_change}) ? {amplitude}*sin(2*pi*{wide_tone}*time) : {amplitude}*sin({tone_phase} + 2*pi*{lownoise_tone}*(time - {mode_change}))
 binn 0 iinn i=(time < {mode_change}) ? -{amplitude}*sin(2*pi*{wide_tone}*time) : -{amplitude}*sin({tone_phase} + 2*pi*{lownoise_tone}*(time - {mode_change}))
-rmixp iinp mixp 100k
-cmixp mixp 0 1u
-rmixn iinn mixn 100k
-cmixn mixn 0 1u
-cpadp iinp 0 0.2p
-cpadn iinn 0 0.2p
 
-* clock, reset and mode
-vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
-rclk clk_src clk 50
+* reset and mode
 vrst rst_src 0 pwl(0 0 9n 0 9.05n {vdd})
 rrst rst_src rst_n 1k
 vmode mode_src 0 pwl(0 0 {mode_change} 0 {mode_change + 50p} {vdd})

@@ -61,7 +61,8 @@ class Point:
 
 def write_deck(name, point, values=None, text=None, run=None):
     """The deck of benches/model with the corner's header, the cells and the given parameters."""
-    lines = (text if text is not None else (DECKS / f"{name}.sp").read_text()).rstrip().split("\n")
+    text = text if text is not None else (DECKS / f"{name}.sp").read_text()
+    lines = text.replace("$ROOT", str(ROOT)).rstrip().split("\n")
     deck = [lines[0], f'.include "{point.header.resolve()}"', f'.include "{point.netlist.resolve()}"']
     for line in lines[1:]:
         # Put the run's own values after the deck's defaults, because the last .param wins

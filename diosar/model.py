@@ -204,7 +204,7 @@ def bench():
         print(f"sndr_{mode}_db = {ratio:.2f}")
 
 
-def demo(parameter_file, out):
+def demo(parameter_file, out, image=None):
     """Spectrum of the model's wide-mode tone at the parameters of the file."""
     import matplotlib
     matplotlib.use("Agg")
@@ -213,7 +213,7 @@ def demo(parameter_file, out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     print(f"model: wide-mode tone with {parameter_file}", flush=True)
-    ratio, level, frequency, codes = sndr_of(parameter_file, "wide", folder=out)
+    ratio, level, frequency, codes = sndr_of(parameter_file, "wide", folder=out, image=image)
     power = np.abs(np.fft.rfft((codes - codes.mean()) * np.hanning(len(codes)))) ** 2
     power_db = 10 * np.log10(power / power.max() + 1e-20)
     rate = CLOCK_HZ / FRAME_CLOCKS["wide"]
@@ -232,6 +232,52 @@ def demo(parameter_file, out):
     print(f"wrote {picture}")
 
 
+
+# Each part of the SNDR budget and the parameter values that take it out of the model
+PARTS = {
+    "sampled noise": lambda values: {"noise_v": 0.0, "noise_lownoise_v": 0.0},
+    "comparator": lambda values: {"vos_v": 0.0, "vos_low_v": 0.0, "noise_cmp_v": 0.0, "noise_cmp_low_v": 0.0},
+    "DAC weights": lambda values: ideal_weights(values),
+    "HD3": lambda values: {"k3_wide_per_v2": 0.0, "k3_lownoise_per_v2": 0.0},
+    "track memory": lambda values: {"track_memory_wide": 0.0, "track_memory_lownoise": 0.0},
+}
+
+
+def ideal_weights(values):
+    """Binary group weights of the same full scale."""
+    unit = full_scale(values) / 256
+    return {f"weight_{side}{group}_v": unit * 2**group for side in SIDES for group in range(GROUPS)}
+
+
+def budget(parameter_file, out, seed=1):
+    """SNDR of both modes with every part, with each part alone taken out, and with all of them out."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    values = read_parameters(parameter_file)
+    image = compile_model(out)
+    cases = {"all parts": {}}
+    cases.update({f"without {name}": change(values) for name, change in PARTS.items()})
+    cases["quantisation alone"] = {key: value for change in PARTS.values() for key, value in change(values).items()}
+    results = {}
+    for case, edits in cases.items():
+        path = out / f"parameters_{case.replace(' ', '_')}.txt"
+        write_parameters(path, {**values, **edits}, f"{parameter_file} with {case}")
+        for mode in MODES:
+            ratio, level, _, _ = sndr_of(path, mode, seed=seed, folder=out, image=image)
+            results[case, mode] = ratio
+            print(f"{case}, {mode}: SNDR {ratio:.2f} dB at {level:.2f} dBFS", flush=True)
+    print(f"{'case':28s} {'wide dB':>8s} {'share':>6s} {'low-noise dB':>13s} {'share':>6s}")
+    for case in cases:
+        row = f"{case:28s}"
+        for mode in MODES:
+            total = 10 ** (-results["all parts", mode] / 10)
+            width = 8 if mode == "wide" else 13
+            share = f"{100 * (1 - 10 ** (-results[case, mode] / 10) / total):5.1f}%" if case.startswith("without") else ""
+            row += f" {results[case, mode]:{width}.2f} {share:>6s}"
+        print(row)
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -239,12 +285,18 @@ def main(argv=None):
     plot = commands.add_parser("demo", help="spectrum of a wide-mode tone from a parameter file")
     plot.add_argument("parameters")
     plot.add_argument("--out", default="build/demo")
+    plot.add_argument("--image", help="the compiled model, made by make model")
+    parts = commands.add_parser("budget", help="SNDR of both modes with each part of the budget taken out")
+    parts.add_argument("parameters")
+    parts.add_argument("--out", default="build/budget")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "bench":
             bench()
+        elif arguments.command == "budget":
+            budget(arguments.parameters, arguments.out)
         else:
-            demo(arguments.parameters, arguments.out)
+            demo(arguments.parameters, arguments.out, arguments.image)
     except BenchDataError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

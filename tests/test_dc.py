@@ -57,11 +57,3 @@ def test_code_out_of_range_fails():
     codes[0] = -1
     with pytest.raises(BenchDataError):
         dc.evaluate(FRACTIONS, codes)
-
-
-def test_file(tmp_path):
-    path = tmp_path / "dc.txt"
-    rows = np.column_stack([FRACTIONS, ideal(FRACTIONS)])
-    np.savetxt(path, rows, header="fraction code", comments="")
-    assert dc.main(["--file", str(path)]) == 0
-    assert dc.main(["--file", str(tmp_path / "none.txt")]) == 1

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diosar import agree, blocks, model
+from diosar import blocks, dc, model
 from diosar.waveforms import BenchDataError
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -187,10 +187,10 @@ def test_curvature_sets_the_third_harmonic(tmp_path):
     assert 38.0 < ratio < 41.0
 
 
-# Agreement bench
+# Codes of the dc bench
 
 def test_levels_match_the_dc_bench():
-    levels = agree.fractions()
+    levels = dc.fractions()
     assert len(levels) == 12
     assert levels[0] == pytest.approx(-0.8) and levels[-1] == pytest.approx(0.8)
 
@@ -209,9 +209,9 @@ def write_codes(path, edges, codes):
 def test_codes_are_read_after_each_valid_edge(tmp_path):
     path = tmp_path / "codes.txt"
     write_codes(path, [38.6e-9, 78.6e-9], [17, 201])
-    assert list(agree.read_codes(path, 2)) == [17, 201]
+    assert list(dc.read_codes(path, 2)) == [17, 201]
     with pytest.raises(BenchDataError):
-        agree.read_codes(path, 3)
+        dc.read_codes(path, 3)
 
 
 # Block run logs

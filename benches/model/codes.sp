@@ -1,4 +1,4 @@
-model agreement: whole channel in wide mode, a DC level or a tone from the operating point
+dc bench: whole channel in wide mode, a DC level or a tone from the operating point
 
 .include diosar.spice
 
@@ -6,25 +6,14 @@ model agreement: whole channel in wide mode, a DC level or a tone from the opera
 .csparam half={vdd/2}
 .csparam stop_time={stop}
 
-* supply and references
-vdd vdd 0 {vdd}
-bibias 0 ibias i=10u*(temper+273.15)/300.15
-ribias ibias 0 1meg
-cibias ibias 0 1p
+* supply, reference, mixer model and clock
+.include $ROOT/benches/sources.inc
 
-* mixer model carrying the DC level and the tone
+* mixer current, the DC level and the tone
 iinp 0 iinp dc {input_current} sin({input_current} {amplitude} {tone})
 iinn iinn 0 dc {input_current} sin({input_current} {amplitude} {tone})
-rmixp iinp mixp 100k
-cmixp mixp 0 1u
-rmixn iinn mixn 100k
-cmixn mixn 0 1u
-cpadp iinp 0 0.2p
-cpadn iinn 0 0.2p
 
-* clock, reset released before the first rising edge, and mode
-vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
-rclk clk_src clk 50
+* reset released before the first rising edge, and mode
 vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
 rrst rst_src rst_n 1k
 vmode mode 0 0
@@ -49,6 +38,6 @@ tran 20p $&stop_time
 let half = $&half
 let code = (v(d0) gt half) + 2*(v(d1) gt half) + 4*(v(d2) gt half) + 8*(v(d3) gt half) + 16*(v(d4) gt half) + 32*(v(d5) gt half) + 64*(v(d6) gt half) + 128*(v(d7) gt half)
 let flag = v(valid) gt half
-wrdata agree_codes.txt code flag
+wrdata codes.txt code flag
 .endc
 .end
