@@ -18,9 +18,19 @@ DECKS = ROOT / "benches" / "model"
 MODES = ("wide", "lownoise")
 TONES = {"wide": 3e6, "lownoise": 0.8e6}
 
+
+
+def logic_delay():
+    """The d_cosim delay of the logic's outputs, as the assembly gives it."""
+    match = re.search(r"d_cosim\b.*\bdelay=([0-9.]+)n\b", (ROOT / "spice" / "diosar.spice").read_text())
+    if not match:
+        raise BenchDataError("the assembly gives no d_cosim delay")
+    return float(match[1]) * 1e-9
+
+
 # The channel's own timing, which the Icarus model does not simulate: the d_cosim delay of the logic's
 # outputs and half of the 50 ps edge of their bridge, from the assembly
-LOGIC_DELAY = 0.6e-9
+LOGIC_DELAY = logic_delay()
 BRIDGE_DELAY = 10e-12 + 25e-12
 
 # Track lengths in clocks, for the low-noise memory
@@ -151,7 +161,8 @@ def third_harmonic(time, signal, tone, start, periods):
     stop = start + periods / tone
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise BenchDataError(f"the record does not cover {start:.4g} to {stop:.4g} s")
-    points = 256 * periods
+    # Resample finely enough that the sampler's edges in the record do not fold onto the harmonics
+    points = 1024 * periods
     amplitudes = harmonics(uniform(time, signal, start + np.arange(points) * (stop - start) / points), periods, 3)
     return float(amplitudes[0]), float(amplitudes[2])
 

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from .blocks import ROOT, Point, measure, simulate
+from .blocks import LOGIC_DELAY, ROOT, Point, measure, simulate
 from .model import commit, compile_model, convert, tone, write_parameters
 from .waveforms import BenchDataError, read_table
 
@@ -46,8 +46,8 @@ def evaluate(fraction, code):
 
 def stop_ns(conversions):
     """End of a run that reads the given number of valid codes after the priming frame."""
-    # Leave 1 ns after the last code's read, which comes 1.3 ns (the logic's delay) and READ_DELAY_NS after its edge
-    return FIRST_EDGE_NS + FRAME_NS * conversions + 36.0 + 2.7
+    # Leave 1 ns after the last code's read, which comes the logic's delay and READ_DELAY_NS after its edge
+    return FIRST_EDGE_NS + FRAME_NS * conversions + 36.0 + LOGIC_DELAY * 1e9 + READ_DELAY_NS + 1.0
 
 
 def read_codes(path, expected):

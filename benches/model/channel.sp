@@ -1,10 +1,12 @@
 model block run: track memory and group steps in wide mode, sampled noise in both modes
 
+.include $ROOT/spice/filter.spice
+
 .param force=1e15 boost_p=0 boost_n=0 lownoise=0
 .csparam half={vdd/2}
 
-* supplies and logic levels
-vvdd vdd 0 {vdd}
+* supply, reference, mixer model and clock
+.include $ROOT/benches/sources.inc
 vmode mode 0 {lownoise*vdd}
 
 * A hold phase charges the bootstrap capacitors, and the first 8 ns track starts from settled top plates.
@@ -30,32 +32,17 @@ vdn2 dn2 0 pwl(0 0 79n 0 79.05n {vdd} 88n {vdd} 88.05n 0)
 vdn1 dn1 0 pwl(0 0 82n 0 82.05n {vdd} 88n {vdd} 88.05n 0)
 vdn0 dn0 0 pwl(0 0 85n 0 85.05n {vdd} 88n {vdd} 88.05n 0)
 
-* PTAT reference into the ibias pin
-bref 0 ibias i=10u*(temper+273.15)/300.15
-rref ibias 0 1meg
-cref ibias 0 1p
-
-* mixer, differential, the input of the .noise run
-iinp 0 inp dc 0 ac 1
-rmixp inp mixp 100k
-cmixp mixp 0 1u
-cinp inp 0 0.2p
-iinn inn 0 dc 0
-rmixn inn mixn 100k
-cmixn mixn 0 1u
-cinn inn 0 0.2p
+* mixer current, the input of the .noise run
+iinp 0 iinp dc 0 ac 1
+iinn iinn 0 dc 0
 
 * filter, sampler, DAC and comparator in reset, with the wires of the assembly
-xbias vdd 0 ibias sink_core sink_out gate_m1 bias
-xbqp vdd 0 inp outn mode sink_core sink_out gate_m1 biquad
-xbqn vdd 0 inn outp mode sink_core sink_out gate_m1 biquad
+xfilter vdd 0 iinp iinn ibias mode outp outn filter
 xs vdd 0 outp outn topp topn hold sampler
 xd vdd 0 topp topn dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cdac
 xc vdd 0 topp topn 0 cmpp cmpn comparator
 cwp topp 0 10f
 cwn topn 0 10f
-cwoutp outp 0 15f
-cwoutn outn 0 15f
 
 * Hold each boosted gate at its tracking voltage for the .noise run, because at a DC operating point the
 * bootstrap capacitor holds no charge. The sources stay open (1e15 ohm) during the transient.

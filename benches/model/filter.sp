@@ -1,44 +1,31 @@
 model block run: filter response and third harmonic, both modes
 
-.param lownoise=0 amplitude=1u tone=3e6 held=0
+.include $ROOT/spice/filter.spice
+
+.param lownoise=0 amplitude=1u tone=3e6 held=0 hold_high=32n frame=40n
 .csparam full_scale={vdd/1.2}
 
-* supplies and logic levels
-vvdd vdd 0 {vdd}
+* supply, reference, mixer model and clock
+.include $ROOT/benches/sources.inc
 vmode mode 0 {lownoise*vdd}
 
-* One hold phase charges the bootstrap capacitors, then the sampler tracks from 35 ns on. The AC run
-* holds throughout, because the filter drives the DAC only during the short track.
-vhold hold_src 0 pwl(0 {held*vdd} 5n {held*vdd} 5.05n {vdd} 35n {vdd} 35.05n 0)
+* The AC runs hold the sampler or let it track. The tone run switches it as the channel does, a hold of
+* 32 ns in every frame, so that the output's load and its curvature are those of a conversion.
+vhold hold_src 0 pulse({held*vdd} {vdd} 5n 50p 50p {hold_high} {frame})
 rhold hold_src hold 1k
 
-* PTAT reference into the ibias pin
-bref 0 ibias i=10u*(temper+273.15)/300.15
-rref ibias 0 1meg
-cref ibias 0 1p
-
-* mixer, differential, its 100k returned through a large capacitor to carry no DC
-iinp 0 inp dc 0 ac 0.5 sin(0 {amplitude} {tone})
-rmixp inp mixp 100k
-cmixp mixp 0 1u
-cinp inp 0 0.2p
-iinn 0 inn dc 0 ac -0.5 sin(0 {-amplitude} {tone})
-rmixn inn mixn 100k
-cmixn mixn 0 1u
-cinn inn 0 0.2p
+* mixer current
+iinp 0 iinp dc 0 ac 0.5 sin(0 {amplitude} {tone})
+iinn 0 iinn dc 0 ac -0.5 sin(0 {-amplitude} {tone})
 
 * filter
-xbias vdd 0 ibias sink_core sink_out gate_m1 bias
-xbqp vdd 0 inp outp mode sink_core sink_out gate_m1 biquad
-xbqn vdd 0 inn outn mode sink_core sink_out gate_m1 biquad
+xfilter vdd 0 iinp iinn ibias mode outp outn filter
 
-* next stage, tracking after the first hold, with the wires of the assembly
+* next stage with the wires of the assembly, bottom plates at vdd as in a track
 xs vdd 0 outp outn topp topn hold sampler
-xd vdd 0 topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
+xd vdd 0 topp topn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd cdac
 cwp topp 0 10f
 cwn topn 0 10f
-cwoutp outp 0 15f
-cwoutn outn 0 15f
 
 * Give the top plates a DC path while the sampler holds, or the operating point of the AC run has floating
 * nodes and fails at some corners. 1 Gohm against C_T puts the leak below 1 kHz.
@@ -51,34 +38,41 @@ set wr_singlescale
 set wr_vecnames
 echo mode tone_hz start_s periods > filter_records.txt
 
+* The records are whole periods of both the tone and the frame: 3 MHz over 1 us in wide mode, and an eighth
+* of the 6.25 MS/s rate over one period in low-noise mode.
 foreach mode 0 1
   if $mode = 0
     set name = wide
-    set response_file = filter_ac_wide.txt
-    set tone_file = filter_tone_wide.txt
     let tone = 3e6
+    let periods = 3
     let step = 0.5n
+    let hold_high = 32n
+    let frame = 40n
   else
     set name = lownoise
-    set response_file = filter_ac_lownoise.txt
-    set tone_file = filter_tone_lownoise.txt
-    let tone = 0.8e6
-    let step = 2n
+    let tone = 0.78125e6
+    let periods = 1
+    let step = 1n
+    let hold_high = 32n
+    let frame = 160n
   end
   set tone = $&tone
   set step = $&step
+  set periods = $&periods
   alterparam lownoise = $mode
-  reset
+  alterparam hold_high = $&hold_high
+  alterparam frame = $&frame
 
   * differential response for the pole fit, with the sampler holding
   alterparam held = 1
   reset
   op
+  print v(outp) v(outn)
   ac dec 20 100k 300meg
   let response = v(outp) - v(outn)
   let response_real = real(response)
   let response_imag = imag(response)
-  wrdata $response_file response_real response_imag
+  wrdata filter_ac_$name.txt response_real response_imag
   destroy all
 
   * gain at the tone with the sampler tracking
@@ -98,16 +92,16 @@ foreach mode 0 1
   alterparam tone = $tone
   reset
 
-  * settle for one period and record one
+  * settle for one period, then record whole periods with the sampler switching
   let start = 1/$tone
-  let stop = 2/$tone
+  let stop = (1 + $periods)/$tone
   set start = $&start
   set stop = $&stop
   save outp outn
   tran $step $stop 0 $step
   let output = v(outp) - v(outn)
-  wrdata $tone_file output
-  echo $name $tone $start 1 >> filter_records.txt
+  wrdata filter_tone_$name.txt output
+  echo $name $tone $start $periods >> filter_records.txt
   destroy all
 end
 .endc
