@@ -38,21 +38,24 @@ set wr_singlescale
 set wr_vecnames
 echo mode tone_hz start_s periods > filter_records.txt
 
-* The records are whole periods of both the tone and the frame: 3 MHz over 1 us in wide mode, and an eighth
-* of the 6.25 MS/s rate over one period in low-noise mode.
+* Each tone is an eighth of its mode's sample rate, so that one period of the record holds eight frames.
 foreach mode 0 1
   if $mode = 0
     set name = wide
-    let tone = 3e6
-    let periods = 3
+    set response_file = filter_ac_wide.txt
+    set tone_file = filter_tone_wide.txt
+    let tone = 3.125e6
+    let periods = 1
     let step = 0.5n
     let hold_high = 32n
     let frame = 40n
   else
     set name = lownoise
+    set response_file = filter_ac_lownoise.txt
+    set tone_file = filter_tone_lownoise.txt
     let tone = 0.78125e6
     let periods = 1
-    let step = 1n
+    let step = 2n
     let hold_high = 32n
     let frame = 160n
   end
@@ -72,7 +75,7 @@ foreach mode 0 1
   let response = v(outp) - v(outn)
   let response_real = real(response)
   let response_imag = imag(response)
-  wrdata filter_ac_$name.txt response_real response_imag
+  wrdata $response_file response_real response_imag
   destroy all
 
   * gain at the tone with the sampler tracking
@@ -92,15 +95,15 @@ foreach mode 0 1
   alterparam tone = $tone
   reset
 
-  * settle for one period, then record whole periods with the sampler switching
-  let start = 1/$tone
-  let stop = (1 + $periods)/$tone
+  * settle for half a period, then record whole periods with the sampler switching
+  let start = 0.5/$tone
+  let stop = (0.5 + $periods)/$tone + 2*$step
   set start = $&start
   set stop = $&stop
   save outp outn
   tran $step $stop 0 $step
   let output = v(outp) - v(outn)
-  wrdata filter_tone_$name.txt output
+  wrdata $tone_file output
   echo $name $tone $start $periods >> filter_records.txt
   destroy all
 end
