@@ -2,7 +2,7 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
-CELLS := bias biquad sampler cdac comparator clkgen
+CELLS := bias biquad tia sampler cdac comparator clkgen
 BUILD := build
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 

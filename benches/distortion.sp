@@ -1,5 +1,7 @@
 * diosar filter distortion, both modes
 
+.include ../spice/filter.spice
+
 .option method=gear
 
 .param lownoise=0 amplitude=1u tone=3e6
@@ -29,9 +31,7 @@ cmixn mixn 0 1u
 cinn inn 0 0.2p
 
 * filter
-xbias vdd 0 ibias sink_core sink_out gate_m1 bias
-xbqp vdd 0 inp outp mode sink_core sink_out gate_m1 biquad
-xbqn vdd 0 inn outn mode sink_core sink_out gate_m1 biquad
+xf vdd 0 inp inn ibias mode outp outn filter
 
 * next stage, tracking after the first hold
 xs vdd 0 outp outn topp topn hold sampler
@@ -88,37 +88,51 @@ foreach mode 0 1
   reset
 
   * transient, settle for one period and record two
-  save outp outn topp topn xbqp.bank1 xbqp.bank2 xbqp.bank3 xbqn.bank1 xbqn.bank2 xbqn.bank3
-  save @n.xbqp.xm1.nsg13_lv_pmos[vds] @n.xbqp.xm1.nsg13_lv_pmos[vdss]
-  save @n.xbqn.xm1.nsg13_lv_pmos[vds] @n.xbqn.xm1.nsg13_lv_pmos[vdss]
-  save @n.xbqp.xm2.nsg13_lv_pmos[vds] @n.xbqp.xm2.nsg13_lv_pmos[vdss]
-  save @n.xbqn.xm2.nsg13_lv_pmos[vds] @n.xbqn.xm2.nsg13_lv_pmos[vdss]
-  save @n.xbqp.xm3.nsg13_lv_pmos[vds] @n.xbqp.xm3.nsg13_lv_pmos[vdss]
-  save @n.xbqn.xm3.nsg13_lv_pmos[vds] @n.xbqn.xm3.nsg13_lv_pmos[vdss]
-  save @n.xbqp.xmb.nsg13_lv_nmos[vds] @n.xbqp.xmb.nsg13_lv_nmos[vdss]
-  save @n.xbqn.xmb.nsg13_lv_nmos[vds] @n.xbqn.xmb.nsg13_lv_nmos[vdss]
-  save @n.xbqp.xms.nsg13_lv_nmos[vds] @n.xbqp.xms.nsg13_lv_nmos[vdss]
-  save @n.xbqn.xms.nsg13_lv_nmos[vds] @n.xbqn.xms.nsg13_lv_nmos[vdss]
+  save outp outn topp topn xf.vgp xf.vgn
+  save xf.xbqp.bank1 xf.xbqp.bank2 xf.xtia.bankp xf.xbqn.bank1 xf.xbqn.bank2 xf.xtia.bankn
+  save @n.xf.xbqp.xm1.nsg13_lv_pmos[vds] @n.xf.xbqp.xm1.nsg13_lv_pmos[vdss]
+  save @n.xf.xbqn.xm1.nsg13_lv_pmos[vds] @n.xf.xbqn.xm1.nsg13_lv_pmos[vdss]
+  save @n.xf.xbqp.xm2.nsg13_lv_pmos[vds] @n.xf.xbqp.xm2.nsg13_lv_pmos[vdss]
+  save @n.xf.xbqn.xm2.nsg13_lv_pmos[vds] @n.xf.xbqn.xm2.nsg13_lv_pmos[vdss]
+  save @n.xf.xbqp.xm3.nsg13_lv_pmos[vds] @n.xf.xbqp.xm3.nsg13_lv_pmos[vdss]
+  save @n.xf.xbqn.xm3.nsg13_lv_pmos[vds] @n.xf.xbqn.xm3.nsg13_lv_pmos[vdss]
+  save @n.xf.xbqp.xmb.nsg13_lv_nmos[vds] @n.xf.xbqp.xmb.nsg13_lv_nmos[vdss]
+  save @n.xf.xbqn.xmb.nsg13_lv_nmos[vds] @n.xf.xbqn.xmb.nsg13_lv_nmos[vdss]
+  save @n.xf.xbqp.xms.nsg13_lv_nmos[vds] @n.xf.xbqp.xms.nsg13_lv_nmos[vdss]
+  save @n.xf.xbqn.xms.nsg13_lv_nmos[vds] @n.xf.xbqn.xms.nsg13_lv_nmos[vdss]
+  save @n.xf.xtia.xm5p.nsg13_lv_nmos[vds] @n.xf.xtia.xm5p.nsg13_lv_nmos[vdss]
+  save @n.xf.xtia.xm5n.nsg13_lv_nmos[vds] @n.xf.xtia.xm5n.nsg13_lv_nmos[vdss]
+  save @n.xf.xtia.xm6p.nsg13_lv_pmos[vds] @n.xf.xtia.xm6p.nsg13_lv_pmos[vdss]
+  save @n.xf.xtia.xm6n.nsg13_lv_pmos[vds] @n.xf.xtia.xm6n.nsg13_lv_pmos[vdss]
+  save @n.xf.xtia.xmt.nsg13_lv_pmos[vds] @n.xf.xtia.xmt.nsg13_lv_pmos[vdss]
   tran $step $stop 0 $step
 
-  * saturation margins and bank nodes
-  let sat_m1p = @n.xbqp.xm1.nsg13_lv_pmos[vds] - @n.xbqp.xm1.nsg13_lv_pmos[vdss]
-  let sat_m1n = @n.xbqn.xm1.nsg13_lv_pmos[vds] - @n.xbqn.xm1.nsg13_lv_pmos[vdss]
-  let sat_m2p = @n.xbqp.xm2.nsg13_lv_pmos[vds] - @n.xbqp.xm2.nsg13_lv_pmos[vdss]
-  let sat_m2n = @n.xbqn.xm2.nsg13_lv_pmos[vds] - @n.xbqn.xm2.nsg13_lv_pmos[vdss]
-  let sat_m3p = @n.xbqp.xm3.nsg13_lv_pmos[vds] - @n.xbqp.xm3.nsg13_lv_pmos[vdss]
-  let sat_m3n = @n.xbqn.xm3.nsg13_lv_pmos[vds] - @n.xbqn.xm3.nsg13_lv_pmos[vdss]
-  let sat_mbp = @n.xbqp.xmb.nsg13_lv_nmos[vds] - @n.xbqp.xmb.nsg13_lv_nmos[vdss]
-  let sat_mbn = @n.xbqn.xmb.nsg13_lv_nmos[vds] - @n.xbqn.xmb.nsg13_lv_nmos[vdss]
-  let sat_msp = @n.xbqp.xms.nsg13_lv_nmos[vds] - @n.xbqp.xms.nsg13_lv_nmos[vdss]
-  let sat_msn = @n.xbqn.xms.nsg13_lv_nmos[vds] - @n.xbqn.xms.nsg13_lv_nmos[vdss]
-  let bank1p = v(xbqp.bank1)
-  let bank2p = v(xbqp.bank2)
-  let bank3p = v(xbqp.bank3)
-  let bank1n = v(xbqn.bank1)
-  let bank2n = v(xbqn.bank2)
-  let bank3n = v(xbqn.bank3)
-  wrdata $record outp outn topp topn bank1p bank2p bank3p bank1n bank2n bank3n sat_m1p sat_m1n sat_m2p sat_m2n sat_m3p sat_m3n sat_mbp sat_mbn sat_msp sat_msn
+  * saturation margins, bank nodes and virtual grounds
+  let sat_m1p = @n.xf.xbqp.xm1.nsg13_lv_pmos[vds] - @n.xf.xbqp.xm1.nsg13_lv_pmos[vdss]
+  let sat_m1n = @n.xf.xbqn.xm1.nsg13_lv_pmos[vds] - @n.xf.xbqn.xm1.nsg13_lv_pmos[vdss]
+  let sat_m2p = @n.xf.xbqp.xm2.nsg13_lv_pmos[vds] - @n.xf.xbqp.xm2.nsg13_lv_pmos[vdss]
+  let sat_m2n = @n.xf.xbqn.xm2.nsg13_lv_pmos[vds] - @n.xf.xbqn.xm2.nsg13_lv_pmos[vdss]
+  let sat_m3p = @n.xf.xbqp.xm3.nsg13_lv_pmos[vds] - @n.xf.xbqp.xm3.nsg13_lv_pmos[vdss]
+  let sat_m3n = @n.xf.xbqn.xm3.nsg13_lv_pmos[vds] - @n.xf.xbqn.xm3.nsg13_lv_pmos[vdss]
+  let sat_mbp = @n.xf.xbqp.xmb.nsg13_lv_nmos[vds] - @n.xf.xbqp.xmb.nsg13_lv_nmos[vdss]
+  let sat_mbn = @n.xf.xbqn.xmb.nsg13_lv_nmos[vds] - @n.xf.xbqn.xmb.nsg13_lv_nmos[vdss]
+  let sat_msp = @n.xf.xbqp.xms.nsg13_lv_nmos[vds] - @n.xf.xbqp.xms.nsg13_lv_nmos[vdss]
+  let sat_msn = @n.xf.xbqn.xms.nsg13_lv_nmos[vds] - @n.xf.xbqn.xms.nsg13_lv_nmos[vdss]
+  let sat_m5p = @n.xf.xtia.xm5p.nsg13_lv_nmos[vds] - @n.xf.xtia.xm5p.nsg13_lv_nmos[vdss]
+  let sat_m5n = @n.xf.xtia.xm5n.nsg13_lv_nmos[vds] - @n.xf.xtia.xm5n.nsg13_lv_nmos[vdss]
+  let sat_m6p = @n.xf.xtia.xm6p.nsg13_lv_pmos[vds] - @n.xf.xtia.xm6p.nsg13_lv_pmos[vdss]
+  let sat_m6n = @n.xf.xtia.xm6n.nsg13_lv_pmos[vds] - @n.xf.xtia.xm6n.nsg13_lv_pmos[vdss]
+  let sat_mtp = @n.xf.xtia.xmt.nsg13_lv_pmos[vds] - @n.xf.xtia.xmt.nsg13_lv_pmos[vdss]
+  let sat_mtn = sat_mtp
+  let bank1p = v(xf.xbqp.bank1)
+  let bank2p = v(xf.xbqp.bank2)
+  let bank3p = v(xf.xtia.bankp)
+  let bank1n = v(xf.xbqn.bank1)
+  let bank2n = v(xf.xbqn.bank2)
+  let bank3n = v(xf.xtia.bankn)
+  let vgp = v(xf.vgp)
+  let vgn = v(xf.vgn)
+  wrdata $record outp outn topp topn vgp vgn bank1p bank2p bank3p bank1n bank2n bank3n sat_m1p sat_m1n sat_m2p sat_m2n sat_m3p sat_m3n sat_mbp sat_mbn sat_msp sat_msn sat_m5p sat_m5n sat_m6p sat_m6n sat_mtp sat_mtn
   echo $name $tone $start $periods >> distortion.txt
   destroy all
 end

@@ -1,5 +1,7 @@
 * diosar filter start-up from a supply ramp
 
+.include ../spice/filter.spice
+
 .option method=gear
 
 .param lownoise=0
@@ -28,15 +30,13 @@ cinn inn 0 0.2p
 vmixer mixer_return 0 {mixer_return}
 
 * filter
-xbias vdd 0 ibias sink_core sink_out gate_m1 bias
-xbqp vdd 0 inp outp mode sink_core sink_out gate_m1 biquad
-xbqn vdd 0 inn outn mode sink_core sink_out gate_m1 biquad
+xf vdd 0 inp inn ibias mode outp outn filter
 
 * next stage, tracking
 xs vdd 0 outp outn topp topn hold sampler
 xd vdd 0 topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 
-.save v(outp) v(outn) v(gate_m1) v(sink_core) v(sink_out) v(inp) v(inn)
+.save v(vdd) v(outp) v(outn) v(xf.vgp) v(xf.vgn) v(xf.gate_m1) v(xf.sink_core) v(xf.sink_out) v(xf.xtia.tail) v(inp) v(inn)
 
 .control
 set worst_ns = 0
@@ -54,26 +54,51 @@ foreach mode 0 1
   op
   set ref_outp = $&v(outp)
   set ref_outn = $&v(outn)
-  set ref_gate = $&v(gate_m1)
-  set ref_core = $&v(sink_core)
-  set ref_out = $&v(sink_out)
+  set ref_gate = $&v(xf.gate_m1)
+  set ref_core = $&v(xf.sink_core)
+  set ref_out = $&v(xf.sink_out)
+  set ref_vgp = $&v(xf.vgp)
+  set ref_vgn = $&v(xf.vgn)
+  let vg_op = 1000*(v(xf.vgp) + v(xf.vgn))/2
+  set vg_op_mv = $&vg_op
 
   * ramp the supply and follow every output and the M1 gate, taking the largest error
   tran 1n 2.2u
+  let vdd_end = v(vdd)[length(v(vdd))-1]
+  let vg_op_mv = $vg_op_mv
   let error = abs(v(outp) - $ref_outp)
   let next = abs(v(outn) - $ref_outn)
   let error = (error + next + abs(error - next))/2
-  let next = abs(v(gate_m1) - $ref_gate)
+  let next = abs(v(xf.vgp) - $ref_vgp)
   let error = (error + next + abs(error - next))/2
-  let next = abs(v(sink_core) - $ref_core)
+  let next = abs(v(xf.vgn) - $ref_vgn)
   let error = (error + next + abs(error - next))/2
-  let next = abs(v(sink_out) - $ref_out)
+  let next = abs(v(xf.gate_m1) - $ref_gate)
+  let error = (error + next + abs(error - next))/2
+  let next = abs(v(xf.sink_core) - $ref_core)
+  let error = (error + next + abs(error - next))/2
+  let next = abs(v(xf.sink_out) - $ref_out)
   let error = (error + next + abs(error - next))/2
   let final_mv = 1000*error[length(error)-1]
 
-  * Report the whole run as the settling time when the end is still outside 5 mV, so that a
-  * loop that stays off fails the row.
+  * Judge the end state on its own, because .op can land in the TIA's second stable state too. There the
+  * input pair is off, VG sits near 0.85 V and the pair's tail node near vdd.
+  let last = length(error)-1
+  let vg_end_mv = 1000*(v(xf.vgp)[last] + v(xf.vgn)[last])/2
+  let tail_drop_mv = 1000*(v(vdd)[last] - v(xf.xtia.tail)[last])
+  let vg_limit_mv = 500*vdd_end
+  set settled_right = 0
   if final_mv < 5
+    if vg_end_mv < vg_limit_mv
+      if tail_drop_mv > 100
+        set settled_right = 1
+      end
+    end
+  end
+
+  * Report the whole run as the settling time when the end is still outside 5 mV or in the wrong state,
+  * so that a loop that stays off fails the row.
+  if $settled_right = 1
     meas tran settled when error=5m cross=last
     let settle_ns = (settled - ramp_s)*1e9
   else
@@ -85,11 +110,17 @@ foreach mode 0 1
   if $mode = 0
     let settle_wide_ns = settle_ns
     let final_wide_mv = final_mv
-    print settle_wide_ns final_wide_mv
+    let vg_op_wide_mv = vg_op_mv
+    let vg_end_wide_mv = vg_end_mv
+    let tail_drop_wide_mv = tail_drop_mv
+    print settle_wide_ns final_wide_mv vg_op_wide_mv vg_end_wide_mv tail_drop_wide_mv
   else
     let settle_lownoise_ns = settle_ns
     let final_lownoise_mv = final_mv
-    print settle_lownoise_ns final_lownoise_mv
+    let vg_op_lownoise_mv = vg_op_mv
+    let vg_end_lownoise_mv = vg_end_mv
+    let tail_drop_lownoise_mv = tail_drop_mv
+    print settle_lownoise_ns final_lownoise_mv vg_op_lownoise_mv vg_end_lownoise_mv tail_drop_lownoise_mv
   end
   if settle_ns > $worst_ns
     set worst_ns = $&settle_ns

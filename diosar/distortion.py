@@ -11,9 +11,9 @@ from scipy.interpolate import CubicSpline
 from .waveforms import BenchDataError, read_table, run_folder, supply
 
 MODES = ("wide", "lownoise")
-DEVICES = ("m1", "m2", "m3", "mb", "ms")
+DEVICES = ("m1", "m2", "m3", "mb", "ms", "m5", "m6", "mt")
 BANKS = ("bank1", "bank2", "bank3")
-SIGNALS = ("time", "outp", "outn", "topp", "topn")
+SIGNALS = ("time", "outp", "outn", "topp", "topn", "vgp", "vgn")
 POINTS_PER_PERIOD = 256
 HARMONICS = 9
 LEVEL_DBFS = -1.0
@@ -35,6 +35,7 @@ class Result:
     thd: float = 0.0
     level_dbfs: float = 0.0
     banks: dict = field(default_factory=dict)
+    virtual_ground: tuple = (0.0, 0.0)
     margins: dict = field(default_factory=dict)
 
 
@@ -80,7 +81,7 @@ def below(fundamental, harmonic):
 
 
 def evaluate(table, record, vdd, devices=DEVICES):
-    """HD2, HD3 and THD of the differential output, level at the sampler, bank ranges and margins."""
+    """HD2, HD3 and THD of the differential output, level at the sampler, bank and VG ranges, and margins."""
     time = table["time"]
     period = 1 / record.tone
     stop = record.start + record.periods * period
@@ -111,6 +112,8 @@ def evaluate(table, record, vdd, devices=DEVICES):
     for bank in BANKS:
         sides = [table[f"{bank}{side}"][window] for side in "pn"]
         result.banks[bank] = (float(min(side.min() for side in sides)), float(max(side.max() for side in sides)))
+    sides = [table[f"vg{side}"][window] for side in "pn"]
+    result.virtual_ground = (float(min(side.min() for side in sides)), float(max(side.max() for side in sides)))
 
     # Margins at both peaks of the output, the smaller of the two sides
     peaks = {"pos": instants[np.argmax(output)], "neg": instants[np.argmin(output)]}
@@ -150,6 +153,8 @@ def main(argv=None):
         print(f"hd2_{mode}_db = {result.hd2:.2f}")
         print(f"hd3_{mode}_db = {result.hd3:.2f}")
         print(f"thd_{mode}_db = {result.thd:.2f}")
+        print(f"vg_{mode}_min_mv = {result.virtual_ground[0] * 1e3:.1f}")
+        print(f"vg_{mode}_max_mv = {result.virtual_ground[1] * 1e3:.1f}")
         for bank, (low, high) in result.banks.items():
             print(f"{bank}_{mode}_min_mv = {low * 1e3:.1f}")
             print(f"{bank}_{mode}_max_mv = {high * 1e3:.1f}")

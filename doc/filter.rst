@@ -23,41 +23,88 @@ The output device M3 = k·M2 copies the inductor current:
    Q = \sqrt{\frac{g_{m2} C_1}{g_{m1} C_2}}
 
 With gm1 about 2.5·gm2, Q is 0.707 when the total capacitance at X is about
-1.2 times that at Y. M3 drives a split rppd load, so that each output is
+1.2 times that at Y.
+
+Each M3 drives the virtual ground VG of a fully differential transimpedance
+amplifier (TIA, ``xschem/tia.sch``). A feedback resistor R_F and capacitor C_F
+lie from each output back to its VG, so that each output is
 
 .. math::
 
-   v_{out} = V_{CM} - k R_L\, i_{in} H(s),
-   \qquad
-   R_L = R_U \parallel R_D,
-   \qquad
-   V_{CM} = vdd \cdot \frac{R_D}{R_U + R_D}
+   v_{out} = -\frac{k R_F\, i_{in} H(s)}{1 + s R_F C_F}
 
-when the output sink MS carries exactly k·I_B. R_L and the capacitance at the
-output (the fixed COW, the DAC through the tracking sampler and the drains)
-form a real pole near 13 MHz in wide mode. It narrows the band in which the
-noise of M3, MS and R_L reaches the sampler, and the biquad's f0 sits about
-10% above the corner to make up for it, so that the filter is of third order.
-The mode pin adds a bank of
-three capacitors at X and another at Y, each about three times the whole
-capacitance of its node, which divides ω0 by about four and keeps Q. It also
-adds a bank of 5.8 pF at the output, which narrows the output node's noise
-band.
+with i_in the current that the mixer draws from X. M3 and the sink MS see a
+fixed drain voltage, so their output conductance only scales the gain, and no
+transistor drain follows the output. The swing falls on R_F, C_F and the
+OTA's output stage, whose own distortion is divided by the loop gain (about
+20 dB at 3 MHz). The TIA inverts, as the biquad does, so the side fed from
+iinp drives outp and a positive input current raises the code.
 
-Each bank is switched at its lower plate by an NMOS to vss. In wide mode the
-X and Y banks float on their off switches, so their lower plates sit near
-0 V and move only with their nodes, by about 5 mV at X and 40 mV at Y. Each
-bank then holds its node voltage, as it does in low-noise mode, and a mode
-change moves no charge. The output node swings by ±0.25 V, which would take
-a floating lower plate to -0.21 V, where the off NMOS conducts. A small PMOS
-(SP3) shorts the output bank in wide mode instead, so that its lower plate
-follows the output inside the rails. At a mode change that bank takes its
-charge from the output through R_L in a few tens of nanoseconds. The shorting
-device carries no signal current, so it is a minimum device.
+R_F·C_F is a real pole near 13 MHz in wide mode. It narrows the band in
+which the noise of M3, MS and R_F reaches the sampler, and the biquad's f0
+sits about 10% above the corner to make up for it, so that the filter is of
+third order. The mode pin adds a bank of three capacitors at X and another at
+Y, each about three times the whole capacitance of its node, which divides
+ω0 by about four and keeps Q. It also adds a C_F bank of 5.8 pF in the TIA,
+which moves the output pole to about 3.4 MHz.
+
+Each bank of the core is switched at its lower plate by an NMOS to vss. In
+wide mode the X and Y banks float on their off switches, so their lower plates
+sit near 0 V and move only with their nodes, by about 5 mV at X and 40 mV at
+Y. Each bank then holds its node voltage, as it does in low-noise mode, and a
+mode change moves no charge. The C_F bank (CBP, CBN) hangs from the output.
+In low-noise mode SBP and SBN connect its lower plate to VG, which hardly
+moves, so the switch carries no swing. In wide mode the small PMOS SSP and
+SSN short it to the output instead, so that its lower plate follows the
+output inside the rails.
 
 At DC the current of M1 is fixed by the sink, so M2 carries I_B plus the
 input current and the copy to M3 is linear. Only the capacitor currents see
 the curvature of M2.
+
+Transimpedance amplifier
+------------------------
+
+The OTA has two stages with Miller compensation. The PMOS input pair MP1 and
+MP2 sits in its own n-well under the tail MT and runs in weak inversion. Its
+loads MLC1 and MLC2 are NMOS devices whose whole current comes from the
+common-mode feedback, and it drives the common-source NMOS outputs M5P and
+M5N, which carry 100 µA from the PMOS loads M6P and M6N. That is about twice
+the peak of k·i_in (42 µA) plus the DC shift. RZ and CC (1.6 kOhm, 1.0 pF)
+set the crossover of the differential loop at 33 to 44 MHz.
+
+MS sinks k·I_B plus a shift current I_shift of about 17 µA, which flows from
+the output through R_F. VG therefore sits I_shift·R_F (about 0.1 V) below
+the output common mode, 0.32 to 0.36 V at ss, where both the input pair's
+tail and MS keep more than 0.1 V of saturation margin.
+
+No pair works at the output common mode of 0.42·vdd at ss and 0 C, so the
+common-mode feedback senses both outputs through equal rppd resistors (RCP,
+RCN) into the node ``sense``, which the 5 µA sink MSS holds about 0.12 V below
+the output common mode. The reference ``ref`` is a divider of 0.42·vdd (RT,
+RB) whose parallel value equals RCP/2, shifted down by the same current in
+MSR, so that the shift cancels. The PMOS error pair MC1 and MC2 compares both
+at 0.32 to 0.47 V and drives the load diode MD1.
+
+The TIA has a second stable state. With the input pair off, the first
+stage's loads pull the output devices' gates to vss, the PMOS loads drive
+each output up through R_F into VG, and M3 outweighs MS, so VG climbs and the
+pair stays off. Both .op and a supply ramp reach it without help. The
+start-up clamp detects it at the tail node. MA, whose gate shares MT's gate,
+conducts only when the tail node rises to within MT's overdrive of vdd, which
+happens only when the pair is off. It then lifts ``detect`` against the
+2.5 µA sink MDS, and MCLP and MCLN pull both outputs down, so VG falls and
+the pair turns on. In normal operation MA leaks below 20 nA and ``detect``
+stays below 1 mV.
+
+Both loops are probed at 0 V sources in the schematic. Vloopp and Vloopn
+break the differential loop at the pair's gates and take opposite
+injections. Vloopc breaks the common-mode loop at the CMFB's output.
+
+The bias cell gives the TIA two cascoded copies of the 10 µA reference: MPE
+and MPEC source one into the NMOS diode MNR (``tia_n``), and MNE and MNEC sink
+one from the PMOS diode MPR (``tia_p``). Every current of the TIA is a copy
+of one of them.
 
 Operating point
 ---------------
@@ -67,7 +114,7 @@ copies it into the PMOS reference MPA, and every bias current is a copy of
 that, so gm stays nearly flat from 0 to 85 C. Both mirrors are cascoded. The
 NMOS cascodes MNIC and MNJC take their gate from the ibias pin, which sits
 about 0.2 V (the drop across RB) above the gate of MNI, so MNI and MNJ see the
-same drain voltage. The PMOS cascodes MPAC to MPDC take their gate from a
+same drain voltage. The PMOS cascodes MPAC to MPEC take their gate from a
 diode MPK, narrower than MPA and fed by its own copy MNK, and MPA's gate is
 taken above its cascode. Neither cascode bias depends on a current that its
 own mirror makes, so the cell has no state without current, and it reaches
@@ -83,11 +130,10 @@ overdrive, and its width divides the headroom between M1, which is shortest
 at ff and 85 C, and M2, which is shortest at ss and 0 C.
 
 Y sits one |Vgs| of M2 below vdd (0.58 V at tt and 27 C), so the I_B sink
-is a single long NMOS (gm/I near 6). A cascode does not fit under Y at the Vgs that keeps the
-sink's noise below that of M2, and the output sink needs all the room below
-the negative peak, so the filter's own sinks are single devices. The output
-sink MS is a single NMOS, 2 µm long, fed from its own reference diode MNO of
-the same length.
+is a single long NMOS (gm/I near 6). A cascode does not fit under Y at the Vgs
+that keeps the sink's noise below that of M2, so the core's own sinks are
+single devices. MS is a single NMOS, 2 µm long, fed from its own reference
+diode MNO of the same length.
 
 I_B is 22.5 µA per side, and M2 and M3 are 2 µm long. Every thermal noise
 source of the filter scales with I_B at a fixed gm/I, while the full-scale
@@ -96,14 +142,9 @@ modulation index m to about 0.27 at full scale, and HD3 grows as m². The
 longer M2 lowers its gm/I and its flicker noise, and pulls Y down by its
 larger overdrive, which is what limits MB at ss and 85 C.
 
-The output common mode is 0.45·vdd, not vdd/3. At ss, 1.08 V and 85 C a
--1 dBFS tone takes each output 0.2 V below its common mode, and MS, at 4 µm
-long and 0.42·vdd, was in triode at that peak. At 2 µm its saturation
-voltage is lower, and the higher common mode leaves it 41 mV of margin there.
-The top of the swing still leaves M3 more than 100 mV of margin at every
-corner. A cascode on M3, which would hold its drain still, needs about
-0.15 V more at the top and leaves MS in triode at ss and 85 C
-(doc/failures/filter-hd3-output-cascode.rst).
+The output common mode is 0.42·vdd, the level at which the comparator's
+decision time and offset are measured. The CMFB holds it within 5 mV of
+that at every corner.
 
 Sizes
 -----
@@ -127,53 +168,110 @@ Sizes
      - 5.4/4 µm, 9 fingers
      - I_B = 2.25 times the 10 µA reference
    * - MS
-     - 75.6/2 µm, 63 fingers
-     - k·I_B at the reference's density, short for a low saturation voltage at the negative peak
+     - 86.4/2 µm, 72 fingers
+     - k·I_B plus I_shift (about 17 µA) at the reference's density, short for a low saturation voltage under VG
    * - C1, C2
      - 40 µm and 16.3 µm square cap_cmim (2.4 and 0.4 pF)
      - set f0 about 10% above the corner; the gates of M3 and M2 add about 3 pF to Y
-   * - COW
-     - 21.6 µm square cap_cmim (0.7 pF)
-     - output pole near 13 MHz, against the output node's noise
    * - C1 bank, C2 bank
      - 3 × 2.92 pF, 3 × 2.27 pF
      - low-noise mode, sized for the whole capacitance of X and Y
-   * - S1, S2, S3
-     - 20/0.13 µm, 20/0.13 µm, 10/0.13 µm
+   * - S1, S2
+     - 20/0.13 µm
      - bank switches to vss, driven by a buffered copy of mode
-   * - SP3
-     - 0.5/0.13 µm
-     - shorts the output bank in wide mode, so its lower plate stays inside the rails
-   * - RU, RD
-     - rppd 1 µm wide, 77.8 µm and 63.6 µm long
-     - output CM 0.45·vdd, and with the output resistance of M3 and MS a transresistance of 43.7 kΩ
-   * - COB
-     - 62.2 µm square cap_cmim (5.8 pF)
-     - low-noise output bank, also centres f-3dB in low-noise mode
-   * - MPA to MPD
+   * - MPA to MPE
      - 24/2 µm
      - PMOS mirror, 10 µA each, wide for a gate high enough for MNJC at ss and 85 C
-   * - MPAC to MPDC
+   * - MPAC to MPEC
      - 24/0.5 µm, own n-wells
      - PMOS cascodes
    * - MPK, MNK
      - 7.5/2 µm, 4.8/4 µm
      - bias of the PMOS cascodes
-   * - MNI, MNJ, MNIC, MNJC
+   * - MNI, MNJ, MNE, MNIC, MNJC, MNEC
      - 3.0/4 µm, 9.6/0.5 µm
-     - input mirror and its cascodes
+     - input mirror, its copies into MPA and the TIA, and their cascodes
    * - RB
      - rppd 1 µm wide, 39 µm long
      - about 0.2 V between the cascode gates and MNI's gate
    * - MNC, MNO
      - 2.4/4 µm and 4.8/2 µm, 4 fingers
-     - references of MB and MS, each as long as its sink
+     - references of MB and MS, each as long as its sink (4 fingers against 9 and 72)
    * - MND, MNG
      - 20/2 µm, 4 fingers
      - replica sink, wide because gate_m1 falls to 0.24 V at ss and 85 C
    * - M2R, M1R
      - 3.7/2 µm, 17/0.5 µm
      - replica of M2 and M1
+
+The TIA's devices are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - MP1, MP2
+     - 40/0.5 µm, 8 fingers, own n-well
+     - input pair at 20 µA, gm/I near 20 (gm 0.35 mS), low |Vgs| above VG
+   * - MT
+     - 48/1 µm, 4 fingers
+     - 40 µA tail; single, because it keeps only 0.26 V at ss and 0 C
+   * - MLC1, MLC2
+     - 4/1 µm, 2 fingers
+     - first-stage loads, whole current from the CMFB, so the error pair runs balanced
+   * - M5P, M5N
+     - 20/0.5 µm, 4 fingers
+     - output devices, gm near 1.1 mS puts the second pole above 100 MHz
+   * - M6P, M6N
+     - 120/1 µm, 10 fingers
+     - output loads, 100 µA, about twice the peak current
+   * - RZP, RZN; CCP, CCN
+     - rppd 1 µm by 6 µm; 26 µm square cap_cmim (1.0 pF)
+     - Miller compensation, zero in the left half plane, loop gain of about 20 dB at 3 MHz
+   * - RFP, RFN
+     - rppd 1 µm by 24 µm (6.24 kΩ at tt)
+     - k·R_F = 43.7 kΩ, 0.25 V peak a side at full scale from about 5.7 µA
+   * - CFP, CFN
+     - 36.5 µm square cap_cmim (2.0 pF)
+     - output pole near 13 MHz
+   * - CBP, CBN
+     - 62.2 µm square cap_cmim (5.8 pF)
+     - low-noise C_F bank, also centres f-3dB in low-noise mode
+   * - SBP, SBN
+     - 10/0.13 µm, 2 fingers
+     - bank switches to VG, where no swing is
+   * - SSP, SSN
+     - 0.5/0.13 µm
+     - short the bank in wide mode, so its lower plate stays inside the rails
+   * - RCP, RCN
+     - rppd 1 µm by 190 µm (49 kΩ)
+     - CM sense, light load on the outputs
+   * - RT, RB
+     - rppd 1 µm by 226 µm and 164 µm
+     - 0.42·vdd, parallel value RCP/2
+   * - MSS, MSR
+     - 2/2 µm
+     - 5 µA shift sinks, 0.12 V below the output CM
+   * - MCT; MC1, MC2
+     - 24/1 µm; 20/0.5 µm, own n-wells
+     - CMFB error pair at 20 µA
+   * - MD1, MD2
+     - 2/1 µm
+     - load diode at half the loads' density, short for a high pole at ``cmfb``; MD2 matches MC2's drain
+   * - MNR, MPR
+     - 4/2 µm, 12/1 µm
+     - reference diodes of the TIA's NMOS and PMOS copies, W/L 12 for PMOS copies with about 0.1 V of saturation voltage
+   * - MA, MDS
+     - 12/1 µm, 1/2 µm
+     - start-up detector and its 2.5 µA sink
+   * - MCLP, MCLN
+     - 2/0.13 µm
+     - start-up clamps on the outputs
+   * - MIP1 to MIN2
+     - 0.13 µm long
+     - mode buffers of the TIA's bank switches
 
 Ports
 -----
@@ -184,35 +282,36 @@ Ports
    * - Cell
      - Ports
    * - bias
-     - vdd vss ibias sink_core sink_out gate_m1
+     - vdd vss ibias sink_core sink_out gate_m1 tia_n tia_p
    * - biquad
      - vdd vss in out mode sink_core sink_out gate_m1
+   * - tia
+     - vdd vss vgp vgn outp outn mode tia_n tia_p
+   * - filter (``spice/filter.spice``)
+     - vdd vss iinp iinn ibias mode outp outn
 
 ``sink_core`` biases MB, ``sink_out`` biases MS and ``gate_m1`` is the gate of
-M1. One bias cell serves both biquads.
+M1. The biquad's ``out`` is its VG. One bias cell serves both biquads and the
+TIA, and ``filter`` is the hand-written assembly of the three with estimated
+wire loads, which ``spice/diosar.spice`` and the filter testbenches
+instantiate.
 
 Results
 -------
 
-The tables of this section come from commit fde7717, before the X and Y banks
-were left floating in wide mode (doc/failures/filter-bank-mode-change.rst)
-and with the DAC's schematic. On the final design with the extracted DAC,
-``.ci/run`` on a clean clone of commit 34057b4 gave a wide-mode corner of
-8.46 to 9.95 MHz, a low-noise corner of 2.149 to 2.751 MHz, phase margins of
-at least 68.9° and 69.3°, noise of at most 0.823 mV (ff, 85 C) and HD3 of
-45.6 to 50.7 dB in wide mode and 46.5 to 50.5 dB in low-noise mode.
-
-Every figure below comes from the schematic on commit fde7717, through the
-filter testbench, which drives both sides from the mixer model and loads them
-with the sampler and the DAC in track. The loop gain is taken at Y of the P
-side, where the biquad has a 0 V source ``Vloop`` in series. The testbench
-injects a voltage there and then a current, and combines both into the loop
-gain (Middlebrook's double injection). The command is::
+Every figure below comes from the schematic with the TIA, through the filter
+testbench, which drives both sides from the mixer model and loads them with
+the sampler and the DAC. The biquad's loop gain is taken at Y of the P side,
+where the biquad has a 0 V source ``Vloop`` in series. The testbench injects
+a voltage there and then a current, and combines both into the loop gain
+(Middlebrook's double injection). The TIA's differential loop is taken the
+same way at Vloopp and Vloopn with opposite injections, and its common-mode
+loop at Vloopc, each with the sampler tracking and holding (``hold`` at 0 and
+at vdd). A TIA row takes the worse of the two. The command for each corner
+and temperature is::
 
     make netlists
-    signoff sim signoff/diosar.toml filter --corner CORNER -j 2
-
-which runs the corner at 0 and 85 C.
+    signoff sim signoff/diosar.toml filter --corner CORNER --at temp=TEMP --samples 0
 
 .. list-table::
    :header-rows: 1
@@ -220,115 +319,100 @@ which runs the corner at 0 and 85 C.
    * - Corner
      - f-3dB wide (MHz)
      - f-3dB low-noise (MHz)
-     - PM wide (deg)
-     - PM low-noise (deg)
+     - biquad PM wide, low-noise (deg)
+     - TIA diff PM wide, low-noise (deg)
+     - TIA CM PM wide, low-noise (deg)
+     - TIA loop at 3 MHz (dB)
      - out CM (mV)
+     - VG (mV)
+     - tail margin (mV)
      - supply (µA)
-     - transresistance (kΩ)
-   * - tt, 1.2 V, 0 C
-     - 9.51
-     - 2.43
-     - 70.2
-     - 69.3
-     - 530
-     - 448
-     - 44.3
-   * - tt, 1.2 V, 85 C
-     - 9.51
-     - 2.41
-     - 70.4
-     - 69.6
-     - 512
-     - 559
-     - 43.5
+   * - tt, 1.2 V, 27 C
+     - 9.16
+     - 2.39
+     - 67.3, 68.6
+     - 90.0, 84.7
+     - 59.1, 59.3
+     - 21.0
+     - 502
+     - 399
+     - 232
+     - 698
    * - ss, 1.08 V, 0 C
-     - 8.59
-     - 2.16
-     - 68.9
-     - 69.3
-     - 476
-     - 420
-     - 46.6
-   * - ss, 1.08 V, 85 C
-     - 8.97
-     - 2.16
-     - 69.9
-     - 70.2
+     - 8.21
+     - 2.06
+     - 66.2, 68.6
+     - 97.4, 92.5
+     - 62.6, 62.6
+     - 19.8
      - 453
-     - 530
-     - 45.0
-   * - ff, 1.32 V, 0 C
-     - 10.09
-     - 2.76
-     - 71.4
-     - 69.5
-     - 581
-     - 477
-     - 41.5
-   * - ff, 1.32 V, 85 C
-     - 9.95
-     - 2.71
-     - 71.7
-     - 70.0
-     - 569
-     - 590
-     - 41.1
-
-The supply current is that of both biquads, the bias cell and the tracking
-sampler. The saturation margins (Vds minus the model's saturation voltage)
-at the operating point are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - M1 (mV)
-     - M2 (mV)
-     - M3 (mV)
-     - MB (mV)
-     - MS (mV)
-   * - tt, 1.2 V, 0 C
-     - 207
-     - 55
-     - 447
-     - 351
-     - 375
-   * - tt, 1.2 V, 85 C
-     - 111
-     - 78
-     - 398
-     - 222
-     - 299
-   * - ss, 1.08 V, 0 C
-     - 268
-     - 41
-     - 382
-     - 187
-     - 322
+     - 361
+     - 109
+     - 615
    * - ss, 1.08 V, 85 C
-     - 173
-     - 62
-     - 338
-     - 55
-     - 240
+     - 8.08
+     - 2.04
+     - 67.0, 69.5
+     - 94.5, 88.9
+     - 61.3, 61.6
+     - 19.3
+     - 451
+     - 315
+     - 143
+     - 801
    * - ff, 1.32 V, 0 C
-     - 147
-     - 67
-     - 514
-     - 519
-     - 427
+     - 10.19
+     - 2.79
+     - 68.6, 68.7
+     - 86.0, 81.0
+     - 56.5, 56.6
+     - 22.6
+     - 553
+     - 463
+     - 341
+     - 660
    * - ff, 1.32 V, 85 C
-     - 49
-     - 91
-     - 462
-     - 393
-     - 356
+     - 9.94
+     - 2.72
+     - 69.2, 69.3
+     - 85.2, 79.8
+     - 55.9, 56.1
+     - 22.3
+     - 550
+     - 424
+     - 372
+     - 851
 
-The transresistance does not scale with vdd, because I_B is a PTAT current
-and R_L a resistor, while the DAC's full scale does. The difference shows as
-gain error, which the specification reports and does not gate. At ff and
-85 C a full-scale output needs 6.7 µA, slightly more than the mixer's 6.6 µA
-at 1.32 V.
+Every TIA margin in the table is the tracking one, which is the worse: with
+the sampler holding, the differential margins are 6 to 9 degrees higher and
+the common-mode ones about 3 degrees. The supply current is that of both
+biquads, the bias cell, the TIA and the tracking sampler. The output common
+mode is 0.417 to 0.419·vdd. MS keeps at least 101 mV of saturation margin
+(ss, 85 C) and the CMFB's tail at least 112 mV (ss, 0 C).
+
+The transresistance (44.1 kΩ at tt) does not scale with vdd, because I_B is
+a PTAT current and R_F a resistor, while the DAC's full scale does. It falls
+to 39.8 kΩ at ff with the low resistor corner, so a -1 dBFS tone there needs
+6.3 µA.
+
+Start-up
+--------
+
+The start-up testbench ramps the supply from 0 in 1 µs with ibias running,
+brings up the bias cell, both biquads and the TIA with the sampler and DAC as
+load, and prints VG and the drop from vdd to the pair's tail node at the
+operating point and at the end of the run. A run that ends with VG above
+vdd/2 or with the tail node within 100 mV of vdd is in the second stable
+state and reports the whole run (1200 ns). With::
+
+    signoff sim signoff/diosar.toml startup --corner CORNER --at temp=TEMP --samples 0
+
+every corner settled in the right state: 297 ns (tt, 27 C), 400 ns (ss, 0 C),
+315 ns (ss, 85 C), 246 ns (ff, 0 C) and 235 ns (ff, 85 C), each in low-noise
+mode, the slower one. VG ends at 315 to 463 mV, and the tail node 255 mV or
+more below vdd. Without the clamp the same deck at ss and 0 C has no
+operating point, and its low-noise ramp ends with VG at 570 mV and the tail
+node 66 mV below vdd (doc/failures/tia-second-state.rst).
 
 Distortion
 ----------
@@ -340,12 +424,11 @@ tone from an AC run, sets the input current from it, then runs one period to
 settle and records two. The measurement (``diosar/distortion.py``) resamples
 the record on a uniform grid and gives HD2, HD3 and THD of the differential
 output in dB below the fundamental, the level at the top plates, the range of
-every bank node, and the saturation margins at both peaks of the output. The
-command is::
+every bank node and of VG, and the saturation margins at both peaks of the
+output, the OTA's output devices and the pair's tail included. The command
+is::
 
-    signoff sim signoff/diosar.toml distortion --corner CORNER -j 2
-
-Each run takes about 30 s of CPU time for both modes.
+    signoff sim signoff/diosar.toml distortion --corner CORNER --at temp=TEMP --samples 0
 
 .. list-table::
    :header-rows: 1
@@ -353,124 +436,72 @@ Each run takes about 30 s of CPU time for both modes.
    * - Corner
      - HD3 wide, 3 MHz (dB)
      - HD3 low-noise, 0.8 MHz (dB)
-     - level wide (dBFS)
-     - smallest margin at a peak (mV)
-   * - tt, 1.2 V, 0 C
-     - 50.6
-     - 50.4
-     - -1.04
-     - M2, 35
-   * - tt, 1.2 V, 85 C
-     - 48.1
-     - 48.8
-     - -1.07
-     - M2, 57
+     - VG wide (mV)
+     - M5 at a peak (mV)
+     - tail at a peak (mV)
+   * - tt, 1.2 V, 27 C
+     - 59.1
+     - 55.6
+     - 382 to 415
+     - 115
+     - 231
    * - ss, 1.08 V, 0 C
-     - 50.2
-     - 50.4
-     - -0.97
-     - M2, 23
+     - 63.2
+     - 56.7
+     - 344 to 378
+     - 104
+     - 108
    * - ss, 1.08 V, 85 C
-     - 45.5
-     - 46.5
-     - -1.09
-     - MB, 26
+     - 63.9
+     - 59.5
+     - 298 to 331
+     - 56
+     - 142
    * - ff, 1.32 V, 0 C
-     - 50.2
-     - 50.0
-     - -1.04
-     - M2, 44
+     - 52.4
+     - 51.1
+     - 446 to 479
+     - 156
+     - 339
    * - ff, 1.32 V, 85 C
-     - 48.7
-     - 49.1
-     - -1.06
-     - M1, 9
+     - 54.0
+     - 52.8
+     - 407 to 440
+     - 108
+     - 372
 
-THD is within 0.05 dB of HD3, and HD2 is more than 115 dB below the
-fundamental, because the two sides have no mismatch in these runs. In wide
-mode the lower plates of the banks stay within 0.26 to 1.03 V at every
-corner, and in low-noise mode within 1 mV of vss.
+The C_F bank's lower plate stays within 251 to 798 mV in wide mode and within
+2 mV of VG in low-noise mode. HD2 is more than 120 dB below the fundamental,
+because the two sides have no mismatch in these runs.
 
-**HD3 misses the specification's 55 dB at every corner.** The three attempts
-and what remains are in doc/failures/filter-hd3-output-cascode.rst,
-filter-hd3-bias-current.rst and filter-hd3-output-headroom.rst. At 0.5 MHz
-HD3 is within 1.5 dB of its 3 MHz figure, so most of it is static. It comes
-from M3, whose drain follows the output while M2's stays still, and at ss
-and 85 C from MS and MB close to their knees at the peaks. At ff and 85 C M1
-keeps only 9 mV at the peaks.
+**HD3 misses 55 dB at ff, at both temperatures.** With the OTA replaced by an
+ideal amplifier around the same R_F and C_F, HD3 at ff and 0 C is 53.3 and
+52.5 dB, so the TIA costs about 1 dB and the rest is the core's own curvature,
+which grows with m = i_in/I_B. At ff R_F sits at its low corner, so the tone
+needs 6.3 µA (m = 0.31 at 0 C), and at 85 C M1 keeps only 7 mV at the peaks
+(doc/failures/tia-hd3-fast-corner.rst).
 
 Noise
 -----
 
-The noise testbench gives the .noise estimate of filter and sampler in wide
-mode, integrated from 1 kHz to 10 GHz and differential at the DAC top plates
-(``channel_mv``), and adds the comparator's estimate to it (``vn_mv``). The
-figures below are from commit fde7717, with the command::
+The noise testbench gives the .noise estimate of the whole channel in track,
+integrated from 1 kHz to 10 GHz and differential at the DAC top plates
+(``channel_mv``), and adds the comparator's estimate to it (``vn_mv``). It
+also checks that rppd gives kT/C on a capacitor (``rppd_ktc_ratio``). With::
 
-    signoff sim signoff/diosar.toml noise --corner CORNER -j 2
+    signoff sim signoff/diosar.toml noise --corner ff --at temp=85 --samples 0
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - filter outputs (mV)
-     - channel_mv (mV)
-     - comparator (mV)
-     - vn_mv (mV)
-   * - tt, 0 C
-     - 0.641
-     - 0.643
-     - 0.338
-     - 0.727
-   * - tt, 85 C
-     - 0.719
-     - 0.722
-     - 0.399
-     - 0.825
-   * - ss, 0 C
-     - 0.646
-     - 0.648
-     - 0.318
-     - 0.722
-   * - ss, 85 C
-     - 0.716
-     - 0.718
-     - 0.384
-     - 0.814
-   * - ff, 0 C
-     - 0.632
-     - 0.634
-     - 0.361
-     - 0.730
-   * - ff, 85 C
-     - 0.711
-     - 0.714
-     - 0.416
-     - 0.826
-
-Split by band at tt and 85 C (filter, sampler and DAC alone), about 0.26 mV
-lies below 1 MHz, 0.59 mV from 1 to 20 MHz, where the current noise of M2,
-MB and M1 enters like the input current, and 0.30 mV above 20 MHz, which is
-the output node (M3, MS and R_L) and the sampler. COW cut the part above
-20 MHz from 0.40 to 0.30 mV, and the whole channel from 0.80 to 0.72 mV.
-Every thermal part of the filter scales with I_B at a fixed gm/I.
+the filter outputs carry 0.746 mV, the top plates 0.717 mV, and ``vn_mv`` is
+0.834 mV with the comparator at 0.426 mV (``rppd_ktc_ratio`` 0.999). That
+meets the 0.9 mV row but not the 0.80 mV budget, whose margin must come from
+the comparator.
 
 Limits
 ------
 
-The output common mode runs from 0.42·vdd (ss, 85 C) to 0.44·vdd (0 C at
-every corner), below its 0.45·vdd target, because MB and MS see other drain
-voltages than their reference diodes. Near negative full scale at ss the
-output sink enters triode and the filter's gain sags. The dc testbench
-measures what this costs in linearity: 0.472 LSB at ss, against 0.633 LSB
-before the output sink was shortened (``signoff sim signoff/diosar.toml dc
---corner ss -j 2`` on the filter of commit fde7717).
-
 The cascoded input mirror leaves MNI and MNJ only 5 to 23 mV of saturation
 margin over the corners, because the ibias pin and the PMOS reference share
-about 1 V at ss. The cell was seen to start from a supply ramp of 1 µs with
-ibias running, at ss and ff at 0 and 85 C, with the filter and the tracking
-sampler loaded as in the filter testbench. In that run the mixer's coupling
-capacitor was left out, because uncharged it draws about 8 µA through the
-100 kΩ from X for about 0.1 s, which holds the outputs away from their
-operating point for as long.
+about 1 V at ss. The start-up testbench returns the mixer resistor to a
+source at the input node's voltage in place of the coupling capacitor,
+because uncharged it draws about 8 µA through the 100 kΩ from X for about
+0.1 s, which holds the outputs away from their operating point for as long.

@@ -1,15 +1,15 @@
 * diosar assembly
 
+.include filter.spice
+
 * Analog channel
 .subckt diosar_analog vdd vss iinp iinn ibias clk mode hold cmp_en
 + dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
 + clk_logic cmpp cmpn
 
 * filter
-* The biquad inverts, so the side fed from iinp drives outn and a positive input current raises the code.
-xbias vdd vss ibias sink_core sink_out gate_m1 bias
-xfp vdd vss iinp outn mode sink_core sink_out gate_m1 biquad
-xfn vdd vss iinn outp mode sink_core sink_out gate_m1 biquad
+* The biquad and the transimpedance stage both invert, so a positive current into iinp raises outp and the code.
+xf vdd vss iinp iinn ibias mode outp outn filter
 
 * sampler, DAC and comparator
 xs vdd vss outp outn topp topn hold_wire sampler

@@ -24,6 +24,8 @@ def synthetic(hd2_db=70.0, hd3_db=57.2, amplitude=0.4456, sign=1.0, tone=TONE, s
     common = 0.5 + second / 2 * np.cos(2 * phase)
     table = {"time": time, "outp": common + differential / 2, "outn": common - differential / 2}
     table["topp"], table["topn"] = table["outp"], table["outn"]
+    table["vgp"] = 0.35 - 0.01 * np.sin(phase)
+    table["vgn"] = 0.35 + 0.01 * np.sin(phase)
     for bank in distortion.BANKS:
         table[f"{bank}p"] = 0.3 + 0.1 * np.sin(phase)
         table[f"{bank}n"] = 0.3 - 0.1 * np.sin(phase)
@@ -76,6 +78,14 @@ def test_bank_range_takes_both_sides_in_either_order():
     table = synthetic()
     table["bank3n"] = table["bank3n"] - 0.5
     assert distortion.evaluate(table, RECORD, 1.2).banks["bank3"][0] == pytest.approx(-0.3, abs=0.005)
+
+
+def test_virtual_ground_range_takes_both_sides():
+    table = synthetic()
+    table["vgn"] = table["vgn"] + 0.02
+    low, high = distortion.evaluate(table, RECORD, 1.2).virtual_ground
+    assert low == pytest.approx(0.34, abs=0.002)
+    assert high == pytest.approx(0.38, abs=0.002)
 
 
 def test_margins_are_taken_at_the_right_peak_and_side():

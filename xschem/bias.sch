@@ -10,6 +10,8 @@ C {iopin.sym} -400 -320 0 0 {name=p3 lab=ibias}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=sink_core}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=sink_out}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=gate_m1}
+C {opin.sym} -400 -160 0 0 {name=p7 lab=tia_n}
+C {opin.sym} -400 -120 0 0 {name=p8 lab=tia_p}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RB w=1e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 0 -270 0 0 {name=l8 lab=ngate}
@@ -109,7 +111,7 @@ C {lab_pin.sym} 1220 470 0 0 {name=l69 lab=sink_out}
 C {lab_pin.sym} 1180 500 0 0 {name=l70 lab=sink_out}
 C {lab_pin.sym} 1220 530 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1220 500 0 0 {name=l72 lab=vss}
-T {MNO: reference of MS, 4 fingers against 63, as long as MS} 1240 450 0 0 0.2 0.2 {}
+T {MNO: reference of MS, 4 fingers against 72, as long as MS} 1240 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=MND l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 0 {name=l73 lab=replica}
 C {lab_pin.sym} 1480 500 0 0 {name=l74 lab=replica}
@@ -134,3 +136,27 @@ C {lab_pin.sym} 580 900 0 0 {name=l86 lab=gate_m1}
 C {lab_pin.sym} 620 930 0 0 {name=l87 lab=gate_m1}
 C {lab_pin.sym} 620 900 0 0 {name=l88 lab=x_replica}
 T {M1R: M1 at the replica current density, own n-well} 640 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=MPE l=2u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 870 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 880 900 0 0 {name=l90 lab=pgate}
+C {lab_pin.sym} 920 930 0 0 {name=l91 lab=pe}
+C {lab_pin.sym} 920 900 0 0 {name=l92 lab=vdd}
+T {MPE: copy for the TIA's NMOS reference} 940 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MPEC l=0.5u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l93 lab=pe}
+C {lab_pin.sym} 1180 900 0 0 {name=l94 lab=pcas}
+C {lab_pin.sym} 1220 930 0 0 {name=l95 lab=tia_n}
+C {lab_pin.sym} 1220 900 0 0 {name=l96 lab=pe}
+T {MPEC: cascode, own n-well} 1240 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MNEC l=0.5u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 870 0 0 {name=l97 lab=tia_p}
+C {lab_pin.sym} 1480 900 0 0 {name=l98 lab=ibias}
+C {lab_pin.sym} 1520 930 0 0 {name=l99 lab=ne}
+C {lab_pin.sym} 1520 900 0 0 {name=l100 lab=vss}
+T {MNEC: cascode of the TIA's PMOS reference copy, gate on ibias as MNJC} 1540 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MNE l=4u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 870 0 0 {name=l101 lab=ne}
+C {lab_pin.sym} 1780 900 0 0 {name=l102 lab=ngate}
+C {lab_pin.sym} 1820 930 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 1820 900 0 0 {name=l104 lab=vss}
+T {MNE: 1:1 copy of ibias, sinks the TIA's PMOS reference} 1840 850 0 0 0.2 0.2 {}

@@ -80,30 +80,12 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l48 lab=y}
 C {lab_pin.sym} 1620 -270 0 0 {name=l49 lab=out}
 C {lab_pin.sym} 1620 -300 0 0 {name=l50 lab=vdd}
 T {M3: k = 7, fourteen fingers of M2; no cascode, to keep headroom} 1640 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MS l=2u w=75.6u ng=63 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MS l=2u w=86.4u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l51 lab=out}
 C {lab_pin.sym} 1580 300 0 0 {name=l52 lab=sink_out}
 C {lab_pin.sym} 1620 330 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1620 300 0 0 {name=l54 lab=vss}
-T {MS: 63 fingers of the bias unit carry k I_B; 2 um long for a low vdsat at the negative peak at ss 85 C} 1640 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=RU w=1e-6 l=77.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 -330 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 2000 -270 0 0 {name=l56 lab=out}
-T {RU: split load to vdd, R_L/0.45} 2020 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 100 0 0 {name=RD w=1e-6 l=63.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 70 0 0 {name=l57 lab=out}
-C {lab_pin.sym} 2000 130 0 0 {name=l58 lab=vss}
-T {RD: split load to vss, R_L/0.55, output CM 0.45 vdd} 2020 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 -100 0 0 {name=COB model=cap_cmim w=62.2u l=62.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 -130 0 0 {name=l59 lab=out}
-C {lab_pin.sym} 2300 -70 0 0 {name=l60 lab=bank3}
-T {COB: low-noise output bank, narrows the output noise band; less COW, so the low-noise output pole stays put} 2320 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=S3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 170 0 0 {name=l61 lab=bank3}
-C {lab_pin.sym} 2280 200 0 0 {name=l62 lab=mode_b}
-C {lab_pin.sym} 2320 230 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 2320 200 0 0 {name=l64 lab=vss}
-T {S3: output bank switch} 2340 150 0 0 0.2 0.2 {}
+T {MS: 72 fingers of the bias unit sink k I_B plus I_shift (about 17 uA), which sets VG about 0.1 V below the output CM; 2 um long for a low vdsat under VG} 1640 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -700 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -730 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1080 -700 0 0 {name=l66 lab=mode}
@@ -121,20 +103,10 @@ C {lab_pin.sym} 1520 -730 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1480 -700 0 0 {name=l74 lab=mode_n}
 C {lab_pin.sym} 1520 -670 0 0 {name=l75 lab=mode_b}
 C {lab_pin.sym} 1520 -700 0 0 {name=l76 lab=vdd}
-T {MIP2: drives 50 um of switch gates} 1540 -750 0 0 0.2 0.2 {}
+T {MIP2: drives 40 um of switch gates} 1540 -750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -600 0 0 {name=MIN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -630 0 0 {name=l77 lab=mode_b}
 C {lab_pin.sym} 1480 -600 0 0 {name=l78 lab=mode_n}
 C {lab_pin.sym} 1520 -570 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1520 -600 0 0 {name=l80 lab=vss}
-T {MIN2: drives 50 um of switch gates} 1540 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=SP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 170 0 0 {name=l89 lab=bank3}
-C {lab_pin.sym} 2480 200 0 0 {name=l90 lab=mode_b}
-C {lab_pin.sym} 2520 230 0 0 {name=l91 lab=out}
-C {lab_pin.sym} 2520 200 0 0 {name=l92 lab=vdd}
-T {SP3: shorts the output bank in wide mode so its lower plate follows out inside the rails. The X and Y banks float on S1 and S2 instead, because their nodes move by tens of mV, and a bank charged to its node voltage would kick Y and the output CM to 1 V at a mode change} 2540 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 -400 0 0 {name=COW model=cap_cmim w=21.6u l=21.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 -430 0 0 {name=l93 lab=out}
-C {lab_pin.sym} 2300 -370 0 0 {name=l94 lab=vss}
-T {COW: 0.7 pF in both modes, puts the output pole near 13 MHz, which cuts the output node's noise band in wide mode} 2320 -450 0 0 0.2 0.2 {}
+T {MIN2: drives 40 um of switch gates} 1540 -650 0 0 0.2 0.2 {}
