@@ -7,31 +7,22 @@
 .param lownoise=0 amplitude=1u tone=3e6
 .csparam full_scale={vdd/1.2}
 
-* supplies and logic levels
-vvdd vdd 0 {vdd}
+* supply, reference, mixer model and clock
+.include sources.inc
+
+* logic levels
 vmode mode 0 {lownoise*vdd}
 
 * One hold phase charges the bootstrap capacitors, then the sampler tracks from 35 ns on
 vhold hold_src 0 pwl(0 0 5n 0 5.05n {vdd} 35n {vdd} 35.05n 0)
 rhold hold_src hold 1k
 
-* PTAT reference into the ibias pin
-bref 0 ibias i=10u*(temper+273.15)/300.15
-rref ibias 0 1meg
-cref ibias 0 1p
-
-* mixer, differential, its 100k returned through a large capacitor to carry no DC
-iinp 0 inp dc 0 ac 0.5 sin(0 {amplitude} {tone})
-rmixp inp mixp 100k
-cmixp mixp 0 1u
-cinp inp 0 0.2p
-iinn 0 inn dc 0 ac -0.5 sin(0 {-amplitude} {tone})
-rmixn inn mixn 100k
-cmixn mixn 0 1u
-cinn inn 0 0.2p
+* mixer current, differential
+iinp 0 iinp dc 0 ac 0.5 sin(0 {amplitude} {tone})
+iinn 0 iinn dc 0 ac -0.5 sin(0 {-amplitude} {tone})
 
 * filter
-xf vdd 0 inp inn ibias mode outp outn filter
+xf vdd 0 iinp iinn ibias mode outp outn filter
 
 * next stage, tracking after the first hold
 xs vdd 0 outp outn topp topn hold sampler

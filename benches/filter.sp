@@ -6,28 +6,19 @@
 
 .param lownoise=0 hold=0
 
-* supplies and logic levels
-vvdd vdd 0 {vdd}
+* supply, reference, mixer model and clock
+.include sources.inc
+
+* logic levels
 vmode mode 0 {lownoise*vdd}
 vhold hold 0 {hold*vdd}
 
-* PTAT reference into the ibias pin
-bref 0 ibias i=10u*(temper+273.15)/300.15
-rref ibias 0 1meg
-cref ibias 0 1p
-
-* mixer, differential, its 100k returned through a large capacitor to carry no DC
-iinp 0 inp dc 0 ac 0.5
-rmixp inp mixp 100k
-cmixp mixp 0 1u
-cinp inp 0 0.2p
-iinn 0 inn dc 0 ac -0.5
-rmixn inn mixn 100k
-cmixn mixn 0 1u
-cinn inn 0 0.2p
+* mixer current, differential
+iinp 0 iinp dc 0 ac 0.5
+iinn 0 iinn dc 0 ac -0.5
 
 * filter
-xf vdd 0 inp inn ibias mode outp outn filter
+xf vdd 0 iinp iinn ibias mode outp outn filter
 
 * next stage, tracking or holding
 xs vdd 0 outp outn topp topn hold sampler
@@ -66,7 +57,7 @@ let sat_tail_mv = 1000*(@n.xf.xtia.xmt.nsg13_lv_pmos[vds]-@n.xf.xtia.xmt.nsg13_l
 let sat_cmfb_tail_mv = 1000*(@n.xf.xtia.xmct.nsg13_lv_pmos[vds]-@n.xf.xtia.xmct.nsg13_lv_pmos[vdss])
 let sat_tia_out_mv = 1000*min(@n.xf.xtia.xm5p.nsg13_lv_nmos[vds]-@n.xf.xtia.xm5p.nsg13_lv_nmos[vdss], @n.xf.xtia.xm6p.nsg13_lv_pmos[vds]-@n.xf.xtia.xm6p.nsg13_lv_pmos[vdss])
 let detect_mv = 1000*v(xf.xtia.detect)
-let supply_ua = -1e6*i(vvdd)
+let supply_ua = -1e6*i(vdd)
 print out_cm_mv vg_mv vg_diff_mv sat_m1_mv sat_m2_mv sat_m3_mv sat_sink_core_mv sat_sink_out_mv sat_replica_mv
 print sat_tail_mv sat_cmfb_tail_mv sat_tia_out_mv detect_mv supply_ua
 

@@ -8,26 +8,15 @@ diosar noise, wide mode, a .noise estimate
 .csparam third={vdd/3}
 .csparam half={vdd/2}
 
-* supply and references
-vdd vdd 0 {vdd}
-bibias 0 ibias i=10u*(temper+273.15)/300.15
-ribias ibias 0 1meg
-cibias ibias 0 1p
+* supply, reference, mixer model and clock
+.include sources.inc
 bkelvin kelvin 0 v=temper+273.15
 
-* mixer model, the input of the channel's .noise
+* mixer current, the input of the channel's .noise
 iinp 0 iinp dc 0 ac 1
 iinn iinn 0 dc 0
-rmixp iinp mixp 100k
-cmixp mixp 0 1u
-rmixn iinn mixn 100k
-cmixn mixn 0 1u
-cpadp iinp 0 0.2p
-cpadn iinn 0 0.2p
 
-* clock, reset and mode
-vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
-rclk clk_src clk 50
+* reset and mode
 vrst rst_src 0 pwl(0 0 9n 0 9.05n {vdd})
 rrst rst_src rst_n 1k
 vmode mode 0 0

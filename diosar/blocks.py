@@ -213,7 +213,8 @@ def run_channel(point):
         raise BenchDataError(f"no step for group {', '.join(missing)}")
     if any(not step > 0 for step in steps.values()):
         raise BenchDataError("a group step is not positive")
-    if not 0 <= values["memory"] < 1:
+    # The closed-loop output stage may overshoot within the track, which leaves a negative memory
+    if not -1 < values["memory"] < 1:
         raise BenchDataError(f"the track memory {values['memory']:.4g} is out of range")
     values["steps"] = steps
     return values
