@@ -55,7 +55,7 @@ foreach mode 0 1
     set tone_file = filter_tone_lownoise.txt
     let tone = 0.78125e6
     let periods = 1
-    let step = 2n
+    let step = 4n
     let hold_high = 32n
     let frame = 160n
   end
