@@ -132,13 +132,15 @@ def corner_frequency(frequency, response):
 
 
 def fit_filter(frequency, response):
-    """Low-frequency gain, f0, Q and output pole that match the response up to twice its corner."""
+    """Low-frequency gain, f0, Q and output pole that match the response up to its corner."""
     frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
     if len(frequency) < 10 or np.any(np.diff(frequency) <= 0):
         raise BenchDataError("the response has too few points or unsorted frequencies")
     response = response * np.sign(response[0].real)
     corner = corner_frequency(frequency, response)
-    keep = frequency <= 2 * corner
+    # Fit the passband alone, where the model's tones lie. The transimpedance stage's own loop shapes the
+    # response above the corner, which the three poles cannot follow, and a wider fit costs phase at 3 MHz.
+    keep = frequency <= corner
     measured = response[keep]
 
     def residual(values):
