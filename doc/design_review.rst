@@ -353,3 +353,125 @@ Review of the revised plan
        with the comparator's arrival as input delay and the DAC's settling
        as output requirement (``signoff sim signoff/diosar.toml flow`` on
        the RTL of commit d568c71), and the logic bench.
+
+Review of the landed channel, model and logic
+---------------------------------------------
+
+The channel as it landed with the resistive output load was read again from
+its netlists, benches, notes and CI logs, with a clean-clone CI run of it, a
+DC sweep of the kit's rppd model and single benches at single corners. The
+same table holds the review of the transimpedance output stage that
+replaced the load (T1 to T6). Figures in the last column come from the runs
+that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - The drains of M3 and MS followed the output over ±0.25 V, so their
+       output conductance was part of the load, and at 1.08 V the peaks
+       brought both near their knees. No sizing of that stage reaches 55 dB
+       of HD3 at ss and 85 C, because I_B·R_T stays near 1 V whatever k is.
+     - fatal for the SNDR rows
+     - M3 and MS drive the virtual ground of a fully differential
+       transimpedance stage, so no transistor drain follows the output
+       (``doc/filter.rst``). The folded output of the fallback was built
+       beside it and dropped (``doc/failures/filter-folded-output.rst``).
+     - filter_hd3_wide, filter_hd3_lownoise, sndr_wide, sndr_lownoise
+   * - R5.2
+     - The comparator's offset at ff was measured outside CI only: 3.85 mV
+       at the sampled and 7.39 mV at the lowest common mode over 50
+       samples.
+     - serious
+     - A comparator whose offset holds over the conversion's common-mode
+       range (``doc/comparator.rst``), with the table of both common modes
+       at all three corners.
+     - comparator_offset, comparator_offset_low_cm in CI (tt); the 50-sample
+       runs at ss and ff in ``doc/comparator.rst``
+   * - R5.3
+     - The model sampled the tone 1.5 to 2.2 ns away from the transistors.
+     - serious
+     - The model reads the logic's delay from the assembly (it had kept
+       0.6 ns after the assembly moved to 1.3 ns), and fits the filter over
+       its passband alone. The remaining difference is the output stage's
+       recovery from the track-start kick, which overshoots by an amount
+       that grows with the kick (``doc/failures/model-agree-tone-tia.rst``).
+     - agree_tone
+   * - R5.4
+     - The dc and agreement benches converted the same twelve levels on
+       transistors twice, about 93 of 236 CPU minutes.
+     - serious for CI time
+     - One command bench, dc, converts the levels once and prints inl_lsb,
+       code_error_lsb and the tone's figures. The benches that hold the
+       filter share ``benches/sources.inc``.
+     - dc_linearity, model_agreement, agree_tone; CI time in
+       ``doc/verification.rst``
+   * - R5.5
+     - The noise row had 9% margin (0.823 mV at ff, 85 C), and the TIA adds
+       to it.
+     - serious
+     - The comparator's share is lowered (``doc/comparator.rst``).
+     - noise
+   * - R5.6
+     - The model's curvature came from a distortion run whose sampler
+       tracked all the time, a condition that the channel never has.
+     - minor
+     - The model's filter run switches the sampler as a conversion does, 8 ns
+       of track in every 40 ns frame (32 ns of hold in every 160 ns frame in
+       low-noise mode), and takes the third harmonic from whole periods of
+       the tone and the frame.
+     - sndr_wide, sndr_lownoise (the model bench prints hd3_wide_db and
+       hd3_lownoise_db)
+   * - R5.7
+     - The flow's setup slack is 3 ps at the slow corner on the LSB read, and
+       make demo compiled the model twice.
+     - minor
+     - make demo hands the compiled model to the demo. The setup slack is
+       left as it is, because the row holds with it.
+     - flow_setup; make demo
+   * - T1
+     - No CMFB input pair works at the sensed common mode of 0.45·vdd at
+       ss and 0 C.
+     - serious
+     - The CMFB senses both outputs through equal rppd resistors into a node
+       shifted about 0.12 V down by a current sink, against a reference
+       shifted the same way.
+     - The filter bench prints the CMFB pair's tail margin; tia_loop_cm_wide,
+       tia_loop_cm_lownoise
+   * - T2
+     - The TIA has a second stable state, with the input pair off and VG
+       near 0.85 V, that a supply ramp or source stepping reaches.
+     - serious
+     - A start-up clamp pulls the outputs down while the pair's tail sits
+       near vdd (``doc/failures/tia-second-state.rst``).
+     - filter_startup at every corner at 0 and 85 C; the start-up bench
+       fails a run that ends with VG above vdd/2
+   * - T3
+     - A common mode of 0.45·vdd slows the first decision past 1.7 ns at
+       ss.
+     - serious
+     - The CMFB sets 0.42·vdd, and I_shift keeps VG at 0.32 to 0.47 V.
+     - comparator_decision; the filter bench prints the output CM
+   * - T4
+     - The OTA's noise was counted over too narrow a band, so the channel
+       comes to about 0.83 mV, above the 0.80 mV budget.
+     - minor
+     - The budget's margin comes from the comparator.
+     - noise, with its parts printed
+   * - T5
+     - R_F's reason was off by the full scale.
+     - minor
+     - R_F carries 0.25 V peak a side from about 5.7 µA.
+     - none needed
+   * - T6
+     - With R_F at its low corner, a -1 dBFS tone needs 6.3 µA at ff and
+       0 C, and the curvature of M2 grows with m².
+     - minor
+     - The distortion rows hold every corner (``doc/failures/tia-hd3-fast-corner.rst``).
+     - filter_hd3_wide at ff and 0 C
