@@ -44,9 +44,12 @@ R_F·C_F is a real pole near 13 MHz in wide mode. It narrows the band in
 which the noise of M3, MS and R_F reaches the sampler, and the biquad's f0
 sits about 10% above the corner to make up for it, so that the filter is of
 third order. The mode pin adds a bank of three capacitors at X and another at
-Y, each about three times the whole capacitance of its node, which divides
-ω0 by about four and keeps Q. It also adds a C_F bank of 5.8 pF in the TIA,
-which moves the output pole to about 3.4 MHz.
+Y, each about two and a half times the whole capacitance of its node, which
+divides ω0 by about 3.5 and keeps Q. It also adds a C_F bank of 6.6 pF in the
+TIA, which moves the output pole to about 3 MHz. In low-noise mode the core's
+f0 therefore sits further above the corner than in wide mode and the output
+pole does more of the roll-off, because the core's HD3 grows with f/f0 while
+the output pole is linear.
 
 Each bank of the core is switched at its lower plate by an NMOS to vss. In
 wide mode the X and Y banks float on their off switches, so their lower plates
@@ -69,9 +72,11 @@ The OTA has two stages with Miller compensation. The PMOS input pair MP1 and
 MP2 sits in its own n-well under the tail MT and runs in weak inversion. Its
 loads MLC1 and MLC2 are NMOS devices whose whole current comes from the
 common-mode feedback, and it drives the common-source NMOS outputs M5P and
-M5N, which carry 100 µA from the PMOS loads M6P and M6N. That is about twice
-the peak of k·i_in (42 µA) plus the DC shift. RZ and CC (1.6 kOhm, 1.0 pF)
-set the crossover of the differential loop at 33 to 44 MHz.
+M5N, which carry 150 µA from the PMOS loads M6P and M6N. That is about three
+times the peak of k·i_in (45 µA at ff and 0 C). At 100 µA the output
+stage's own curvature limited HD3 to about 56 dB in wide mode at ff and
+0 C. RZ and CC (1.6 kOhm, 1.0 pF) set the crossover of the differential loop
+at 35 to 46 MHz.
 
 MS sinks k·I_B plus a shift current I_shift of about 17 µA, which flows from
 the output through R_F. VG therefore sits I_shift·R_F (about 0.1 V) below
@@ -135,11 +140,16 @@ that keeps the sink's noise below that of M2, so the core's own sinks are
 single devices. MS is a single NMOS, 2 µm long, fed from its own reference
 diode MNO of the same length.
 
-I_B is 22.5 µA per side, and M2 and M3 are 2 µm long. Every thermal noise
-source of the filter scales with I_B at a fixed gm/I, while the full-scale
-input current of ±6 µA is fixed by the mixer. The lower I_B raises the
-modulation index m to about 0.27 at full scale, and HD3 grows as m². The
-longer M2 lowers its gm/I and its flicker noise, and pulls Y down by its
+I_B is 2.75 times the reference (26.2 µA per side at tt and 27 C), and M2
+and M3 are 2 µm long. Every thermal noise source of the filter scales with
+I_B at a fixed gm/I, while the full-scale input current of ±6 µA is fixed by
+the mixer, so I_B sets the balance between HD3, which grows as m², and the
+noise row. The modulation index m of a -1 dBFS tone is about 0.22 at tt and
+27 C and 0.25 at ff and 0 C, where R_F is lowest and the PTAT I_B is
+smallest. M1, M2, M3, MB and MS are scaled with I_B at the densities that
+they had at 22.5 µA, so every voltage of the core, gm/I, f0 and Q stay where
+they were.
+The longer M2 lowers its gm/I and its flicker noise, and pulls Y down by its
 larger overdrive, which is what limits MB at ss and 85 C.
 
 The output common mode is 0.42·vdd, the level at which the comparator's
@@ -156,26 +166,26 @@ Sizes
      - Size
      - Reason
    * - M2
-     - 14.4/2 µm, 2 fingers
-     - gm/I 6.8 at I_B (gm2 = 149 µS at tt), long against flicker noise
+     - 17.6/2 µm, 2 fingers
+     - gm/I 6.9 at I_B (gm2 = 180 µS at tt), long against flicker noise
    * - M1
-     - 38.5/0.5 µm, 8 fingers, bulk on X
-     - gm/I 17.4 (gm1 = 377 µS), low saturation voltage at ff and 85 C
+     - 47/0.5 µm, 8 fingers, bulk on X
+     - gm/I 17.4 (gm1 = 456 µS), low saturation voltage at ff and 85 C
    * - M3
-     - 100.8/2 µm, 14 fingers
+     - 123.2/2 µm, 14 fingers
      - k = 7, uncascoded for headroom
    * - MB
-     - 5.4/4 µm, 9 fingers
-     - I_B = 2.25 times the 10 µA reference
+     - 6.6/4 µm, 11 fingers
+     - I_B = 2.75 times the 10 µA reference, m of 0.25 at ff and 0 C; more I_B takes the noise row
    * - MS
-     - 86.4/2 µm, 72 fingers
+     - 103.2/2 µm, 86 fingers
      - k·I_B plus I_shift (about 17 µA) at the reference's density, short for a low saturation voltage under VG
    * - C1, C2
-     - 40 µm and 16.3 µm square cap_cmim (2.4 and 0.4 pF)
-     - set f0 about 10% above the corner; the gates of M3 and M2 add about 3 pF to Y
+     - 44.2 µm and 18 µm square cap_cmim (2.9 and 0.49 pF)
+     - set f0 about 10% above the corner; the gates of M3 and M2 add about 2.3 pF to Y
    * - C1 bank, C2 bank
-     - 3 × 2.92 pF, 3 × 2.27 pF
-     - low-noise mode, sized for the whole capacitance of X and Y
+     - 3 × 2.71 pF, 3 × 2.10 pF
+     - low-noise mode, Q kept, f0 about 3.5 times lower, so it stays well above the 0.8 MHz tone
    * - S1, S2
      - 20/0.13 µm
      - bank switches to vss, driven by a buffered copy of mode
@@ -196,7 +206,7 @@ Sizes
      - about 0.2 V between the cascode gates and MNI's gate
    * - MNC, MNO
      - 2.4/4 µm and 4.8/2 µm, 4 fingers
-     - references of MB and MS, each as long as its sink (4 fingers against 9 and 72)
+     - references of MB and MS, each as long as its sink (4 fingers against 11 and 86)
    * - MND, MNG
      - 20/2 µm, 4 fingers
      - replica sink, wide because gate_m1 falls to 0.24 V at ss and 85 C
@@ -222,11 +232,11 @@ The TIA's devices are:
      - 4/1 µm, 2 fingers
      - first-stage loads, whole current from the CMFB, so the error pair runs balanced
    * - M5P, M5N
-     - 20/0.5 µm, 4 fingers
-     - output devices, gm near 1.1 mS puts the second pole above 100 MHz
+     - 30/0.5 µm, 6 fingers
+     - output devices at the first cut's current density, so the first stage's output level stays put (gm near 1.7 mS)
    * - M6P, M6N
-     - 120/1 µm, 10 fingers
-     - output loads, 100 µA, about twice the peak current
+     - 180/1 µm, 15 fingers
+     - output loads, 150 µA, about three times the peak current, so the output stage's curvature stays below the core's
    * - RZP, RZN; CCP, CCN
      - rppd 1 µm by 6 µm; 26 µm square cap_cmim (1.0 pF)
      - Miller compensation, zero in the left half plane, loop gain of about 20 dB at 3 MHz
@@ -237,8 +247,8 @@ The TIA's devices are:
      - 36.5 µm square cap_cmim (2.0 pF)
      - output pole near 13 MHz
    * - CBP, CBN
-     - 62.2 µm square cap_cmim (5.8 pF)
-     - low-noise C_F bank, also centres f-3dB in low-noise mode
+     - 66.5 µm square cap_cmim (6.6 pF)
+     - low-noise C_F bank, output pole near 3 MHz, centres f-3dB in low-noise mode below the raised f0 of the core
    * - SBP, SBN
      - 10/0.13 µm, 2 fingers
      - bank switches to VG, where no swing is
@@ -328,71 +338,78 @@ and temperature is::
      - tail margin (mV)
      - supply (µA)
    * - tt, 1.2 V, 27 C
-     - 9.16
-     - 2.39
-     - 67.3, 68.6
-     - 90.0, 84.7
-     - 59.1, 59.3
-     - 21.0
+     - 8.88
+     - 2.44
+     - 67.0, 68.3
+     - 99.1, 93.8
+     - 62.8, 62.9
+     - 20.8
      - 502
-     - 399
-     - 232
-     - 698
+     - 404
+     - 227
+     - 873
    * - ss, 1.08 V, 0 C
-     - 8.21
-     - 2.06
-     - 66.2, 68.6
-     - 97.4, 92.5
-     - 62.6, 62.6
-     - 19.8
+     - 7.96
+     - 2.07
+     - 65.8, 68.2
+     - 105.1, 99.9
+     - 65.8, 65.8
+     - 19.4
      - 453
-     - 361
-     - 109
-     - 615
+     - 367
+     - 104
+     - 769
    * - ss, 1.08 V, 85 C
-     - 8.08
-     - 2.04
-     - 67.0, 69.5
-     - 94.5, 88.9
-     - 61.3, 61.6
-     - 19.3
+     - 7.81
+     - 2.05
+     - 66.7, 69.2
+     - 103.2, 97.4
+     - 64.8, 65.0
+     - 19.0
      - 451
-     - 315
-     - 143
-     - 801
+     - 320
+     - 138
+     - 1003
    * - ff, 1.32 V, 0 C
-     - 10.19
-     - 2.79
-     - 68.6, 68.7
-     - 86.0, 81.0
-     - 56.5, 56.6
-     - 22.6
+     - 9.91
+     - 2.89
+     - 68.4, 68.5
+     - 95.3, 90.5
+     - 60.3, 60.3
+     - 22.4
      - 553
-     - 463
-     - 341
-     - 660
+     - 467
+     - 337
+     - 823
    * - ff, 1.32 V, 85 C
-     - 9.94
-     - 2.72
-     - 69.2, 69.3
-     - 85.2, 79.8
-     - 55.9, 56.1
-     - 22.3
-     - 550
-     - 424
-     - 372
-     - 851
+     - 9.67
+     - 2.82
+     - 68.9, 69.0
+     - 94.8, 89.6
+     - 59.6, 59.7
+     - 22.1
+     - 551
+     - 428
+     - 368
+     - 1063
 
 Every TIA margin in the table is the tracking one, which is the worse: with
-the sampler holding, the differential margins are 6 to 9 degrees higher and
-the common-mode ones about 3 degrees. The supply current is that of both
+the sampler holding, the differential margins are 3 to 6 degrees higher and
+the common-mode ones about 2 degrees. The supply current is that of both
 biquads, the bias cell, the TIA and the tracking sampler. The output common
-mode is 0.417 to 0.419·vdd. MS keeps at least 101 mV of saturation margin
-(ss, 85 C) and the CMFB's tail at least 112 mV (ss, 0 C).
+mode is 0.417 to 0.419·vdd. At the operating point MS keeps at least 106 mV
+of saturation margin (ss, 85 C), MB 54 mV (ss, 85 C), M1 50 mV (ff, 85 C),
+M2 41 mV (ss, 0 C) and the CMFB's tail 112 mV (ss, 0 C).
 
-The transresistance (44.1 kΩ at tt) does not scale with vdd, because I_B is
+f-3dB in wide mode sits about 3% lower than with the 22.5 µA core and the
+100 µA output stage (8.08 to 10.19 MHz), mostly through the wider output
+devices of the TIA. A C_F of 1.85 pF (35 µm square) brings the lowest corner
+back to 8.16 MHz at ss and 85 C, but raises the noise there from 0.874 to
+0.887 mV, so C_F stays at 2.0 pF and the noise row keeps its margin.
+
+The transresistance (44.2 kΩ at tt) does not scale with vdd, because I_B is
 a PTAT current and R_F a resistor, while the DAC's full scale does. It falls
-to 39.8 kΩ at ff with the low resistor corner, so a -1 dBFS tone there needs
+to 39.9 kΩ at ff with the low resistor corner, so a -1 dBFS tone there needs
 6.3 µA.
 
 Start-up
@@ -407,12 +424,13 @@ state and reports the whole run (1200 ns). With::
 
     signoff sim signoff/diosar.toml startup --corner CORNER --at temp=TEMP --samples 0
 
-every corner settled in the right state: 297 ns (tt, 27 C), 400 ns (ss, 0 C),
-315 ns (ss, 85 C), 246 ns (ff, 0 C) and 235 ns (ff, 85 C), each in low-noise
-mode, the slower one. VG ends at 315 to 463 mV, and the tail node 255 mV or
-more below vdd. Without the clamp the same deck at ss and 0 C has no
-operating point, and its low-noise ramp ends with VG at 570 mV and the tail
-node 66 mV below vdd (doc/failures/tia-second-state.rst).
+every corner settled in the right state: 328 ns (tt, 27 C), 401 ns (ss, 0 C),
+346 ns (ss, 85 C), 276 ns (ff, 0 C) and 269 ns (ff, 85 C), each in low-noise
+mode, the slower one. VG ends at 320 to 467 mV, and the tail node 250 mV or
+more below vdd, so the clamp still wins against the 150 µA output loads.
+Without the clamp the same deck at ss and 0 C had no operating point, and
+its low-noise ramp ended with VG at 570 mV and the tail node 66 mV below vdd
+(doc/failures/tia-second-state.rst).
 
 Distortion
 ----------
@@ -440,46 +458,48 @@ is::
      - M5 at a peak (mV)
      - tail at a peak (mV)
    * - tt, 1.2 V, 27 C
-     - 59.1
-     - 55.6
-     - 382 to 415
-     - 115
-     - 231
+     - 64.7
+     - 61.1
+     - 388 to 419
+     - 117
+     - 227
    * - ss, 1.08 V, 0 C
-     - 63.2
-     - 56.7
-     - 344 to 378
-     - 104
-     - 108
+     - 70.2
+     - 61.7
+     - 351 to 382
+     - 106
+     - 103
    * - ss, 1.08 V, 85 C
-     - 63.9
-     - 59.5
-     - 298 to 331
-     - 56
-     - 142
+     - 67.8
+     - 64.2
+     - 304 to 336
+     - 58
+     - 138
    * - ff, 1.32 V, 0 C
-     - 52.4
-     - 51.1
-     - 446 to 479
-     - 156
-     - 339
+     - 58.7
+     - 57.2
+     - 452 to 483
+     - 159
+     - 335
    * - ff, 1.32 V, 85 C
-     - 54.0
-     - 52.8
-     - 407 to 440
-     - 108
-     - 372
+     - 59.7
+     - 59.3
+     - 412 to 443
+     - 111
+     - 368
 
 The C_F bank's lower plate stays within 251 to 798 mV in wide mode and within
 2 mV of VG in low-noise mode. HD2 is more than 120 dB below the fundamental,
 because the two sides have no mismatch in these runs.
 
-**HD3 misses 55 dB at ff, at both temperatures.** With the OTA replaced by an
-ideal amplifier around the same R_F and C_F, HD3 at ff and 0 C is 53.3 and
-52.5 dB, so the TIA costs about 1 dB and the rest is the core's own curvature,
-which grows with m = i_in/I_B. At ff R_F sits at its low corner, so the tone
-needs 6.3 µA (m = 0.31 at 0 C), and at 85 C M1 keeps only 7 mV at the peaks
-(doc/failures/tia-hd3-fast-corner.rst).
+HD3 is lowest at ff and 0 C, where R_F is at its low corner, so the tone
+needs 6.3 µA, and the PTAT I_B is smallest (m = 0.25). There the core's
+output current carries most of it, through the capacitor currents at Y,
+which follow M2's gate voltage and therefore its curvature. With the
+22.5 µA core a tone of 0.5 MHz gave 62.4 dB against 52.4 dB at 3 MHz. At the
+peaks M1 keeps 17 mV of saturation margin at ff and 85 C, M2 26 mV at ss and
+0 C, and MB 32 mV at ss and 85 C. The sizes were set in the attempts of
+doc/failures/tia-hd3-fast-corner.rst.
 
 Noise
 -----
@@ -491,10 +511,14 @@ also checks that rppd gives kT/C on a capacitor (``rppd_ktc_ratio``). With::
 
     signoff sim signoff/diosar.toml noise --corner ff --at temp=85 --samples 0
 
-the filter outputs carry 0.746 mV, the top plates 0.717 mV, and ``vn_mv`` is
-0.834 mV with the comparator at 0.426 mV (``rppd_ktc_ratio`` 0.999). That
-meets the 0.9 mV row but not the 0.80 mV budget, whose margin must come from
-the comparator.
+and the same at the other corners, ``vn_mv`` is largest at ss and 85 C
+(0.874 mV, the top plates 0.785 mV and the comparator 0.384 mV) and at ff
+and 85 C (0.873 mV, the filter outputs 0.791 mV, the top plates 0.762 mV and
+the comparator 0.426 mV). It is 0.805 mV at tt and 27 C and 0.768 and
+0.769 mV at ss and ff at 0 C, and ``rppd_ktc_ratio`` is 0.999 everywhere.
+The noise of the core grows with I_B, and the larger I_B that the third
+harmonic needed took about 0.04 mV of the margin to the 0.9 mV row. The
+0.80 mV budget is not met, and its margin must come from the comparator.
 
 Limits
 ------

@@ -105,13 +105,13 @@ C {lab_pin.sym} 920 470 0 0 {name=l65 lab=sink_core}
 C {lab_pin.sym} 880 500 0 0 {name=l66 lab=sink_core}
 C {lab_pin.sym} 920 530 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 920 500 0 0 {name=l68 lab=vss}
-T {MNC: reference of MB, 4 fingers against 9; single, to match the single sink} 940 450 0 0 0.2 0.2 {}
+T {MNC: reference of MB, 4 fingers against 11; single, to match the single sink} 940 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MNO l=2u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l69 lab=sink_out}
 C {lab_pin.sym} 1180 500 0 0 {name=l70 lab=sink_out}
 C {lab_pin.sym} 1220 530 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1220 500 0 0 {name=l72 lab=vss}
-T {MNO: reference of MS, 4 fingers against 72, as long as MS} 1240 450 0 0 0.2 0.2 {}
+T {MNO: reference of MS, 4 fingers against 86, as long as MS} 1240 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=MND l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 0 {name=l73 lab=replica}
 C {lab_pin.sym} 1480 500 0 0 {name=l74 lab=replica}

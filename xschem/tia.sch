@@ -98,24 +98,24 @@ T {CCP, CCN: Miller capacitors, 1.0 pF, a GBW near 55 MHz with the 0.35 mS pair}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=CCN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l55 lab=zn}
 C {lab_pin.sym} 1600 330 0 0 {name=l56 lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M5P l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M5P l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l57 lab=outp}
 C {lab_pin.sym} 1980 300 0 0 {name=l58 lab=o1p}
 C {lab_pin.sym} 2020 330 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 2020 300 0 0 {name=l60 lab=vss}
-T {M5P, M5N: common-source outputs, gm near 1.1 mS puts the second pole above 100 MHz} 2040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5N l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5P, M5N: common-source outputs, scaled with M6's current, so the first stage's output level stays put} 2040 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5N l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=outn}
 C {lab_pin.sym} -20 600 0 0 {name=l62 lab=o1n}
 C {lab_pin.sym} 20 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M6P l=1u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M6P l=1u w=180u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 380 600 0 0 {name=l66 lab=tia_p}
 C {lab_pin.sym} 420 630 0 0 {name=l67 lab=outp}
 C {lab_pin.sym} 420 600 0 0 {name=l68 lab=vdd}
-T {M6P, M6N: output loads, 100 uA, about twice the 42 uA peak of k i_in plus the DC shift} 440 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M6N l=1u w=120u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M6P, M6N: output loads, 150 uA, so the peak of k i_in swings the output stage by a third of its current; at 100 uA its curvature alone gave HD3 near 56 dB at ff 0 C} 440 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M6N l=1u w=180u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 780 600 0 0 {name=l70 lab=tia_p}
 C {lab_pin.sym} 820 630 0 0 {name=l71 lab=outn}
@@ -134,11 +134,11 @@ T {CFP, CFN: C_F of 2 pF, output pole near 13 MHz} 2040 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CFN model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l79 lab=outn}
 C {lab_pin.sym} 0 930 0 0 {name=l80 lab=vgn}
-C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CBP model=cap_cmim w=62.2u l=62.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CBP model=cap_cmim w=66.5u l=66.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 870 0 0 {name=l81 lab=outp}
 C {lab_pin.sym} 400 930 0 0 {name=l82 lab=bankp}
-T {CBP, CBN: low-noise C_F bank, 5.8 pF, output pole near 3.4 MHz} 440 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CBN model=cap_cmim w=62.2u l=62.2u m=1 spiceprefix=X}
+T {CBP, CBN: low-noise C_F bank, 6.6 pF, output pole near 3 MHz, which sets f-3dB in low-noise mode below the raised f0 of the core} 440 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CBN model=cap_cmim w=66.5u l=66.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 870 0 0 {name=l83 lab=outn}
 C {lab_pin.sym} 800 930 0 0 {name=l84 lab=bankn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=SBP l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
