@@ -194,10 +194,15 @@ each mode (123 cycles at 25 MS/s, 3.003 MHz, and 131 cycles at 6.25 MS/s,
      - Circuit
      - What it gives
    * - filter.sp
-     - bias and both biquads, the sampler tracking and the DAC as load
-     - AC of both modes (20 points a decade), fitted up to twice the -3 dB
-       corner, and one period of a -1 dBFS tone after one period of
-       settling in each mode, for HD3
+     - the filter (bias, both biquads and the transimpedance stage), the
+       sampler and the DAC as load
+     - AC of both modes with the sampler holding (20 points a decade),
+       fitted up to the -3 dB corner, and a -1 dBFS tone with the sampler
+       switched as in a conversion (8 ns of track in every 40 ns, and 128 ns
+       in every 160 ns in low-noise mode). Each tone is an eighth of its
+       mode's sample rate (3.125 and 0.781 MHz), so one period holds eight
+       frames, and HD3 is taken from that period after half a period of
+       settling
    * - channel.sp
      - filter, sampler, DAC and comparator in reset, in wide mode
      - an 8 ns track from settled top plates, the fourteen group steps in
@@ -212,29 +217,41 @@ each mode (123 cycles at 25 MS/s, 3.003 MHz, and 131 cycles at 6.25 MS/s,
        times that at 0.42·vdd, the delay of clk_logic, and the .noise of the
        integration phase at both
 
-The low-noise track is 16 times longer than the wide one, and its memory is
-taken as a^16. The sampling delay adds the delay of clk_logic, the 0.6 ns
-output delay of the logic's d_cosim instance and the 35 ps of its bridges,
-none of which Icarus simulates, to the measured delay from hold to the
-boosted gate halfway down.
+The poles are fitted over the passband alone, where the tones lie. Above
+the corner the transimpedance stage's own loop shapes the response, which
+the three poles cannot follow, and a fit up to twice the corner put the
+model 0.7 ns early at 3 MHz. The stage recovers from the kick at the start
+of the track with a small overshoot, so the track memory is negative
+(about -0.06). The low-noise track is 16 times longer than the wide one,
+and its memory is taken as a^16. The sampling delay adds the delay of
+clk_logic, the output delay of the logic's d_cosim instance (read from
+``spice/diosar.spice``) and the 35 ps of its bridges, none of which Icarus
+simulates, to the measured delay from hold to the boosted gate halfway
+down.
 
-Agreement
----------
+The curvature is taken at 3.125 MHz, not at the 3.003 MHz of the model's
+tone, so that the record holds whole frames. With the resistive output
+stage the two differed by 0.4 dB of HD3 at tt, and the static curvature of
+the slightly higher tone is the larger.
 
-The agreement bench (``python3 -m diosar.agree``) measures the parameters in
-the same way at the nominal sample, and then converts on both the whole
-channel (``benches/model/agree.sp``, with the assembly and the logic in
-d_cosim, as ``benches/dc.sp``) and the model:
+The dc bench
+------------
 
-* the twelve DC levels of the dc bench, -0.8 to 0.8 of half the full scale
+The dc bench (``python3 -m diosar.dc``) measures the parameters in the same
+way at the nominal sample, and then converts on both the whole channel
+(``benches/model/codes.sp``, with the assembly and the logic in d_cosim)
+and the model:
+
+* the twelve DC levels of dc_linearity, -0.8 to 0.8 of half the full scale
   through the fitted transresistance, each its own run from the operating
   point with the first valid code read,
 * a wide-mode tone at -1 dBFS near 3 MHz from the operating point at zero
   input, with 8 valid codes after the priming frame.
 
-It prints agree.code_error_lsb, the largest code difference at the DC levels
-(the specification's model_agreement), and agree.tone_rms_lsb, the rms code
-difference on the tone (agree_tone, at most 1 LSB).
+It prints dc.inl_lsb from the transistors' codes (dc_linearity, with the
+offset and gain error beside it), dc.code_error_lsb, the largest code
+difference at the DC levels (model_agreement), and dc.tone_rms_lsb, the rms
+code difference on the tone (agree_tone, at most 1 LSB).
 
 Commands
 --------
@@ -242,7 +259,8 @@ Commands
 .. code-block:: sh
 
    signoff sim signoff/diosar.toml model --corner ss --at temp=85 -j 2
-   signoff sim signoff/diosar.toml agree --corner tt
+   signoff sim signoff/diosar.toml dc --corner tt
+   python3 -m diosar.model budget PARAMETER_FILE --out build/budget
    make demo
    make model-parameters
 
@@ -250,8 +268,10 @@ Commands
 ``model/parameters_tt.txt`` and writes the spectrum to
 ``build/demo/model_spectrum.png`` in a few seconds. ``make
 model-parameters`` writes that file again from the model bench at tt on the
-nominal sample. The transistor tone that ``make demo`` ran before is now
-``make tone``.
+nominal sample. ``diosar.model budget`` converts the tone of both modes
+with every part of the model, with each part alone taken out (sampled
+noise, comparator offset and noise, DAC weights, HD3, track memory), and
+with all of them out, which leaves the quantisation.
 
 Results
 -------
