@@ -40,7 +40,7 @@ OTA's output stage, whose own distortion is divided by the loop gain (about
 20 dB at 3 MHz). The TIA inverts, as the biquad does, so the side fed from
 iinp drives outp and a positive input current raises the code.
 
-R_F·C_F is a real pole near 13 MHz in wide mode. It narrows the band in
+R_F·C_F is a real pole near 14 MHz in wide mode. It narrows the band in
 which the noise of M3, MS and R_F reaches the sampler, and the biquad's f0
 sits about 10% above the corner to make up for it, so that the filter is of
 third order. The mode pin adds a bank of three capacitors at X and another at
@@ -244,8 +244,8 @@ The TIA's devices are:
      - rppd 1 µm by 24 µm (6.24 kΩ at tt)
      - k·R_F = 43.7 kΩ, 0.25 V peak a side at full scale from about 5.7 µA
    * - CFP, CFN
-     - 36.5 µm square cap_cmim (2.0 pF)
-     - output pole near 13 MHz
+     - 35 µm square cap_cmim (1.85 pF)
+     - output pole near 14 MHz, which centres f-3dB in wide mode
    * - CBP, CBN
      - 66.5 µm square cap_cmim (6.6 pF)
      - low-noise C_F bank, output pole near 3 MHz, centres f-3dB in low-noise mode below the raised f0 of the core
@@ -401,11 +401,14 @@ mode is 0.417 to 0.419·vdd. At the operating point MS keeps at least 106 mV
 of saturation margin (ss, 85 C), MB 54 mV (ss, 85 C), M1 50 mV (ff, 85 C),
 M2 41 mV (ss, 0 C) and the CMFB's tail 112 mV (ss, 0 C).
 
-f-3dB in wide mode sits about 3% lower than with the 22.5 µA core and the
-100 µA output stage (8.08 to 10.19 MHz), mostly through the wider output
-devices of the TIA. A C_F of 1.85 pF (35 µm square) brings the lowest corner
-back to 8.16 MHz at ss and 85 C, but raises the noise there from 0.874 to
-0.887 mV, so C_F stays at 2.0 pF and the noise row keeps its margin.
+With a C_F of 2.0 pF, f-3dB in wide mode sat about 3% lower than with the
+22.5 µA core and the 100 µA output stage (7.81 to 9.91 MHz against 8.08 to
+10.19 MHz), mostly through the wider output devices of the TIA. C_F is
+therefore 1.85 pF (35 µm square), which brings the range to 8.16 to
+10.24 MHz (``signoff sim signoff/diosar.toml filter --corner C --at temp=T
+--samples 0`` on the commit that follows 7006f51) and the noise at ss and
+85 C from 0.874 to 0.887 mV with the first comparator. HD3 stays at least
+57.1 dB at every corner.
 
 The transresistance (44.2 kΩ at tt) does not scale with vdd, because I_B is
 a PTAT current and R_F a resistor, while the DAC's full scale does. It falls

@@ -127,11 +127,11 @@ T {RFP, RFN: R_F of 6.24 kOhm at tt, k R_F = 43.7 kOhm} 1240 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RFN w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 570 0 0 {name=l75 lab=outn}
 C {lab_pin.sym} 1600 630 0 0 {name=l76 lab=vgn}
-C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CFP model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CFP model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l77 lab=outp}
 C {lab_pin.sym} 2000 630 0 0 {name=l78 lab=vgp}
-T {CFP, CFN: C_F of 2 pF, output pole near 13 MHz} 2040 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CFN model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+T {CFP, CFN: C_F of 1.85 pF, output pole near 14 MHz, which centres f-3dB in its window} 2040 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CFN model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l79 lab=outn}
 C {lab_pin.sym} 0 930 0 0 {name=l80 lab=vgn}
 C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CBP model=cap_cmim w=66.5u l=66.5u m=1 spiceprefix=X}
