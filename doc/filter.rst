@@ -406,7 +406,7 @@ With a C_F of 2.0 pF, f-3dB in wide mode sat about 3% lower than with the
 10.19 MHz), mostly through the wider output devices of the TIA. C_F is
 therefore 1.85 pF (35 µm square), which brings the range to 8.16 to
 10.24 MHz (``signoff sim signoff/diosar.toml filter --corner C --at temp=T
---samples 0`` on the commit that follows 7006f51) and the noise at ss and
+--samples 0`` on commit 431c1b4) and the noise at ss and
 85 C from 0.874 to 0.887 mV with the first comparator. HD3 stays at least
 57.1 dB at every corner.
 
