@@ -13,16 +13,19 @@ converter samples. The mode pin chooses the speed:
 
 ```
            mixer (bench)                diosar
-  iinp ──► 100 kΩ, 0.2 pF ──► biquad ──► outn ──TG──► topn ──┬── cdac N
-  iinn ──► 100 kΩ, 0.2 pF ──► biquad ──► outp ──TG──► topp ──┼── cdac P
-  ibias ──► bias ──► biquad sinks, M1 gate                    │
-  clk ──► clkgen ──► clk_logic, clk_cmp ──► comparator ◄──────┘
+  iinp ──► 100 kΩ, 0.2 pF ──► biquad ──► M3 ──► vgp ┐      ┌─► outp ──TG──► topp ──┬── cdac P
+  iinn ──► 100 kΩ, 0.2 pF ──► biquad ──► M3 ──► vgn ┴─ TIA ┴─► outn ──TG──► topn ──┼── cdac N
+  ibias ──► bias ──► biquad sinks, M1 gate, TIA bias                               │
+  clk ──► clkgen ──► clk_logic, clk_cmp ──► comparator ◄───────────────────────────┘
   rst_n, mode ──► sar_logic (d_cosim) ──► dacp, dacn, hold ──► data[7:0], valid
 ```
 
 Each biquad is a flipped voltage follower of two PMOS devices and two
 capacitors, with ω0 = √(gm1·gm2/(C1·C2)) and Q = √(gm2·C1/(gm1·C2)). The mode pin
-switches its capacitor banks. A transmission gate with a bootstrapped NMOS
+switches its capacitor banks. The output replica M3 copies the filtered
+current into the virtual ground of a fully differential transimpedance stage
+(TIA), whose rppd feedback resistors R_F turn it into the sampled voltage, so
+that no transistor drain follows the output swing. A transmission gate with a bootstrapped NMOS
 samples each output onto the top plate of a binary capacitor DAC of cap_cmim
 units, and a PMOS-input StrongARM comparator resolves eight bits by monotonic
 switching. Each decision sets the DAC through a set latch of the SAR logic,
@@ -180,10 +183,10 @@ the clock from 50 Ω with 50 ps edges.
 | Bench | Rows | Content |
 |---|---|---|
 | function | function_tt, function | reset, a priming frame, 16 wide frames at 15 phases of a tone, a mode change and 4 low-noise frames, with a tone of 1.05 times full scale in each mode; a conversion is wrong when it is missing, more than 1 LSB from the ideal code of the held voltage, or held more than 1 LSB away from the filter output |
-| dc | dc_linearity | twelve runs from the operating point over ±80% of full scale, set from the transresistance that the deck measures first |
-| filter | filter_wide, filter_lownoise, filter_loop_wide, filter_loop_lownoise | AC of both sides with the sampler and DAC as load, and the loop gain broken at Y by Middlebrook's method |
-| distortion | filter_hd3_wide, filter_hd3_lownoise | transient of both biquads with the sampler and DAC as load, -1 dBFS at the sampler in each mode over a coherent record; HD2, HD3, THD, the range of every bank node and the saturation margins at both peaks |
-| startup | filter_startup | vdd ramped from 0 in 1 µs with ibias running, on the bias cell and both biquads with their load, in both modes |
+| dc | dc_linearity, model_agreement, agree_tone | command bench: the block runs of the model at the nominal sample, then the twelve DC levels over ±80% of full scale, each its own whole-channel run from the operating point, and a short wide-mode tone, on transistors and on the model; INL from the transistors' codes, and the code differences |
+| filter | filter_wide, filter_lownoise, filter_loop_wide, filter_loop_lownoise, tia_loop_diff_wide, tia_loop_cm_wide, tia_loop_diff_lownoise, tia_loop_cm_lownoise | AC of the filter with the sampler and DAC as load, the biquad's loop broken at Y by Middlebrook's method, and the TIA's differential loop (both pair gates, opposite injections) and common-mode loop (the CMFB output), each with the sampler tracking and holding |
+| distortion | filter_hd3_wide, filter_hd3_lownoise | transient of the filter with the sampler and DAC as load, -1 dBFS at the sampler in each mode over a coherent record; HD2, HD3, THD, VG, the range of every bank node and the saturation margins of the core and the TIA at both peaks |
+| startup | filter_startup | vdd ramped from 0 in 1 µs with ibias running, on the bias cell, both biquads and the TIA with their load, in both modes; a run that ends in the TIA's second stable state (VG above vdd/2) fails |
 | noise | noise | .noise of the channel in track at the top plates, with the boosted gates at their tracking voltage, and of the comparator's integration phase at both ends of its common mode |
 | offset | comparator_offset, comparator_offset_low_cm, comparator_decision, comparator_decision_low_cm | binary search of the comparator's trip point at the sampled and at the lowest common mode, their shift, and the decision time for 1/2 LSB |
 | power | power | one wide frame after the priming frame, with the SAR logic synthesised to sg13g2_stdcell |
@@ -191,7 +194,6 @@ the clock from 50 Ω with 50 ps edges.
 | cdac (cdac.toml) | cdac_linearity | each group's weight on both sides of the extracted array, and the 256 levels built from them |
 | placement (cdac.toml) | cdac_centroid, cdac_ring | each group's centroids and the units without four neighbours, read from the drawn cell |
 | model | sndr_wide, sndr_lownoise, sndr_wide_typical | command bench: short runs of the filter (AC and HD3 in both modes), the channel in track (track memory, group steps, sampled noise) and the comparator (offset, decision time and noise at both common modes) at the corner and sample, then the real-number model driven by rtl/sar_logic.sv in Icarus on a coherent -1 dBFS tone of 1024 conversions in each mode |
-| agree | model_agreement, agree_tone | command bench: the twelve DC levels of dc_linearity and a short wide-mode tone on transistors and on the model with the same run's parameters |
 | logic | logic_bench, logic_bench_length, logic_reset | command bench: sar_logic around the model in Icarus against the bench's own reference conversion, over both modes, DC levels, tones, mode changes, resets and late decisions, and a reset test from unknown state |
 | flow | flow_violations, flow_setup, flow_hold | command bench: the stock OpenROAD-flow-scripts flow on sg13g2_stdcell, timed at the slow and fast Liberty corners with a 5% derate |
 | tone | none | the transistor run of `make tone` |
@@ -211,15 +213,15 @@ reason. The datasheet is `doc/datasheet.rst`.
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: bias, biquad, sampler, cdac, comparator, clkgen |
-| spice | hand-written assembly of the channel |
+| xschem | leaf cells: bias, biquad, tia, sampler, cdac, comparator, clkgen |
+| spice | hand-written assembly of the channel and of the filter |
 | rtl | SAR logic and its d_cosim wrapper |
 | model | real-number model of the analog channel, its Icarus testbench and the typical parameter file |
 | flow | configuration, constraints and script of the logic's OpenROAD flow |
-| benches | ngspice testbenches, the model's block decks (benches/model) and the logic's Icarus testbenches (benches/logic) |
+| benches | ngspice testbenches with their shared sources (benches/sources.inc), the model's block decks (benches/model) and the logic's Icarus testbenches (benches/logic) |
 | diosar | measurements that the benches call |
 | layout | the drawing script of the DAC and its picture |
-| scripts | synthesis of the logic to kit cells, and the datasheet's curves and tables |
+| scripts | synthesis of the logic to kit cells, the datasheet's curves and tables, and the table of each bench's run times |
 | signoff | configurations, locked limits, the pending list, and the crossed corners (not run by CI) |
 | doc | design notes, the review table and notes on design failures |
 | tests | pytest tests of the measurements and the logic bench, their inputs and the planted faults |
