@@ -79,6 +79,18 @@ let cmp_low_ua = -1e6 * qcmp_low / 4e-9
 set decision_low = $&decision_low_ps
 set current_low = $&cmp_low_ua
 
+* measure the kick on the held top plates, and what the next reset leaves of it
+let plates = (v(inp) + v(inn)) / 2
+let split = v(inp) - v(inn)
+meas tran plates_before find plates at=1.95n
+meas tran plates_peak max plates from=2n to=4n
+meas tran split_before find split at=1.95n
+meas tran split_after find split at=5.95n
+let kick_cm_low_mv = 1000 * (plates_peak - plates_before)
+let kick_left_low_mv = 1000 * (split_after - split_before)
+set kick_cm_low = $&kick_cm_low_mv
+set kick_left_low = $&kick_left_low_mv
+
 * time a decision with half an LSB of overdrive at the sampled common mode
 alterparam low = 0
 let drive = vos / 1000 + $&half_lsb
@@ -87,6 +99,14 @@ reset
 tran 5p 6n
 meas tran tdec trig v(clk) val=$&half fall=1 targ v(outp) val=$&half rise=1
 let decision_ps = 1e12 * tdec
+let plates = (v(inp) + v(inn)) / 2
+let split = v(inp) - v(inn)
+meas tran plates_before find plates at=1.95n
+meas tran plates_peak max plates from=2n to=4n
+meas tran split_before find split at=1.95n
+meas tran split_after find split at=5.95n
+let kick_cm_mv = 1000 * (plates_peak - plates_before)
+let kick_left_mv = 1000 * (split_after - split_before)
 
 * measure clock delays and supply current over one decision cycle
 meas tran tcmp trig v(clk) val=$&half fall=1 targ v(clk_cmp) val=$&half rise=1
@@ -109,5 +129,9 @@ echo "clk_logic_ps = $&clk_logic_ps"
 echo "cmp_ua = $&cmp_ua"
 echo "cmp_low_ua = $current_low"
 echo "clk_ua = $&clk_ua"
+echo "kick_cm_mv = $&kick_cm_mv"
+echo "kick_cm_low_mv = $kick_cm_low"
+echo "kick_left_mv = $&kick_left_mv"
+echo "kick_left_low_mv = $kick_left_low"
 .endc
 .end

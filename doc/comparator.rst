@@ -1,12 +1,67 @@
 Comparator
 ==========
 
-The comparator is a StrongARM latch with a PMOS input pair, followed by two
-inverters on each set node, so that its outputs return to zero in every reset
-phase. The pair is PMOS because monotonic switching
-lowers the top plates during a conversion: the input common mode starts at the
-sampled common mode (0.42·vdd, about 0.5 V at 1.2 V) and ends about a quarter
-of full scale lower (0.21·vdd, about 0.25 V).
+The comparator is a double-tail latch with a PMOS input stage. The first
+stage is a clocked PMOS pair whose drains (drainp, drainn) integrate from vss.
+The second stage is an NMOS latch with its own tail, whose nodes (latchp,
+latchn) are held at vdd by PMOS pull-ups gated by the first-stage drains. One
+inverter on each latch node gives outputs that return to zero in every reset
+phase. The input pair is PMOS because monotonic switching lowers the top
+plates during a conversion: the input common mode starts at the sampled common
+mode (0.42·vdd, about 0.5 V at 1.2 V) and ends about a quarter of full scale
+lower (0.21·vdd, about 0.25 V).
+
+The double tail replaces a StrongARM latch whose offset sigma at 0.21·vdd was
+4.69 mV at tt and 7.39 mV at ff, against the 4 mV of comparator_offset_low_cm.
+You can find the designs that were tried on the way under
+:doc:`failures/comparator-separate-instances`,
+:doc:`failures/comparator-double-tail-early-latch` and
+:doc:`failures/comparator-double-tail-slow-stage`.
+
+Operation
+---------
+
+``clk`` high is evaluation and ``clk`` low is reset. An inverter inside the
+cell makes clkb, which drives the first-stage tail MT and the drain resets.
+The latch tail MT2 takes clk directly.
+
+In reset the drains are pulled to vss, the pull-ups are fully on and hold
+both latch nodes at vdd, MT2 is off, and both outputs are low. When clk rises,
+MT and MT2 turn on together. The pair charges its drains, the side with the
+lower input voltage faster. While the drains are low, the pull-ups are
+stronger than MT2, so the latch nodes stay near vdd, where the latch has no
+loop gain. As the drains approach vdd - \|Vtp\| the pull-ups weaken, and the
+latch node whose pull-up sees the faster drain falls first. With
+v(inp) > v(inn), drainn rises faster, MUP weakens first, latchp falls and outp
+rises. The latch PMOS then restore the other node to vdd. Both drains end at
+vdd, so neither stage draws current once the latch has settled.
+
+The SAR logic takes the first output to rise into the set latch of the
+capacitor under trial (see :doc:`logic`), so the comparator needs no output
+latch of its own.
+
+Choice of topology
+------------------
+
+The kit draws a length error (2 nm sigma) and a width error (4 nm sigma) for
+every instance, besides the threshold and mobility terms that scale with
+area. In the StrongARM, the latch devices had to stay short for regeneration
+at ss, and the pair's integration gain was small at 0.21·vdd, so the latch
+set the offset there. Three ways out were weighed:
+
+* Separate instances for the StrongARM's matched devices bring the length
+  term down by the square root of their number, but leave the threshold term
+  of the cross-coupled PMOS, and the estimate at ff stayed near 4.3 mV.
+* A static preamplifier draws current all the time and puts a pole between
+  the DAC and the latch that must settle in every decision.
+* A double tail lets the latch wait until the first stage has integrated to
+  about vdd - \|Vtp\|, and its latch regenerates from its own tail at full
+  gate drive instead of near threshold.
+
+The double tail was chosen. It decides at ss in 1185 ps against 1573 ps for
+the StrongARM, and that margin pays for a larger input pair at a lower
+overdrive, which lowers both the offset and the noise. The pair, the
+pull-ups and the latch NMOS are built from separate instances.
 
 Offset
 ------
@@ -19,27 +74,28 @@ kit's coefficients for sg13_lv:
    \sigma(V_T) = \frac{A_{VT}}{\sqrt{W L}}, \qquad
    A_{VT} = 2.2\ \text{mV·µm (PMOS)},\ 3.9\ \text{mV·µm (NMOS)}
 
-The kit also varies the length of every device by 2 nm and its width by 4 nm
-(one sigma), independent of area. For the input pair (24 µm by 0.5 µm each)
-the threshold term alone is
+For the input pair (48 µm by 0.5 µm a side) this is 0.45 mV a device. The
+length and width draws belong to each instance, so for n separate instances
+in parallel their share of the current falls by √n. Copies made with m share
+one draw and do not average.
+
+The latch and the pull-ups are referred to the input through the gain of the
+first stage at the moment the latch starts,
 
 .. math::
 
-   \sigma_{in} = \sqrt{2}\,\frac{2.2\ \text{mV·µm}}{\sqrt{12\ \text{µm}^2}} = 0.90\ \text{mV}
+   A_1 \approx \left(\frac{g_m}{I_D}\right)_{pair} V_D
 
-The cross-coupled PMOS and the NMOS latch add their own mismatch, divided by
-the gain of the integration phase,
+where V_D is the drain level at which the pull-ups hand over. V_D is 0.4 to
+0.9 V from ss to ff, against about one PMOS threshold in the StrongARM. The
+pull-ups are near their threshold at that moment, so they turn a drain
+difference into a large current difference.
 
-.. math::
-
-   A_{int} \approx \frac{g_m}{I_D}\,|V_{TP}|
-
-because the pair drains must rise by about one PMOS threshold before the
-cross-coupled PMOS conducts. The pair runs at a high overdrive, so this gain
-is small, and it is smaller still at the bottom of the range, where the pair's
-source sits near vdd and its gate near 0.25 V. The length
-mismatch adds a current mismatch that grows with overdrive for the same
-reason. Both effects make the offset larger at the lowest common mode.
+Runs with mismatch in one group of devices alone (20 samples at tt and
+0.21·vdd) show the latch NMOS as the largest term (2.4 mV), then the pair
+(0.75 mV) and the pull-ups (0.46 mV). Every other device adds less than
+0.1 mV. These runs used the offset bench's deck with mm_ok=0 on every instance
+outside the group.
 
 Noise
 -----
@@ -57,45 +113,22 @@ where S_in is the input-referred density with the tail on. The noise bench
 takes S_in from .noise, with the pair drains held at vdd/6 through 1 H chokes
 so that the operating point is the middle of integration. It measures T_int
 in a transient as the time from the rising edge of clk_cmp to the pair drains
-reaching vdd/3. Regeneration noise is not included. ngspice has no periodic
-noise analysis, so this figure is an estimate.
+reaching vdd/3. The latch nodes of the double tail split about 75 to 150 ps
+after that, so the window is short and the figure is an upper estimate of
+the first stage's noise. The noise of the pull-ups and the latch is divided
+by A_1 and left out, as is regeneration noise. ngspice has no periodic noise
+analysis, so this figure is an estimate.
 
-Regeneration
-------------
+Decision time
+-------------
 
-Once the NMOS latch conducts, the difference of the set nodes grows as
-
-.. math::
-
-   \Delta V(t) = \Delta V_0\, e^{t/\tau}, \qquad \tau = \frac{C_{set}}{g_{mn} + g_{mp}}
-
-At ss, 1.08 V and 0 C the set nodes meet at about 0.5 V, where both the
-latch NMOS and the cross-coupled PMOS are near threshold. τ is about 160 ps
-there, against about 60 ps at tt and 40 ps at ff (measured from 20 mV to
-200 mV of set-node difference in a 2 mV transient of the schematic). This
-near-threshold regeneration sets the decision time at ss.
-
-Operation
----------
-
-``clk`` high is evaluation and ``clk`` low is reset. An inverter inside the
-cell makes clkb, which drives the tail switch and the four reset switches.
-
-In reset the tail is off and the pair drains (drainp, drainn) and the set
-nodes (setp, setn) are pulled to vss. When clk rises the tail turns on and
-the pair charges its drains. The side with the lower input voltage charges
-faster. When the drains pass one PMOS threshold, the cross-coupled PMOS pass
-the charge to the set nodes, and once these reach the NMOS threshold the latch
-regenerates. setp ends at vdd when v(inp) > v(inn), setn otherwise.
-
-Each set node reaches its output through two inverters, so outp follows setp
-and outn follows setn. Both outputs are low during reset, and one of them
-rises during evaluation once the latch has decided. The SAR logic takes the
-first output to rise into the set latch of the capacitor under trial (see
-:doc:`logic`), so the comparator needs no output latch of its own. An
-earlier cut held each decision in an SR latch with keepers through the reset
-phase, which added two gate delays to every decision and let the code and
-the DAC take a decision from different registers.
+At ss, 1.08 V and 0 C, with 1 mV at 0.42·vdd, clkgen takes 165 ps
+from the falling pad clock edge to clk_cmp, the drains take a further
+765 ps to reach vdd/3, the latch nodes are 50 mV apart 75 ps later, and the
+falling node passes vdd/2 and the output inverter switches within another
+210 ps. The pair has only about 0.1 V of overdrive there, so the first
+stage is most of the time. At 0.21·vdd the pair runs at a higher overdrive
+and the decision is about 250 ps faster.
 
 Ports
 -----
@@ -113,43 +146,57 @@ outn       output     high from a decision with v(inp) < v(inn) to the next rese
 Sizes
 -----
 
-All devices are sg13_lv with L = 0.13 µm unless given. Matched pairs are
-separate instances, so each device draws its own mismatch.
+All devices are sg13_lv with L = 0.13 µm unless given. Matched devices are
+separate instances, so each draws its own mismatch. The clock load on clk_cmp
+is the 9 µm clock inverter and the 2 µm gate of MT2.
 
-===============  =================  ===========================================
-Device           Size               Reason
-===============  =================  ===========================================
-MCKP, MCKN       6 / 3 µm           clock inverter, turns the tail and four
-                                    reset gates in about 40 ps at ss
-MT               PMOS 4 µm          tail switch, weak enough to keep the pair
-                                    overdrive down at the bottom of the range
-MIP, MIN         PMOS 24 / 0.5 µm   input pair, ng = 8, area for Pelgrom and
-                                    L well above minimum against the 2 nm
-                                    length mismatch
-MXP, MXN         PMOS 4 / 0.2 µm    cross-coupled PMOS, the largest term after
-                                    the pair
-MLP, MLN         NMOS 3 µm          latch, minimum L for regeneration at ss
-MRDP, MRDN       NMOS 0.5 µm        reset of the pair drains
-MRSP, MRSN       NMOS 0.5 µm        reset of the set nodes, small load
-MSPx, MSNx       0.6 / 0.6 µm       set inverters, threshold below vdd/2
-MOPx, MONx       2 / 1 µm           output inverter for the bridge, the
-                                    logic's input and the wire
-===============  =================  ===========================================
+==================  ==================  ========================================
+Device              Size                Reason
+==================  ==================  ========================================
+MCKP, MCKN          6 / 3 µm            clock inverter, turns MT and the drain
+                                        resets in about 40 ps at ss
+MT                  PMOS 3 µm           first-stage tail, limits the pair's
+                                        current so that the pair stays at a
+                                        low overdrive at 0.21·vdd
+MIP0-7, MIN0-7      PMOS 6 / 0.5 µm,    input pair, 48 µm a side for Pelgrom
+                    ng = 4, eight a     and noise, eight instances a side
+                    side                against the length and width draws
+MRDP, MRDN          NMOS 0.5 µm         drain reset, clears well within the
+                                        2 ns reset phase
+MT2                 NMOS 2 µm           latch tail, weaker than the pull-ups
+                                        while the drains are low, so the latch
+                                        waits for the first stage
+MUP0-3, MUN0-3      PMOS 3 µm, four     pull-ups, 12 µm a side, hold the latch
+                    a side              nodes near vdd until the drains near
+                                        vdd - \|Vtp\|; their gates are most of
+                                        the drain capacitance
+MXP, MXN            PMOS 2 µm           latch PMOS, off until the latch has
+                                        decided, so they add no offset
+MLP0-1, MLN0-1      NMOS 1 / 0.2 µm,    latch NMOS, the largest offset term;
+                    two a side          longer than minimum and separate
+                                        against the 2 nm length draw
+MOPx, MONx          2 / 1 µm            output inverter for the bridge, the
+                                        logic's input and the wire
+==================  ==================  ========================================
 
 Results
 -------
 
-Every figure comes from the schematic at commit 6bf2eda. The offset bench
-drives each input through 0.65 pF of cap_cmim (C_T) from the common mode,
-clocks the comparator at 250 MHz through clkgen, and finds each offset by a
-9-step binary search over ±30 mV, to 0.12 mV, at the sampled common mode
-(0.42·vdd, vos_mv) and at the lowest (0.21·vdd, vos_low_mv). The shift
-vos_shift_mv is the difference of the two for the same mismatch draw. The
-decision time runs from the falling edge of the pad clock to the output
-crossing vdd/2, with half an LSB (vdd/614) of overdrive beyond the offset,
-so it includes clkgen. The supply current is the comparator's average over
-one 4 ns cycle with a decision. At 25 MS/s with eight decisions in a 40 ns
-frame this is 0.8·vdd·I, or 48 µW at tt.
+Every figure comes from the double-tail schematic described here
+(xschem/comparator.sch). The offset bench drives each input through 0.65 pF
+of cap_cmim (C_T) from the common mode, clocks the comparator at 250 MHz
+through clkgen, and finds each offset by a 9-step binary search over
+±30 mV, to 0.12 mV, at the sampled common mode (0.42·vdd, vos_mv) and at the
+lowest (0.21·vdd, vos_low_mv). The shift vos_shift_mv is the difference of
+the two for the same mismatch draw. The decision time runs from the falling
+edge of the pad clock to the output crossing vdd/2, with half an LSB
+(vdd/614) of overdrive beyond the offset, so it includes clkgen. The supply
+current is the comparator's average over one 4 ns cycle with a decision. At
+25 MS/s with eight decisions in a 40 ns frame this is 0.8·vdd·I, or 145 µW at
+tt (48 µW for the StrongARM). More than half of it flows from the pull-ups
+through the latch into MT2 while the drains rise. The kick is the largest
+rise of the top plates' common mode during evaluation, and the differential
+change that is left on them at the end of the next reset phase.
 
 .. list-table::
    :header-rows: 1
@@ -159,73 +206,77 @@ frame this is 0.8·vdd·I, or 48 µW at tt.
      - ss, 1.08 V, 0 C
      - ff, 1.32 V, 85 C
    * - offset sigma at 0.42·vdd, 50 samples
-     - 2.12 mV
-     -
-     - 3.75 mV
+     - 1.47 mV
+     - 1.40 mV
+     - 1.59 mV
    * - offset sigma at 0.21·vdd, 50 samples
-     - 4.59 mV
-     -
-     - 7.19 mV
-   * - sigma of the shift, 50 samples (mean)
-     - 2.59 mV (-0.05 mV)
-     -
-     - 3.51 mV (-0.11 mV)
-   * - decision time at 0.42·vdd (``tdec_ps``), return-to-zero outputs
-     - 866 ps
-     - 1573 ps
-     - 583 ps
-   * - decision time at 0.21·vdd (``tdec_low_ps``), return-to-zero outputs
-     - 822 ps
-     - 1414 ps
-     - 568 ps
+     - 2.03 mV
+     - 2.02 mV
+     - 2.60 mV
+   * - sigma of the shift, 50 samples
+     - 0.61 mV
+     - 0.67 mV
+     - 1.07 mV
+   * - decision time at 0.42·vdd (``tdec_ps``)
+     - 790 ps
+     - 1185 ps
+     - 595 ps
+   * - decision time at 0.21·vdd (``tdec_low_ps``)
+     - 648 ps
+     - 938 ps
+     - 526 ps
    * - supply current at 0.42·vdd and 0.21·vdd
-     - 49.6, 64.6 µA
-     - 37.7, 51.1 µA
-     - 64.0, 80.7 µA
+     - 151, 156 µA
+     - 124, 123 µA
+     - 175, 189 µA
+   * - clkgen supply current (``clk_ua``)
+     - 30.9 µA
+     - 27.3 µA
+     - 35.5 µA
+   * - common-mode kick at 0.42·vdd and 0.21·vdd
+     - 102, 161 mV
+     - 57, 108 mV
+     - 152, 224 mV
+   * - differential kick left after reset
+     - -0.04, -0.05 mV
+     - -0.04, -0.06 mV
+     - -0.04, -0.04 mV
    * - noise at 0.42·vdd and 0.21·vdd, 85 C
-     - 0.399, 0.396 mV
-     - 0.384, 0.370 mV
-     - 0.416, 0.426 mV
+     - 0.243, 0.243 mV
+     - 0.234, 0.232 mV
+     - 0.254, 0.256 mV
 
-The decision times come from ``.ci/run`` on a clean clone of commit 575749b,
-with the output latch removed and the outputs returning to zero, on the
-nominal sample of each corner. The offset over 50 samples there was 2.16 mV at
-the sampled and 4.69 mV at the lowest common mode at tt. The other figures
-are those of the earlier cut with the output latch, made with these
-commands:
+The decision times are those of the nominal sample. Over the 50 samples at
+ss they stay within 1163 to 1210 ps at 0.42·vdd and 922 to 958 ps at
+0.21·vdd. The StrongARM of commit c8a4fdf gave a common-mode kick of 61 and
+96 mV at tt, and a noise of 0.416 and 0.426 mV at ff and 85 C, in the same
+benches. The larger pair raises the kick,
+which the decision times include, and the first stage gives back its charge
+in reset, so almost none of it is left on the plates. The figures were made
+with these commands:
 
 .. code-block:: sh
 
-   signoff sim signoff/diosar.toml offset --corner tt --samples 50
-   signoff sim signoff/diosar.toml offset --corner ff --samples 50
-   signoff sim signoff/diosar.toml offset --corner ss --samples 0
-   signoff sim signoff/diosar.toml noise --corner tt,ss,ff --at temp=85
+   signoff sim signoff/diosar.toml offset --corner tt --samples 50 -j 2 --out build/signoff/cmp-offset-tt
+   signoff sim signoff/diosar.toml offset --corner ss --samples 50 -j 2 --out build/signoff/cmp-offset-ss
+   signoff sim signoff/diosar.toml offset --corner ff --samples 50 -j 2 --out build/signoff/cmp-offset-ff
+   signoff sim signoff/diosar.toml offset --corner tt,ss,ff --samples 0 -j 1 --out build/signoff/cmp-offset-nominal
+   signoff sim signoff/diosar.toml noise --corner tt,ss,ff --at temp=85 -j 1 --out build/signoff/cmp-noise
 
-One run of the offset bench takes about 0.5 CPU minutes, so 50 samples take
-about 24. The noise bench takes 2.6 CPU minutes a run. Its comparator figure
-is a .noise estimate of the integration phase, taken at both ends of the
-common mode, and noise.vn_mv uses the larger.
+One run of the offset bench takes about 10 to 20 CPU seconds, so 50 samples
+take about 10 to 15 CPU minutes. The noise bench takes a few CPU minutes a
+run. Its comparator figure is a .noise estimate of the integration phase,
+taken at both ends of the common mode, and noise.vn_mv uses the larger.
 
 Open points
 -----------
 
-The offset grows with the pair's overdrive, so ff (1.32 V) is the worst
-corner for it, as ss is for the decision time. At 0.21·vdd the pair runs at
-high overdrive, the integration gain is low, and the cross-coupled PMOS and
-the latch NMOS weigh more: a 10 mV shift on the gate of one cross-coupled
-PMOS moves the offset by 2.15 mV at 0.42·vdd and by 6.1 mV at 0.21·vdd at tt.
-The project's row comparator_offset_low_cm (4 mV) is missed at tt and at ff.
+The latch NMOS are the largest remaining offset term. Four separate devices
+a side, or a longer channel, would lower it at the cost of part of the
+515 ps left at ss. The offset at 0.21·vdd and ff (2.60 mV) is the largest of
+the table.
 
-Three changes were simulated and none is kept, because each slowed the
-decision at ss past 1.7 ns, where the first cut leaves only 16 ps:
-
-* a tail that limits its current from a clocked diode bias
-  (:doc:`failures/comparator-clocked-tail-bias`), which brought the sigma
-  at tt to 1.77 and 2.99 mV in 10 samples but took 1955 ps at ss,
-* larger latch devices (:doc:`failures/comparator-large-latch`),
-* a weaker tail with the pair's bulk on the tail
-  (:doc:`failures/comparator-weak-tail`).
-
-Of the 1.67 ns at ss, 161 ps are in clkgen, 540 ps pass while the set nodes
-regenerate from 0.1 V to vdd/2, and about 450 ps from there to the output.
-A current-limited tail needs that output path shortened first.
+The supply current is three times that of the StrongARM, because MT2 draws
+current through the pull-ups until the drains have risen. A weaker MT2 with
+weaker pull-ups keeps the ratio and lowers that current, at the cost of a
+slower fall of the latch node.
