@@ -55,8 +55,8 @@ MI3P, MI3N  1 / 0.5 µm        clk_logic, a bridge input and its wire
 MGA, MGB    PMOS 3 µm         NAND pull-up
 MGC, MGD    NMOS 3 µm         NAND pull-down stack, twice the width of a
                               single NMOS for equal edges
-MIOP, MION  8 / 4 µm          clk_cmp, the comparator's 9 µm clock inverter
-                              and 6 fF of wire
+MIOP, MION  8 / 4 µm          clk_cmp, the comparator's 9 µm clock inverter,
+                              its 2 µm latch tail and 6 fF of wire
 ==========  ================  ==============================================
 
 Results

@@ -4,9 +4,10 @@ diosar datasheet
 diosar is an 8-bit successive-approximation ADC with its own anti-alias
 filter, for one band of a frequency-interleaved receiver on IHP SG13G2. The
 mixer ahead of it delivers the band as a differential baseband current. A
-current-mode biquad on each side turns that current into the voltage of an
-rppd load, a bootstrapped transmission gate samples both loads onto the top
-plates of a binary cap_cmim DAC, and a PMOS-input StrongARM comparator with
+current-mode biquad on each side filters that current, a fully differential
+transimpedance stage with rppd feedback turns it into a voltage, a
+bootstrapped transmission gate samples both outputs onto the top plates of a
+binary cap_cmim DAC, and a double-tail comparator with a PMOS input pair and
 SAR logic resolves eight bits by monotonic switching. Each decision sets the
 DAC directly through a set latch, from which the code is also read. The mode
 pin chooses a 10 MHz filter at 25 MS/s or a 2.5 MHz filter at 6.25 MS/s.

@@ -27,7 +27,7 @@ current into the virtual ground of a fully differential transimpedance stage
 (TIA), whose rppd feedback resistors R_F turn it into the sampled voltage, so
 that no transistor drain follows the output swing. A transmission gate with a bootstrapped NMOS
 samples each output onto the top plate of a binary capacitor DAC of cap_cmim
-units, and a PMOS-input StrongARM comparator resolves eight bits by monotonic
+units, and a double-tail comparator with a PMOS input pair resolves eight bits by monotonic
 switching. Each decision sets the DAC through a set latch of the SAR logic,
 from which the code is also read. The bias cell copies ibias through
 cascoded mirrors, and the DAC array with its bottom-plate drivers is drawn
