@@ -8,31 +8,39 @@ Symptom
    model 163 227 238 190 108 36 15 54). The model leads the transistors.
 
 Cause
-   Three parts were found, each by a run of the model alone against the same
-   transistor codes and a transient of the same channel that saved the
-   filter outputs and the top plates.
+   A transient of the same channel that saved the filter outputs and the top
+   plates, and one of the filter alone with the sampler holding, split the
+   difference into three parts.
 
    1. The fit of the filter's poles up to twice the corner left the model
-      0.7 ns early at 3 MHz against the AC run it was fitted to, because the
-      stage's own loop shapes the response above the corner. A steady-state
-      transient of the filter with the sampler holding gave 34.62 ns of
-      delay at 3.003 MHz, the AC run 34.40 ns and the fit 33.93 ns.
-   2. The sampler's aperture puts the model's sampling instant at the
-      gate's half swing, while the top plate lags the output by the switch's
-      RC, about 0.2 ns.
+      0.7 ns early at 3 MHz. The filter alone gave 34.62 ns of delay at
+      3.003 MHz in steady state, its AC run 34.40 ns and the fit 33.93 ns.
+      Above the corner the stage's own loop shapes the response, which the
+      three poles cannot follow.
+   2. The model's sampling instant is the gate's half swing, while the top
+      plate lags the output by the switch's RC, about 0.2 ns.
    3. The track memory is negative, because the stage overshoots as it
       recovers from the kick at the start of the track, and the overshoot
       grows with the kick. The channel deck gives -0.060 for a step of
-      group 6, -0.043 for group 5 and -0.037 for group 4 at tt. The second
-      tone sample, kicked by 0.24 V, shows -0.044 against the filter run
-      with the sampler holding, and the first, kicked from the reset state,
-      about zero. A single memory cannot follow both.
+      group 6, -0.043 for group 5 and -0.037 for group 4 at tt. Against
+      the filter alone, the second tone sample, kicked by 0.24 V, shows
+      -0.044, and the first, kicked from the reset state, about zero. A
+      single memory cannot follow both.
 
-Fix
-   The filter is fitted over its passband alone (commit 81097b5), which
-   brings the model within 0.2 ns of the AC run at the tone. With that fit,
-   the model alone gives 2.18 LSB rms against the same codes with the
-   measured memory of -0.06, 1.06 LSB with no memory and 0.94 LSB with
-   -0.02. The memory stays the one that the channel deck measures, because
+Attempts
+   Each was run as the model alone against the same transistor codes.
+
+   1. The model reads the logic's delay from the assembly
+      (``doc/failures/model-logic-delay.rst``). This is right, and it moves
+      the model 0.7 ns later, so the difference grew.
+   2. The poles were fitted with the sampler tracking instead of holding:
+      163 228 238 190 108 36 15 54, 3.20 LSB. Behind the closed loop the
+      DAC hardly moves the poles, so the model's output node keeps one load.
+   3. The poles are fitted over the passband alone (commit 81097b5), which
+      brings the model within 0.2 ns of the AC run at the tone. With that
+      fit the model gives 2.18 LSB rms with the measured memory of -0.06,
+      1.06 LSB with no memory and 0.94 LSB with -0.02.
+
+   The memory stays the one that the channel deck measures, because
    choosing it from the transistors' tone would tune the model to the row
-   that judges it.
+   that judges it. agree_tone stays open in ``signoff/pending``.
