@@ -183,7 +183,7 @@ Results
 -------
 
 Every figure comes from the double-tail schematic described here
-(xschem/comparator.sch). The offset bench drives each input through 0.65 pF
+(xschem/comparator.sch, as committed in 4311c6b), run before that commit from the same netlist. The offset bench drives each input through 0.65 pF
 of cap_cmim (C_T) from the common mode, clocks the comparator at 250 MHz
 through clkgen, and finds each offset by a 9-step binary search over
 ±30 mV, to 0.12 mV, at the sampled common mode (0.42·vdd, vos_mv) and at the
