@@ -24,10 +24,10 @@ def main(argv=None):
         print(f"{spec} does not exist", file=sys.stderr)
         return 1
 
-    # Collect every run folder under each bench
+    # Collect the run folders of each bench, one for each corner and sample, with whatever they hold
     runs = defaultdict(list)
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        for point in sorted(path for path in bench.rglob("*") if path.is_dir() and any(child.is_file() for child in path.iterdir())):
+        for point in sorted(path for path in bench.iterdir() if path.is_dir()):
             minutes = run_minutes(point)
             if minutes is None:
                 print(f"{point} holds too few files to time", file=sys.stderr)

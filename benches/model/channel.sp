@@ -100,9 +100,10 @@ print memory cm_v aperture boost_p boost_n
 destroy all
 
 * noise of the channel in track at the top plates, boosted gates forced, in each mode
+* The gates are forced through 300 ohm. Through 1 kohm the operating point failed at ss, 0 C, sample 6.
 alterparam boost_p = $boost_p
 alterparam boost_n = $boost_n
-alterparam force = 1k
+alterparam force = 300
 reset
 noise v(topp, topn) iinp dec 10 1k 10g
 let channel_wide_mv = 1000 * onoise_total
