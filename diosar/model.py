@@ -289,12 +289,13 @@ def main(argv=None):
     parts = commands.add_parser("budget", help="SNDR of both modes with each part of the budget taken out")
     parts.add_argument("parameters")
     parts.add_argument("--out", default="build/budget")
+    parts.add_argument("--seed", type=int, default=1, help="the noise seed, which the model bench takes from the sample")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "bench":
             bench()
         elif arguments.command == "budget":
-            budget(arguments.parameters, arguments.out)
+            budget(arguments.parameters, arguments.out, arguments.seed)
         else:
             demo(arguments.parameters, arguments.out, arguments.image)
     except BenchDataError as error:
