@@ -33,70 +33,82 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's runs in ``.ci/run`` on a clean clone of commit
-575749b with an empty HOME, on 8 cores. ``report.json`` gives only the time
-of each check, so the time of each run is read from its run folder (from the
-deck's or the command's creation to its last output file). Every core was
+5d1a1bb with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
+build/signoff/diosar`` (and ``build/signoff/cdac``) prints them.
+``report.json`` gives only the time of each check, so the time of each run
+is read from its run folder, from its first file to its last. Every core was
 busy while most runs went, and the cdac configuration ran beside the
 channel's, so these times bound the CPU time of each run from above.
 
 ================  ====  ===========  ===========
 Bench             Runs  CPU minutes  Longest run
 ================  ====  ===========  ===========
-agree             3     48.5         16.4
-function          3     45.4         15.9
-dc                3     44.2         15.1
-model             37    31.1         1.0
-offset            53    12.2         0.3
-power             1     11.4         11.4
-noise             6     11.0         2.5
-sampler           11    9.6          0.9
-flow              1     2.5          2.5
-startup           6     2.5          0.5
-distortion        6     2.1          0.4
-filter            6     1.3          0.3
-logic             1     0.2          0.2
-cdac (cdac.toml)  20    14.1         1.1
+model             37    56.5         2.1
+dc                3     47.2         16.1
+function          3     36.4         12.6
+offset            53    12.3         0.3
+distortion        6     8.5          1.5
+noise             6     7.6          1.4
+power             1     7.5          7.5
+sampler           11    6.7          0.7
+filter            6     3.0          0.9
+startup           6     2.1          0.4
+flow              1     1.7          1.7
+logic             1     0.1          0.1
+cdac (cdac.toml)  20    7.4          0.7
 ================  ====  ===========  ===========
 
-The channel's configuration took 222 CPU minutes and the drawn DAC's 14,
-about 30 minutes over 8 cores. The three faults of the channel reran their
-rows in 59 s (the model bench once at tt for the filter fault, the logic
-bench, and the filter bench at six points), and the layout fault reran LVS
-in 5 s. The whole of ``.ci/run`` took 2223 s (37.1 minutes). The agreement
-runs start about 20 minutes in, behind the 37 model runs of the rows ahead
-of them in the locked order, and set the end. The whole-channel transients
-(function, dc, agree and power) cost 150 of the 236 CPU minutes.
+The channel's configuration took 190 CPU minutes and the drawn DAC's 7.5,
+197 in all, about 25 minutes over 8 cores. The three faults of the channel
+reran their rows in 80 s (the model bench once at tt for the output-load
+fault, the logic bench, and the filter bench at six points), and the layout
+fault reran LVS in 3 s. The whole of ``.ci/run`` took 1565 s (26.1
+minutes). The longest run is the dc bench at ss (16.1 minutes), which
+converts the twelve levels and the tone on transistors once, where the
+dc and agreement benches converted the levels twice before (92.7 CPU
+minutes of the 236 on commit 575749b). The whole-channel transients
+(function, dc and power) cost 91 of the 197 CPU minutes, and the model's
+37 runs 56.5, more than before because each holds the transimpedance stage
+and switches the sampler in its distortion run.
 
-An earlier pass on commit 4d25029 took 3034 s (50.6 minutes) and 329 CPU
-minutes, while other simulations ran on the same machine. Twelve of its
-model runs, tt and ff at 0 C, stopped on a failed operating point of the
-model's filter deck, which commit 575749b mends.
+On a machine with 2 cores the same 197 CPU minutes take about 100 minutes,
+inside CI's limit of 120 but with little to spare. This was estimated from
+the table and not run.
+
+A first pass on commit 4450b79 took 1452 s and failed, because one model
+run of the 36 (ss, 0 C, sample 6) did not find the operating point of its
+noise run (``doc/failures/model-noise-operating-point.rst``).
 
 Planted faults
 --------------
 
 =====================================  ==================  ==================================================
-Fault                                  Aimed at            Caught on commit 575749b
+Fault                                  Aimed at            Caught on commit 5d1a1bb
 =====================================  ==================  ==================================================
-c2_bank_polarity (biquad.sch)          filter_wide         2.37 MHz at ss and 0 C, out of its window
-filter_load_halves_swapped             sndr_wide_typical   43.83 dB at tt against 45 dB (45.74 dB without it)
-(biquad.sch)
+c2_bank_polarity (biquad.sch)          filter_wide         2.95 MHz at ss and 85 C, out of its window
+tia_output_load_fingers (tia.sch)      sndr_wide_typical   20.51 dB at tt against 45 dB (46.95 dB without it)
 logic_code_from_n_latches              logic_bench         914 wrong conversions
 (sar_logic.sv)
 cdac_unit_on_neighbour_group           LVS of cdac         groups 3 and 2 differ in MIM area
 (cdac.py)
 =====================================  ==================  ==================================================
 
+The fault on the halves of the old output load was removed with the load.
+Its successor halves the output loads of the transimpedance stage to a
+third, as a designer would who drew them with 5 fingers instead of 15.
+
 What is not verified
 --------------------
 
 The comparator's offset over mismatch runs at tt alone in CI, as
-``samples`` rows do. Its 7.19 mV at the lowest common mode at ff comes from
-``signoff sim signoff/diosar.toml offset --corner ff --samples 50`` on the
-schematic, before the comparator's outputs returned to zero. The noise is a
-.noise estimate, because ngspice has no periodic noise analysis. The model
-bench's block runs are shortened versions of the block benches, compared
-with them at tt only (``doc/model.rst``). The logic bench cannot catch a
-lockout taken from the wrong side or a latch open while clk is high
-(``doc/logic.rst``), and the flow's timing assumes a 10 fF load on every
-output.
+``samples`` rows do. Its figures at ss and ff come from ``signoff sim
+signoff/diosar.toml offset --corner ss --samples 50`` and ``--corner ff``
+on the schematic (``doc/comparator.rst``), and are at most 2.60 mV. The noise
+is a .noise estimate, because ngspice has no periodic noise analysis. The
+model bench's block runs are shortened versions of the block benches. The
+start-up bench keeps its own supply and mixer sources, because it ramps the
+supply and returns the mixer to the input node, while every other bench
+that holds the filter takes them from ``benches/sources.inc``. The logic
+bench cannot catch a lockout taken from the wrong side or a latch open while
+clk is high (``doc/logic.rst``), and the flow's timing assumes a 10 fF load
+on every output.

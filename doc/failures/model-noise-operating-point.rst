@@ -17,7 +17,11 @@ Cause
    one of convergence, not of the circuit.
 
 Fix
-   The gates are forced through 300 ohm. The sampled noise of that sample
+   The gates are forced through 300 ohm. The same forcing through 1 kohm had
+   also given a low-noise sampled noise of 0.813 mV at ss, 0 C, sample 4 in
+   that run, against 0.45 to 0.51 mV at every other point, which is an
+   operating point that converged elsewhere. Through 300 ohm that sample
+   gives 0.453 mV (.ci/run on a clean clone of commit 5d1a1bb). The sampled noise of that sample
    is 0.711 mV both through 300 ohm and through 10 kohm, and the six
    samples at ss and 0 C (``signoff sim signoff/diosar.toml model --corner
    ss --at temp=0 --samples 6``) gave 46.69 to 47.22 dB in wide mode and
