@@ -276,12 +276,12 @@ with all of them out, which leaves the quantisation.
 Results
 -------
 
-The block figures of the model bench at tt on the nominal sample agree with
-the benches that they shorten. The model bench ran at 27 C
-(``make model-parameters`` on commit 53f4172, with the filter fitted while
-tracking, as the filter bench measures it), and the benches at 0 and 85 C
-(``signoff sim signoff/diosar.toml filter distortion noise offset --corner
-tt --samples 0`` on commit e113534, whose block benches are those of 53f4172).
+Every figure of this section comes from ``.ci/run`` on a clean clone of
+commit 5d1a1bb, on the schematic of every block but the DAC, which is
+extracted, unless another run is named.
+
+The block figures of the model bench at tt on the nominal sample follow the
+benches that they shorten:
 
 .. list-table::
    :header-rows: 1
@@ -291,41 +291,35 @@ tt --samples 0`` on commit e113534, whose block benches are those of 53f4172).
      - block bench, 0 C
      - block bench, 85 C
    * - f-3dB wide, low-noise (MHz)
-     - 9.354, 2.418
-     - 9.380, 2.425
-     - 9.375, 2.404
+     - 9.153, 2.464
+     - 9.260, 2.475
+     - 9.090, 2.434
    * - HD3 wide, low-noise (dB)
-     - 50.42, 50.49
-     - 50.66, 50.45
-     - 48.15, 48.85
+     - 71.53, 61.17
+     - 63.38, 59.57
+     - 65.57, 63.32
    * - noise of the channel in track, wide (mV)
-     - 0.663
-     - 0.638
-     - 0.715
+     - 0.730
+     - 0.699
+     - 0.792
    * - comparator noise at 0.42·vdd, 0.21·vdd (mV)
-     - 0.356, 0.361
-     - 0.338, 0.344
-     - 0.399, 0.396
+     - 0.212, 0.219
+     - 0.201, 0.206
+     - 0.243, 0.243
    * - decision time at 0.42·vdd, 0.21·vdd (ps)
-     - 870.0, 824.9
-     - 866.2, 822.1 (offset bench, 27 C)
-     -
-   * - offset at both common modes (mV)
-     - -0.059, -0.059
-     - 0.059, 0.059 (offset bench, 27 C)
+     - 792.9, 647.9
+     - 789.8, 647.6 (offset bench, 27 C)
      -
 
-The offset searches end one step (0.117 mV) apart, because the nominal
-offset sits on a step boundary and the model bench's search runs with a
-20 ps step limit. The group weights on the nominal sample (weight_p6 63.85,
-weight_n0 0.979 LSB) lie within one standard deviation of the cdac bench's
-means over 20 samples. The low-noise mode's sampled noise is 0.386 mV, which
-the noise bench does not measure. The track memory is 0.193 at tt, 0.218 at
-ss and 0.169 at ff (0 C).
+The model's HD3 in wide mode lies 6 to 8 dB below the distortion bench's,
+because the model's run switches the sampler as a conversion does, so the
+DAC loads the output for 8 ns of each 40, while the distortion bench lets it
+track all the time and the stage must drive the DAC's current through the
+whole tone. Both stay above the 55 dB of the distortion rows. The track
+memory is -0.026 at tt and -0.023 at ss and 85 C.
 
-SNDR of the model for samples 1 and 2 at each corner and both ends of the
-temperature range (``signoff sim signoff/diosar.toml model --corner CORNER
---samples 2`` on commit 53f4172, with the filter fitted while tracking):
+The 36 points of sndr_wide and sndr_lownoise (three corners, two
+temperatures, six samples) gave:
 
 .. list-table::
    :header-rows: 1
@@ -335,140 +329,98 @@ temperature range (``signoff sim signoff/diosar.toml model --corner CORNER
      - wide, 85 C
      - low-noise, 0 C
      - low-noise, 85 C
-     - filter HD3 wide, 85 C
    * - tt
-     - 45.35, 45.54
-     - 44.35, 44.36
-     - 45.58, 45.92
-     - 44.36, 44.89
-     - 47.55, 47.82
+     - 46.75 to 47.57
+     - 46.32 to 46.97
+     - 47.05 to 47.67
+     - 47.17 to 47.73
    * - ss
-     - 44.92, 44.97
-     - 42.13, 42.28
-     - 37.17, 45.62
-     - 43.23, 43.42
-     - 44.96, 45.34
+     - 46.69 to 47.22
+     - 46.02 to 46.66
+     - 47.09 to 47.74
+     - 46.96 to 47.57
    * - ff
-     - 45.45, 45.59
-     - 44.57, 44.46
-     - 45.70, 45.59
-     - 44.80, 44.82
-     - 48.41, 48.45
+     - 46.85 to 47.58
+     - 46.53 to 47.17
+     - 46.95 to 47.53
+     - 46.76 to 47.52
 
-In ``.ci/run`` on a clean clone of commit 575749b, with the late-decision
-switch of the logic, the 36 points (three corners, two temperatures, six
-samples) gave 42.53 to 45.97 dB in wide mode and 42.59 to 45.94 dB in
-low-noise mode, worst at ss and 85 C in both.
+Both rows are met at every point, the worst at ss and 85 C in wide mode
+(46.02 dB, sample 3) and at ff and 85 C in low-noise mode (46.76 dB, sample
+6). The stretch row of 47 dB in low-noise mode is missed at 5 of the 36
+points. sndr_wide_typical is 46.95 dB.
 
-Both SNDR rows are missed. The filter's third harmonic (about 50 dB at 0 C
-and 45 to 48 dB at 85 C) limits every point, as the filter's own HD3 rows
-show. The quantisation (1.12 mV rms) and the noise (0.64 to 0.72 mV sampled,
-0.31 to 0.43 mV in the comparator) would allow about 47 dB.
+SNDR budget
+~~~~~~~~~~~
 
-The low-noise record of sample 1 at ss and 0 C holds one conversion 33 codes
-below the held voltage's own code (31 instead of 64). Its decision for bit 6
-fell on a residue of a few tens of µV, which at ss (1.56 ns for half an LSB,
-τ about 100 ps) decides after the next rising edge, and was dropped. Both
-latches of that bit then stay clear, so neither group 5 switches. The later
-decisions resolve the residue without the N group that a 0 would have
-switched, and the code ends half the lost bit's weight away, not at the
-neighbouring code. One such conversion in 1024 costs 8 dB here. The logic
-now lowers the N side of a capacitor whose decision came too late
-(``doc/failures/logic-late-decision.rst``), and the figures of this section
-were made before that change.
+The table splits the SNDR of ss at 85 C, sample 3, the worst point in wide
+mode, into its parts. Each row is a model run of the same parameter file and
+noise seed with one part alone taken out, and the share is the part of the
+noise and distortion power that goes with it. The last row takes every part
+out and leaves the quantisation of the -1 dBFS tone.
 
-Agreement
-~~~~~~~~~
+.. code-block:: sh
 
-``signoff sim signoff/diosar.toml agree --corner tt`` on commit 1f22a41 and
-``--corner ss`` on commit 53f4172, whose model is the same, met model_agreement at both corners (agree.code_error_lsb =
-1) and missed agree_tone with 4.49 LSB at tt and 5.09 LSB at ss. That model
-fitted the filter with the tracking sampler as load. The tone difference and
-the changes made since are in ``failures/model-agree-tone-phase``. With the
-filter fitted while the sampler holds (commit 24e5fe1) the run at tt gave
-1.66 LSB, and the tone row stays missed. The current model, which also
-samples the filter at the exact instant, has not been through the whole
-agreement bench. The twelve levels were:
+   python3 -m diosar.model budget \
+       build/signoff/diosar/spec/model/ss_temp_85_sample_3/model_parameters.txt --seed 3
 
 .. list-table::
    :header-rows: 1
 
-   * - Level
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-     - 8
-     - 9
-     - 10
-     - 11
-   * - tt, transistors
-     - 26
-     - 44
-     - 63
-     - 81
-     - 100
-     - 118
-     - 137
-     - 155
-     - 174
-     - 192
-     - 211
-     - 229
-   * - tt, model
-     - 26
-     - 44
-     - 62
-     - 81
-     - 99
-     - 118
-     - 137
-     - 156
-     - 175
-     - 193
-     - 212
-     - 230
-   * - ss, transistors
-     - 27
-     - 45
-     - 63
-     - 82
-     - 100
-     - 118
-     - 137
-     - 155
-     - 173
-     - 192
-     - 210
-     - 228
-   * - ss, model
-     - 27
-     - 45
-     - 63
-     - 82
-     - 100
-     - 118
-     - 137
-     - 156
-     - 174
-     - 192
-     - 210
-     - 228
+   * - Case
+     - wide (dB)
+     - share
+     - low-noise (dB)
+     - share
+   * - every part
+     - 46.02
+     -
+     - 47.06
+     -
+   * - without the sampled noise (0.795 mV wide, 0.511 mV low-noise)
+     - 48.00
+     - 36.7%
+     - 47.83
+     - 16.2%
+   * - without the comparator's offset and noise
+     - 46.43
+     - 8.9%
+     - 47.14
+     - 1.8%
+   * - without the DAC's group weights
+     - 46.53
+     - 11.1%
+     - 47.67
+     - 13.0%
+   * - without HD3 (75.2 and 64.1 dB)
+     - 46.14
+     - 2.6%
+     - 47.50
+     - 9.5%
+   * - without the track memory (-0.023)
+     - 46.27
+     - 5.5%
+     - 47.06
+     - 0.0%
+   * - quantisation alone
+     - 48.77
+     -
+     - 48.73
+     -
 
-At tt the model's slope is about 0.8% steeper than the transistors'. The
-run at tt took 1425 CPU seconds, over its budget of 10 minutes
-(``failures/model-agree-runtime``). The ff corner was not run.
+The shares do not add to 100%, because each run draws its own noise and the
+parts interact: the track memory, for one, changes the tone's gain, which the
+-1 dBFS level makes up for. The sampled noise is the largest part, and the
+filter's third harmonic, which set the SNDR before the transimpedance stage,
+is now the smallest.
 
-Run time
-~~~~~~~~
+Agreement
+~~~~~~~~~
 
-One run of the model bench takes about 64 CPU seconds (63.3 s for ``make
-model-parameters`` on commit 73f1d0c, signoff included): about 22 s for the
-filter deck, 12 s for the channel deck, 14 s for the comparator deck and
-12 s for both records in Icarus. ``model/parameters_tt.txt`` comes from that
-run, which gave 45.74 dB in wide mode and 45.64 dB in low-noise mode at tt
-and 27 C.
+The dc bench met model_agreement at every corner (dc.code_error_lsb 1 at
+tt and ff, 0 at ss) and missed agree_tone with 1.225 LSB at tt, 1.696 LSB
+at ss and 1.275 LSB at ff. The model leads the transistors because the
+transimpedance stage overshoots as it recovers from the kick at the start of
+each track, by an amount that grows with the kick
+(``failures/model-agree-tone-tia``). The row stays in
+``signoff/pending``.
