@@ -53,44 +53,46 @@ Typical performance
 
 The model converts with the block figures of the typical corner, measured by
 its own block runs on the nominal sample (``model/parameters_tt.txt``, made
-by ``make model-parameters`` on commit 73f1d0c), driven by the SAR logic in
-Icarus. The curves below come from ``python3 scripts/datasheet.py`` on
-commit 3198bf9, 1024 conversions a record.
+by ``make model-parameters`` on commit 7641398, whose circuits are those of
+5d1a1bb), driven by the SAR logic in Icarus. The curves below come from
+``python3 scripts/datasheet.py`` on commit 5d1a1bb, 1024 conversions a
+record.
 
 ===================================  =================  =========
 Figure at tt, model                  wide               low-noise
 ===================================  =================  =========
-SNDR, -1 dBFS near 3 MHz or 0.8 MHz  45.74 dB           45.64 dB
-filter -3 dB corner                  9.35 MHz           2.42 MHz
-filter HD3 at -1 dBFS                50.4 dB            50.5 dB
-sampled noise, rms                   0.663 mV           0.386 mV
-comparator noise, rms                0.356 mV           0.356 mV
-track memory                         0.193
-DNL, slow ramp, noise off            -0.18 to 0.10 LSB
-INL, slow ramp, noise off            -0.82 to 0.84 LSB
+SNDR, -1 dBFS near 3 MHz or 0.8 MHz  46.95 dB           47.50 dB
+filter -3 dB corner                  9.15 MHz           2.46 MHz
+filter HD3 at -1 dBFS                71.5 dB            61.2 dB
+sampled noise, rms                   0.730 mV           0.472 mV
+comparator noise, rms                0.212 mV           0.212 mV
+track memory                         -0.026
+DNL, slow ramp, noise off            -0.17 to 0.08 LSB
+INL, slow ramp, noise off            -0.17 to 0.16 LSB
 ===================================  =================  =========
 
 The filter response of both modes, on the schematic DAC and on the DAC
 extracted from its layout (``signoff sim signoff/diosar.toml filter --corner
-tt``, with and without ``--schematic``, at 85 C on commit a0d9af1):
+tt``, with ``--schematic`` on commit 4450b79 and without it in ``.ci/run`` on
+a clean clone of 5d1a1bb, at 85 C):
 
 .. image:: datasheet_filter.png
 
-The output spectrum of both modes at tt. The largest spur is the filter's
-third harmonic, at 9 MHz in wide mode and 2.4 MHz in low-noise mode:
+The output spectrum of both modes at tt. With the transimpedance stage the
+filter's third harmonic (9 MHz in wide mode, 2.4 MHz in low-noise mode) no
+longer stands above the noise and the DAC's spurs:
 
 .. image:: datasheet_spectrum.png
 
 SNDR against input frequency at -1 dBFS, and against input level near
-3 MHz (wide) and 0.8 MHz (low-noise). In wide mode the track memory lowers
-the held amplitude above a few MHz, so the filter must swing further for
--1 dBFS at the sampler and its third harmonic grows:
+3 MHz (wide) and 0.8 MHz (low-noise). It stays within 46.7 to 47.2 dB in
+wide mode and 47.5 to 47.7 dB in low-noise mode over the band:
 
 .. image:: datasheet_sndr.png
 
 DNL and INL from a slow ramp of 8192 DC levels over 1.02 times full scale,
-with noise off. The S-shaped INL is the filter's static curvature, and the
-step at mid-scale is the mismatch of the MSB groups:
+with noise off. The filter's static curvature no longer shows, and what is
+left is the mismatch of the groups:
 
 .. image:: datasheet_linearity.png
 
@@ -109,8 +111,9 @@ the sampler is the band edge of the mode. Jitter costs 1 dB of SNDR when its
 noise is 10·log10(10^0.1 - 1) = -5.87 dB below the noise and distortion that
 are already there, that is when SNR_j is 5.87 dB above the worst SNDR.
 
-The worst SNDR of each mode is that of the model at ss, 85 C, sample 3 in
-``.ci/run`` on a clean clone of commit 575749b, and the filter response is
+The worst SNDR of each mode is that of the model in ``.ci/run`` on a clean
+clone of commit 5d1a1bb (ss, 85 C, sample 3 in wide mode, ff, 85 C, sample 6
+in low-noise mode), and the filter response is
 that of the extracted DAC above. The figures are printed by
 ``python3 scripts/datasheet.py`` with that run's values.
 
@@ -118,23 +121,24 @@ that of the extracted DAC above. The figures are printed by
 Jitter budget                                                       wide          low-noise
 ==================================================================  ============  ============
 band edge                                                           10 MHz        2.5 MHz
-worst SNDR, model                                                   42.53 dB      42.59 dB
-SNR_j that costs 1 dB                                               48.40 dB      48.46 dB
-σ that costs 1 dB, full scale at the edge                           60.5 ps       240 ps
-filter response at the edge and at 3 times it                       0.675, 0.107  0.687, 0.094
-σ for a neighbour at 3 times the edge, behind the filter            128 ps        583 ps
-σ for a full-scale neighbour at 3 times the edge, sampled directly  20.2 ps       80.1 ps
+worst SNDR, model                                                   46.02 dB      46.76 dB
+SNR_j that costs 1 dB                                               51.89 dB      52.63 dB
+σ that costs 1 dB, full scale at the edge                           40.5 ps       149 ps
+filter response at the edge and at 3 times it                       0.656, 0.078  0.695, 0.117
+σ for a neighbour at 3 times the edge, behind the filter            113 ps        294 ps
+σ for a full-scale neighbour at 3 times the edge, sampled directly  13.5 ps       49.6 ps
 ==================================================================  ============  ============
 
 Behind the filter the band edge sets the budget, because a neighbouring band
-of the same input current at three times the edge reaches the sampler at a
-sixth of the edge tone's amplitude and asks for 128 ps only. Without the
+of the same input current at three times the edge reaches the sampler at an
+eighth of the edge tone's amplitude and asks for 113 ps only. Without the
 filter the sampler would see the mixer's band directly, and a full-scale
-neighbour at three times the edge would need 20 ps. The filter relaxes the
-clock by that ratio, 3 in σ or 9.5 dB, for a neighbour at three times the
-edge, and by more for neighbours further out. A clock of 60 ps rms therefore
-costs at most 1 dB in wide mode at every corner, and 240 ps in low-noise
-mode.
+neighbour at three times the edge would need 13.5 ps. The filter relaxes the
+clock by that ratio, about 8 in σ, for a neighbour at three times the edge,
+and by more for neighbours further out. A clock of 40 ps rms therefore costs
+at most 1 dB in wide mode at every corner, and 149 ps in low-noise mode. The
+budget is tighter than with the resistive output stage (60.5 ps), because
+the worst SNDR is 3.5 dB higher and the jitter must stay further below it.
 
 Layout
 ------
