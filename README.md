@@ -35,45 +35,49 @@ common-centroid and simulated from its extraction.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 575749b
+Every figure below comes from `.ci/run` on a clean clone of commit 5d1a1bb
 (`signoff run signoff/diosar.toml` and `signoff run signoff/cdac.toml`), as
 the worst over the corners, temperatures and samples that the row names. The
-source column says what was simulated: the schematic of every block, the
-schematic with the DAC extracted from its drawn layout, the real-number
-model with the block figures of that corner and sample, the RTL in Icarus,
-or the logic routed by OpenROAD. Rows marked open are in `signoff/pending`.
+source column says what was simulated: the schematic of every block but the
+DAC, which is extracted from its drawn layout, the real-number model with
+the block figures of that corner and sample, the RTL in Icarus, or the logic
+routed by OpenROAD. Rows marked open are in `signoff/pending`.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, wrong conversions at tt | 0 | 0 | tt | extracted DAC | met |
 | function, wrong conversions | 0 | 0 | tt, ss, ff | extracted DAC | met |
-| dc_linearity, largest distance from the best-fit line | ≤ 1 LSB | 0.664 LSB | ff | extracted DAC | met |
-| filter_wide, -3 dB corner | 7.5 to 12.5 MHz | 8.46 to 9.95 MHz | ss, 0 C | extracted DAC | met |
-| filter_lownoise, -3 dB corner | 1.875 to 3.125 MHz | 2.149 to 2.751 MHz | ss, 0 C | extracted DAC | met |
-| filter_loop_wide, phase margin | ≥ 45° | 68.9° | ss, 0 C | extracted DAC | met |
-| filter_loop_lownoise, phase margin | ≥ 45° | 69.3° | tt, 0 C | extracted DAC | met |
-| noise, wide mode, .noise estimate | ≤ 0.9 mV rms | 0.823 mV rms | ff, 85 C | extracted DAC | met |
-| comparator_offset, sigma of 50 samples | ≤ 4 mV | 2.16 mV | tt | schematic | met |
-| power, wide mode | ≤ 2.0 mW | 1.174 mW | tt | extracted DAC, logic as kit cells | met |
-| sndr_wide, -1 dBFS near 3 MHz | ≥ 45 dB | 42.53 dB | ss, 85 C, sample 3 | model | open, missed |
-| sndr_lownoise, -1 dBFS near 0.8 MHz | ≥ 46 dB | 42.59 dB | ss, 85 C, sample 3 | model | open, missed |
-| model_agreement, twelve DC levels | ≤ 1 LSB | 1 LSB | tt, ss, ff | model against extracted DAC | met |
+| dc_linearity, largest distance from the best-fit line | ≤ 1 LSB | 0.513 LSB | ff | extracted DAC | met |
+| filter_wide, -3 dB corner | 7.5 to 12.5 MHz | 8.16 to 10.24 MHz | ss, 85 C | extracted DAC | met |
+| filter_lownoise, -3 dB corner | 1.875 to 3.125 MHz | 2.079 to 2.921 MHz | ff, 0 C | extracted DAC | met |
+| filter_loop_wide, phase margin | ≥ 45° | 65.8° | ss, 0 C | extracted DAC | met |
+| filter_loop_lownoise, phase margin | ≥ 45° | 68.2° | tt, 0 C | extracted DAC | met |
+| noise, wide mode, .noise estimate | ≤ 0.9 mV rms | 0.832 mV rms | ss, 85 C | extracted DAC | met |
+| comparator_offset, sigma of 50 samples | ≤ 4 mV | 1.47 mV | tt | schematic | met |
+| power, wide mode | ≤ 2.0 mW | 1.723 mW | tt | extracted DAC, logic as kit cells | met |
+| sndr_wide, -1 dBFS near 3 MHz | ≥ 45 dB | 46.02 dB | ss, 85 C, sample 3 | model | met |
+| sndr_lownoise, -1 dBFS near 0.8 MHz | ≥ 46 dB | 46.76 dB | ff, 85 C, sample 6 | model | met |
+| model_agreement, twelve DC levels | ≤ 1 LSB | 1 LSB | tt, ff | model against extracted DAC | met |
 | logic_bench, wrong conversions | 0 | 0 | | RTL and model in Icarus | met |
 | logic_bench_length, conversions checked | ≥ 1000 | 3063 | | RTL and model in Icarus | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
 | flow_violations, routing DRC and antenna | 0 | 0 | | routed logic | met |
 | flow_setup, worst setup slack | ≥ 0 ns | 0.003 ns | slow | routed logic | met |
 | flow_hold, worst hold slack | ≥ 0 ns | 0.073 ns | fast | routed logic | met |
-| comparator_offset_stretch | ≤ 2.5 mV | 2.16 mV | tt | schematic | met (stretch) |
-| sndr_lownoise_stretch | ≥ 47 dB | 42.59 dB | ss, 85 C, sample 3 | model | missed (stretch) |
-| sndr_wide_typical (own row), tt, nominal sample | ≥ 45 dB | 45.74 dB | tt | model | met |
-| agree_tone (own row), rms code difference over 8 tone conversions | ≤ 1 LSB | 1.5 LSB | ss, ff | model against extracted DAC | open, missed |
-| filter_startup (own row), settling after a 1 µs supply ramp | ≤ 1000 ns | 347 ns | ss, 0 C | extracted DAC | met |
-| filter_hd3_wide (own row), dB below the fundamental | ≥ 55 dB | 45.6 dB | ss, 85 C | extracted DAC | open, missed |
-| filter_hd3_lownoise (own row) | ≥ 55 dB | 46.5 dB | ss, 85 C | extracted DAC | open, missed |
-| comparator_offset_low_cm (own row), sigma of 50 samples | ≤ 4 mV | 4.69 mV | tt | schematic | open, missed |
-| comparator_decision (own row), 1/2 LSB at the sampled CM | ≤ 1700 ps | 1573 ps | ss | schematic | met |
-| comparator_decision_low_cm (own row) | ≤ 1700 ps | 1414 ps | ss | schematic | met |
+| comparator_offset_stretch | ≤ 2.5 mV | 1.47 mV | tt | schematic | met (stretch) |
+| sndr_lownoise_stretch | ≥ 47 dB | 46.76 dB | ff, 85 C, sample 6 | model | missed at 5 of 36 points (stretch) |
+| sndr_wide_typical (own row), tt, nominal sample | ≥ 45 dB | 46.95 dB | tt | model | met |
+| agree_tone (own row), rms code difference over 8 tone conversions | ≤ 1 LSB | 1.696 LSB | ss | model against extracted DAC | open, missed |
+| filter_startup (own row), settling after a 1 µs supply ramp | ≤ 1000 ns | 398 ns | ss, 0 C | extracted DAC | met |
+| tia_loop_diff_wide (own row), TIA differential loop | ≥ 45° | 95.0° | ff, 85 C | extracted DAC | met |
+| tia_loop_cm_wide (own row), TIA common-mode loop | ≥ 45° | 59.7° | ff, 85 C | extracted DAC | met |
+| tia_loop_diff_lownoise (own row) | ≥ 45° | 89.6° | ff, 85 C | extracted DAC | met |
+| tia_loop_cm_lownoise (own row) | ≥ 45° | 59.7° | ff, 85 C | extracted DAC | met |
+| filter_hd3_wide (own row), dB below the fundamental | ≥ 55 dB | 58.6 dB | ff, 0 C | extracted DAC | met |
+| filter_hd3_lownoise (own row) | ≥ 55 dB | 57.1 dB | ff, 0 C | extracted DAC | met |
+| comparator_offset_low_cm (own row), sigma of 50 samples | ≤ 4 mV | 2.03 mV | tt | schematic | met |
+| comparator_decision (own row), 1/2 LSB at the sampled CM | ≤ 1700 ps | 1185 ps | ss | schematic | met |
+| comparator_decision_low_cm (own row) | ≤ 1700 ps | 938 ps | ss | schematic | met |
 | sampler_on_resistance (own row) | ≤ 1000 Ω | 323 Ω | ss, 85 C | extracted DAC | met |
 | sampler_on_resistance_ss_high (own row), slow devices at 1.32 V | ≤ 1000 Ω | 213 Ω | ss, 85 C | extracted DAC | met |
 | sampler_stress (own row) | ≤ 1.32 V | 1.447 V | ff | extracted DAC | open, missed |
@@ -83,34 +87,35 @@ or the logic routed by OpenROAD. Rows marked open are in `signoff/pending`.
 | cdac_ring (own row), units without four neighbours | 0 | 0 | | layout | met |
 
 Four planted faults are caught: a C2 bank switch on the wrong mode polarity
-(filter_wide), the two halves of the filter's load swapped (the model's SNDR
-at tt falls to 43.83 dB), the code read from the N latches (logic_bench) and
-a DAC unit strapped to its neighbouring group (LVS of cdac).
+(filter_wide, 2.95 MHz), the TIA's output loads drawn with 5 fingers instead
+of 15 (the model's SNDR at tt falls to 20.51 dB), the code read from the N
+latches (logic_bench) and a DAC unit strapped to its neighbouring group (LVS
+of cdac).
 
-The model's SNDR misses at most points because of the filter's third
-harmonic. With its curvature set to zero, the parameters of ss at 85 C give
-46.75 dB in wide mode and 47.56 dB in low-noise mode
-(`doc/failures/model-sndr-filter-hd3.rst`). The datasheet
+The SNDR of the worst point, ss at 85 C in wide mode, splits into its parts
+as follows (model runs with one part alone taken out, `doc/model.rst`):
+
+| Part | SNDR without it | Share of noise and distortion |
+|---|---|---|
+| every part | 46.02 dB | |
+| sampled noise, 0.795 mV rms | 48.00 dB | 36.7% |
+| comparator offset and noise | 46.43 dB | 8.9% |
+| DAC group weights | 46.53 dB | 11.1% |
+| filter HD3, 75.2 dB | 46.14 dB | 2.6% |
+| track memory, -0.023 | 46.27 dB | 5.5% |
+| quantisation alone | 48.77 dB | |
+
+The filter's output now drives the virtual ground of a transimpedance
+stage, which took its third harmonic from 45.6 dB to at least 57.1 dB at
+every corner, and the comparator is a double tail whose offset sigma stays
+at most 2.60 mV at both ends of its common mode at tt, ss and ff
+(`doc/comparator.rst`, 50 samples each outside CI). The model's tone still
+leads the transistors' by 1.2 to 1.7 LSB rms (`doc/failures/model-agree-tone-tia.rst`),
+and the sampler's stress, which no rail-to-rail node meets at the ff supply,
+stays missed after three recorded attempts. The datasheet
 (`doc/datasheet.rst`) has the curves of the model at tt, the results of
-every row at every corner and the clock jitter budget.
-
-The filter's third harmonic per corner, for a -1 dBFS tone at the sampler
-(3 MHz in wide mode, 0.8 MHz in low-noise mode), in dB below the
-fundamental, from the same run:
-
-| Corner | wide, 0 C | wide, 85 C | low-noise, 0 C | low-noise, 85 C |
-|---|---|---|---|---|
-| tt | 50.7 | 48.2 | 50.5 | 48.9 |
-| ss | 50.2 | 45.6 | 50.5 | 46.5 |
-| ff | 50.3 | 48.6 | 50.0 | 49.2 |
-
-It stays about 7 dB short of the 55 dB that the SNDR budget asks for. The
-static nonlinearity of the filter's output stage at 1.08 V remains after
-three recorded attempts (`doc/failures/filter-hd3-*.rst`), and the rows are
-listed in `signoff/pending`. So are the comparator's offset at the lowest
-common mode, where each of three attempts made the decision at ss too slow,
-and the sampler's stress, which no rail-to-rail node meets at the ff supply.
-The crossed corners of the specification's ranges are in `doc/corners.rst`.
+every row at every corner and the clock jitter budget, and the crossed
+corners of the specification's ranges are in `doc/corners.rst`.
 
 The channel on transistors converts a -1 dBFS tone at 2.73 MHz in wide mode
 at tt with an SNDR of 46.5 dB over 64 codes (`signoff sim signoff/diosar.toml
