@@ -309,8 +309,9 @@ instantiate.
 Results
 -------
 
-Every figure below comes from the schematic with the TIA, through the filter
-testbench, which drives both sides from the mixer model and loads them with
+Every figure below comes from ``.ci/run`` on a clean clone of commit
+5d1a1bb, on the schematic of the filter with the DAC extracted, through the
+filter testbench, which drives both sides from the mixer model and loads them with
 the sampler and the DAC. The biquad's loop gain is taken at Y of the P side,
 where the biquad has a 0 V source ``Vloop`` in series. The testbench injects
 a voltage there and then a current, and combines both into the loop gain
@@ -318,7 +319,7 @@ a voltage there and then a current, and combines both into the loop gain
 same way at Vloopp and Vloopn with opposite injections, and its common-mode
 loop at Vloopc, each with the sampler tracking and holding (``hold`` at 0 and
 at vdd). A TIA row takes the worse of the two. The command for each corner
-and temperature is::
+and temperature, outside CI, is::
 
     make netlists
     signoff sim signoff/diosar.toml filter --corner CORNER --at temp=TEMP --samples 0
@@ -337,22 +338,33 @@ and temperature is::
      - VG (mV)
      - tail margin (mV)
      - supply (µA)
-   * - tt, 1.2 V, 27 C
-     - 8.88
-     - 2.44
-     - 67.0, 68.3
-     - 99.1, 93.8
-     - 62.8, 62.9
+   * - tt, 1.2 V, 0 C
+     - 9.26
+     - 2.47
+     - 67.0, 68.2
+     - 99.4, 94.1
+     - 62.9, 63.0
      - 20.8
-     - 502
-     - 404
-     - 227
-     - 873
+     - 503
+     - 417
+     - 219
+     - 797
+   * - tt, 1.2 V, 85 C
+     - 9.09
+     - 2.43
+     - 67.2, 68.6
+     - 99.0, 93.2
+     - 62.3, 62.5
+     - 20.5
+     - 501
+     - 375
+     - 251
+     - 1035
    * - ss, 1.08 V, 0 C
-     - 7.96
-     - 2.07
+     - 8.31
+     - 2.10
      - 65.8, 68.2
-     - 105.1, 99.9
+     - 105.3, 99.9
      - 65.8, 65.8
      - 19.4
      - 453
@@ -360,36 +372,36 @@ and temperature is::
      - 104
      - 769
    * - ss, 1.08 V, 85 C
-     - 7.81
-     - 2.05
+     - 8.16
+     - 2.08
      - 66.7, 69.2
-     - 103.2, 97.4
-     - 64.8, 65.0
+     - 103.5, 97.4
+     - 64.9, 64.9
      - 19.0
      - 451
      - 320
      - 138
      - 1003
    * - ff, 1.32 V, 0 C
-     - 9.91
-     - 2.89
-     - 68.4, 68.5
-     - 95.3, 90.5
+     - 10.24
+     - 2.92
+     - 68.4, 68.4
+     - 95.5, 90.5
      - 60.3, 60.3
-     - 22.4
+     - 22.3
      - 553
      - 467
      - 337
      - 823
    * - ff, 1.32 V, 85 C
-     - 9.67
-     - 2.82
+     - 9.99
+     - 2.85
      - 68.9, 69.0
-     - 94.8, 89.6
-     - 59.6, 59.7
+     - 95.0, 89.6
+     - 59.7, 59.7
      - 22.1
      - 551
-     - 428
+     - 427
      - 368
      - 1063
 
@@ -399,7 +411,8 @@ the common-mode ones about 2 degrees. The supply current is that of both
 biquads, the bias cell, the TIA and the tracking sampler. The output common
 mode is 0.417 to 0.419·vdd. At the operating point MS keeps at least 106 mV
 of saturation margin (ss, 85 C), MB 54 mV (ss, 85 C), M1 50 mV (ff, 85 C),
-M2 41 mV (ss, 0 C) and the CMFB's tail 112 mV (ss, 0 C).
+M2 41 mV (ss, 0 C) and the CMFB's tail 112 mV (ss, 0 C), in the runs of
+doc/failures/tia-hd3-fast-corner.rst with C_F at 2.0 pF.
 
 With a C_F of 2.0 pF, f-3dB in wide mode sat about 3% lower than with the
 22.5 µA core and the 100 µA output stage (7.81 to 9.91 MHz against 8.08 to
@@ -427,10 +440,11 @@ state and reports the whole run (1200 ns). With::
 
     signoff sim signoff/diosar.toml startup --corner CORNER --at temp=TEMP --samples 0
 
-every corner settled in the right state: 328 ns (tt, 27 C), 401 ns (ss, 0 C),
-346 ns (ss, 85 C), 276 ns (ff, 0 C) and 269 ns (ff, 85 C), each in low-noise
-mode, the slower one. VG ends at 320 to 467 mV, and the tail node 250 mV or
-more below vdd, so the clamp still wins against the 150 µA output loads.
+every corner settled in the right state in ``.ci/run`` on a clean clone of
+commit 5d1a1bb: 333 and 311 ns (tt, 0 and 85 C), 398 and 343 ns (ss) and
+274 and 266 ns (ff), each in low-noise mode, the slower one. VG ends at 320
+to 467 mV, and the tail node 250 mV or more below vdd, so the clamp still
+wins against the 150 µA output loads.
 Without the clamp the same deck at ss and 0 C had no operating point, and
 its low-noise ramp ended with VG at 570 mV and the tail node 66 mV below vdd
 (doc/failures/tia-second-state.rst).
@@ -451,6 +465,9 @@ is::
 
     signoff sim signoff/diosar.toml distortion --corner CORNER --at temp=TEMP --samples 0
 
+and the table holds the figures of ``.ci/run`` on a clean clone of commit
+5d1a1bb.
+
 .. list-table::
    :header-rows: 1
 
@@ -460,33 +477,39 @@ is::
      - VG wide (mV)
      - M5 at a peak (mV)
      - tail at a peak (mV)
-   * - tt, 1.2 V, 27 C
-     - 64.7
-     - 61.1
-     - 388 to 419
-     - 117
-     - 227
+   * - tt, 1.2 V, 0 C
+     - 63.4
+     - 59.6
+     - 401 to 433
+     - 132
+     - 218
+   * - tt, 1.2 V, 85 C
+     - 65.6
+     - 63.3
+     - 360 to 390
+     - 84
+     - 250
    * - ss, 1.08 V, 0 C
-     - 70.2
+     - 69.9
      - 61.7
      - 351 to 382
      - 106
      - 103
    * - ss, 1.08 V, 85 C
-     - 67.8
+     - 67.6
      - 64.2
      - 304 to 336
      - 58
      - 138
    * - ff, 1.32 V, 0 C
-     - 58.7
-     - 57.2
-     - 452 to 483
+     - 58.6
+     - 57.1
+     - 452 to 482
      - 159
      - 335
    * - ff, 1.32 V, 85 C
-     - 59.7
-     - 59.3
+     - 59.6
+     - 59.2
      - 412 to 443
      - 111
      - 368
@@ -514,14 +537,15 @@ also checks that rppd gives kT/C on a capacitor (``rppd_ktc_ratio``). With::
 
     signoff sim signoff/diosar.toml noise --corner ff --at temp=85 --samples 0
 
-and the same at the other corners, ``vn_mv`` is largest at ss and 85 C
-(0.874 mV, the top plates 0.785 mV and the comparator 0.384 mV) and at ff
-and 85 C (0.873 mV, the filter outputs 0.791 mV, the top plates 0.762 mV and
-the comparator 0.426 mV). It is 0.805 mV at tt and 27 C and 0.768 and
-0.769 mV at ss and ff at 0 C, and ``rppd_ktc_ratio`` is 0.999 everywhere.
-The noise of the core grows with I_B, and the larger I_B that the third
-harmonic needed took about 0.04 mV of the margin to the 0.9 mV row. The
-0.80 mV budget is not met, and its margin must come from the comparator.
+and the same at the other corners, ``vn_mv`` in ``.ci/run`` on a clean clone
+of commit 5d1a1bb is largest at ss and 85 C (0.832 mV, the top plates
+0.798 mV and the comparator 0.234 mV) and at tt and 85 C (0.828 mV). It is
+0.814 mV at ff and 85 C and 0.718 to 0.736 mV at 0 C, and
+``rppd_ktc_ratio`` is 0.999 everywhere. The noise of the core grows with
+I_B, and the larger I_B that the third harmonic needed took about 0.04 mV
+of the margin to the 0.9 mV row, which the double-tail comparator (0.234 mV
+against 0.384 mV at ss and 85 C) gave back. The 0.80 mV budget is still
+missed by 0.03 mV at 85 C, and the SNDR rows hold with it.
 
 Limits
 ------
