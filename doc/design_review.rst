@@ -361,8 +361,9 @@ The channel as it landed with the resistive output load was read again from
 its netlists, benches, notes and CI logs, with a clean-clone CI run of it, a
 DC sweep of the kit's rppd model and single benches at single corners. The
 same table holds the review of the transimpedance output stage that
-replaced the load (T1 to T6). Figures in the last column come from the runs
-that it names.
+replaced the load (T1 to T6). Figures in the last column come from
+``.ci/run`` on a clean clone of commit 5d1a1bb, on the schematic with the
+DAC extracted and on the model, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +384,9 @@ that it names.
        transimpedance stage, so no transistor drain follows the output
        (``doc/filter.rst``). The folded output of the fallback was built
        beside it and dropped (``doc/failures/filter-folded-output.rst``).
-     - filter_hd3_wide, filter_hd3_lownoise, sndr_wide, sndr_lownoise
+     - filter_hd3_wide and filter_hd3_lownoise (58.6 and 57.1 dB at ff and
+       0 C, the lowest), sndr_wide and sndr_lownoise (46.02 and 46.76 dB
+       over 36 points)
    * - R5.2
      - The comparator's offset at ff was measured outside CI only: 3.85 mV
        at the sampled and 7.39 mV at the lowest common mode over 50
@@ -392,8 +395,9 @@ that it names.
      - A comparator whose offset holds over the conversion's common-mode
        range (``doc/comparator.rst``), with the table of both common modes
        at all three corners.
-     - comparator_offset, comparator_offset_low_cm in CI (tt); the 50-sample
-       runs at ss and ff in ``doc/comparator.rst``
+     - comparator_offset (1.47 mV) and comparator_offset_low_cm (2.03 mV) at
+       tt in CI, and the 50-sample runs at ss and ff in
+       ``doc/comparator.rst`` (at most 2.60 mV)
    * - R5.3
      - The model sampled the tone 1.5 to 2.2 ns away from the transistors.
      - serious
@@ -402,7 +406,8 @@ that it names.
        its passband alone. The remaining difference is the output stage's
        recovery from the track-start kick, which overshoots by an amount
        that grows with the kick (``doc/failures/model-agree-tone-tia.rst``).
-     - agree_tone
+     - agree_tone, missed with 1.225, 1.696 and 1.275 LSB at tt, ss and ff,
+       and listed in ``signoff/pending``
    * - R5.4
      - The dc and agreement benches converted the same twelve levels on
        transistors twice, about 93 of 236 CPU minutes.
@@ -410,14 +415,15 @@ that it names.
      - One command bench, dc, converts the levels once and prints inl_lsb,
        code_error_lsb and the tone's figures. The benches that hold the
        filter share ``benches/sources.inc``.
-     - dc_linearity, model_agreement, agree_tone; CI time in
-       ``doc/verification.rst``
+     - dc_linearity, model_agreement, agree_tone. The dc bench took 47.2 CPU
+       minutes, and the whole CI run 26.1 minutes and 197 CPU minutes
+       (``doc/verification.rst``)
    * - R5.5
      - The noise row had 9% margin (0.823 mV at ff, 85 C), and the TIA adds
        to it.
      - serious
      - The comparator's share is lowered (``doc/comparator.rst``).
-     - noise
+     - noise (0.832 mV at ss and 85 C, the comparator 0.234 mV of it)
    * - R5.6
      - The model's curvature came from a distortion run whose sampler
        tracked all the time, a condition that the channel never has.
@@ -427,14 +433,14 @@ that it names.
        low-noise mode), and takes the third harmonic from whole periods of
        the tone and the frame.
      - sndr_wide, sndr_lownoise (the model bench prints hd3_wide_db and
-       hd3_lownoise_db)
+       hd3_lownoise_db, 75.2 and 64.1 dB at ss, 85 C, sample 3)
    * - R5.7
      - The flow's setup slack is 3 ps at the slow corner on the LSB read, and
        make demo compiled the model twice.
      - minor
      - make demo hands the compiled model to the demo. The setup slack is
        left as it is, because the row holds with it.
-     - flow_setup; make demo
+     - flow_setup (0.003 ns); make demo
    * - T1
      - No CMFB input pair works at the sensed common mode of 0.45·vdd at
        ss and 0 C.
@@ -442,28 +448,30 @@ that it names.
      - The CMFB senses both outputs through equal rppd resistors into a node
        shifted about 0.12 V down by a current sink, against a reference
        shifted the same way.
-     - The filter bench prints the CMFB pair's tail margin; tia_loop_cm_wide,
-       tia_loop_cm_lownoise
+     - The filter bench prints the CMFB pair's tail margin (112 mV at ss and
+       0 C, the lowest); tia_loop_cm_wide and tia_loop_cm_lownoise (59.7°)
    * - T2
      - The TIA has a second stable state, with the input pair off and VG
        near 0.85 V, that a supply ramp or source stepping reaches.
      - serious
      - A start-up clamp pulls the outputs down while the pair's tail sits
        near vdd (``doc/failures/tia-second-state.rst``).
-     - filter_startup at every corner at 0 and 85 C; the start-up bench
-       fails a run that ends with VG above vdd/2
+     - filter_startup at every corner at 0 and 85 C (398 ns at most, every
+       run in the right state); the start-up bench fails a run that ends
+       with VG above vdd/2
    * - T3
      - A common mode of 0.45·vdd slows the first decision past 1.7 ns at
        ss.
      - serious
      - The CMFB sets 0.42·vdd, and I_shift keeps VG at 0.32 to 0.47 V.
-     - comparator_decision; the filter bench prints the output CM
+     - comparator_decision (1185 ps at ss); the filter bench prints the
+       output CM (0.417 to 0.419·vdd)
    * - T4
      - The OTA's noise was counted over too narrow a band, so the channel
        comes to about 0.83 mV, above the 0.80 mV budget.
      - minor
      - The budget's margin comes from the comparator.
-     - noise, with its parts printed
+     - noise, with its parts printed (0.832 mV)
    * - T5
      - R_F's reason was off by the full scale.
      - minor
@@ -474,4 +482,4 @@ that it names.
        0 C, and the curvature of M2 grows with m².
      - minor
      - The distortion rows hold every corner (``doc/failures/tia-hd3-fast-corner.rst``).
-     - filter_hd3_wide at ff and 0 C
+     - filter_hd3_wide at ff and 0 C (58.6 dB)
