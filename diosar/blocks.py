@@ -19,7 +19,6 @@ MODES = ("wide", "lownoise")
 TONES = {"wide": 3e6, "lownoise": 0.8e6}
 
 
-
 def logic_delay():
     """The d_cosim delay of the logic's outputs, as the assembly gives it."""
     match = re.search(r"d_cosim\b.*\bdelay=([0-9.]+)n\b", (ROOT / "spice" / "diosar.spice").read_text())

@@ -232,7 +232,6 @@ def demo(parameter_file, out, image=None):
     print(f"wrote {picture}")
 
 
-
 # Each part of the SNDR budget and the parameter values that take it out of the model
 PARTS = {
     "sampled noise": lambda values: {"noise_v": 0.0, "noise_lownoise_v": 0.0},
