@@ -75,6 +75,12 @@ On a machine with 2 cores the same 197 CPU minutes take about 100 minutes,
 inside CI's limit of 120 but with little to spare. This was estimated from
 the table and not run.
 
+A later pass on commit 62a5ab6, whose changes since 5d1a1bb are documents,
+the pending list's wording, the start-up row's description and a seed option
+of the SNDR budget command, exited 0 in 1401 s (23.3 minutes) with the same
+figures and verdicts, 166 CPU minutes for the channel and 6.5 for the DAC
+(longest run the dc bench at ss, 13.2 minutes).
+
 A first pass on commit 4450b79 took 1452 s and failed, because one model
 run of the 36 (ss, 0 C, sample 6) did not find the operating point of its
 noise run (``doc/failures/model-noise-operating-point.rst``).
