@@ -33,7 +33,7 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's runs in ``.ci/run`` on a clean clone of commit
-5d1a1bb with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
+62a5ab6 with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
 build/signoff/diosar`` (and ``build/signoff/cdac``) prints them.
 ``report.json`` gives only the time of each check, so the time of each run
 is read from its run folder, from its first file to its last. Every core was
@@ -43,43 +43,44 @@ channel's, so these times bound the CPU time of each run from above.
 ================  ====  ===========  ===========
 Bench             Runs  CPU minutes  Longest run
 ================  ====  ===========  ===========
-model             37    56.5         2.1
-dc                3     47.2         16.1
-function          3     36.4         12.6
-offset            53    12.3         0.3
-distortion        6     8.5          1.5
-noise             6     7.6          1.4
-power             1     7.5          7.5
-sampler           11    6.7          0.7
-filter            6     3.0          0.9
-startup           6     2.1          0.4
-flow              1     1.7          1.7
+model             37    56.6         2.1
+dc                3     38.6         13.2
+function          3     28.0         9.5
+offset            53    10.3         0.3
+distortion        6     9.8          1.7
+power             1     7.0          7.0
+noise             6     5.6          1.0
+sampler           11    4.6          0.5
+filter            6     2.4          0.7
+startup           6     1.6          0.3
+flow              1     1.2          1.2
 logic             1     0.1          0.1
-cdac (cdac.toml)  20    7.4          0.7
+cdac (cdac.toml)  20    6.5          0.4
 ================  ====  ===========  ===========
 
-The channel's configuration took 190 CPU minutes and the drawn DAC's 7.5,
-197 in all, about 25 minutes over 8 cores. The three faults of the channel
-reran their rows in 80 s (the model bench once at tt for the output-load
+The channel's configuration took 166 CPU minutes and the drawn DAC's 6.5,
+172 in all, about 22 minutes over 8 cores. The three faults of the channel
+reran their rows in 85 s (the model bench once at tt for the output-load
 fault, the logic bench, and the filter bench at six points), and the layout
-fault reran LVS in 3 s. The whole of ``.ci/run`` took 1565 s (26.1
-minutes). The longest run is the dc bench at ss (16.1 minutes), which
+fault reran LVS in 3 s. The whole of ``.ci/run`` took 1401 s (23.3
+minutes). The longest run is the dc bench at ss (13.2 minutes), which
 converts the twelve levels and the tone on transistors once, where the
 dc and agreement benches converted the levels twice before (92.7 CPU
 minutes of the 236 on commit 575749b). The whole-channel transients
-(function, dc and power) cost 91 of the 197 CPU minutes, and the model's
-37 runs 56.5, more than before because each holds the transimpedance stage
+(function, dc and power) cost 74 of the 172 CPU minutes, and the model's
+37 runs 56.6, more than before because each holds the transimpedance stage
 and switches the sampler in its distortion run.
 
-On a machine with 2 cores the same 197 CPU minutes take about 100 minutes,
-inside CI's limit of 120 but with little to spare. This was estimated from
-the table and not run.
+The run before it, on commit 5d1a1bb, whose circuits and benches are the
+same (62a5ab6 changed documents, the pending list's wording, the start-up
+row's description and a seed option of the SNDR budget command), exited 0
+in 1565 s (26.1 minutes) with the same figures and verdicts, 190 CPU
+minutes for the channel and 7.5 for the DAC. The same runs took 10 to 25%
+longer there, because more of them shared the machine's memory at once.
 
-A later pass on commit 62a5ab6, whose changes since 5d1a1bb are documents,
-the pending list's wording, the start-up row's description and a seed option
-of the SNDR budget command, exited 0 in 1401 s (23.3 minutes) with the same
-figures and verdicts, 166 CPU minutes for the channel and 6.5 for the DAC
-(longest run the dc bench at ss, 13.2 minutes).
+On a machine with 2 cores about 180 to 200 CPU minutes take 90 to 100
+minutes, inside CI's limit of 120 but with little to spare. This was
+estimated from the two tables and not run.
 
 A first pass on commit 4450b79 took 1452 s and failed, because one model
 run of the 36 (ss, 0 C, sample 6) did not find the operating point of its
@@ -89,7 +90,7 @@ Planted faults
 --------------
 
 =====================================  ==================  ==================================================
-Fault                                  Aimed at            Caught on commit 5d1a1bb
+Fault                                  Aimed at            Caught on commit 62a5ab6
 =====================================  ==================  ==================================================
 c2_bank_polarity (biquad.sch)          filter_wide         2.95 MHz at ss and 85 C, out of its window
 tia_output_load_fingers (tia.sch)      sndr_wide_typical   20.51 dB at tt against 45 dB (46.95 dB without it)
