@@ -19,3 +19,8 @@ Fix
    whole current from the CMFB, whose tail is 20 µA, so the error pair runs
    balanced. The output common mode is now 0.417 to 0.419·vdd, and the tail
    keeps 109 mV.
+
+The figures come from runs of the filter, distortion and start-up benches
+(``signoff sim signoff/diosar.toml BENCH --corner C --at temp=T --samples 0``)
+on the first cut of the stage before it was committed in 3be7aa9, on the
+schematic with the DAC extracted.

@@ -14,3 +14,8 @@ Cause
 Fix
    The testbench gives each top plate a DC path of 1 GΩ to 0.42·vdd, and sets
    the mixer's AC sources to 0 after every ``reset``.
+
+The figures come from runs of the filter, distortion and start-up benches
+(``signoff sim signoff/diosar.toml BENCH --corner C --at temp=T --samples 0``)
+on the first cut of the stage before it was committed in 3be7aa9, on the
+schematic with the DAC extracted.

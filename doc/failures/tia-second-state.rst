@@ -17,3 +17,8 @@ Fix
    within MT's overdrive of vdd. It lifts ``detect``, and MCLP and MCLN pull
    both outputs down until the pair conducts. The start-up testbench judges
    VG and the tail node at the end of the run as well as the operating point.
+
+The figures come from runs of the filter, distortion and start-up benches
+(``signoff sim signoff/diosar.toml BENCH --corner C --at temp=T --samples 0``)
+on the first cut of the stage before it was committed in 3be7aa9, on the
+schematic with the DAC extracted.
