@@ -40,18 +40,21 @@ $(BUILD)/synth/sar_logic.spice: rtl/sar_logic.sv scripts/synth.tcl scripts/veril
 	@STDCELL=$(STDCELL) TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -c scripts/synth.tcl
 	@$(PYTHON) scripts/verilog_to_spice.py $(BUILD)/synth/sar_logic.v $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
-# Draw the DAC with the kit's PCells
+# Draw the DAC and the converter's core with the kit's PCells
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+DRAWN := cdac comparator sampler clkgen
 
-layout: $(BUILD)/gds/cdac.gds
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/cdac.gds: layout/cdac.py
+$(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p $(BUILD)/gds
-	@$(KLAYOUT_PYTHON) layout/cdac.py $@
+	@$(KLAYOUT_PYTHON) layout/$*.py $@
 
-# Render the drawn DAC for the documentation
-picture: $(BUILD)/gds/cdac.gds
-	@$(KLAYOUT_PYTHON) layout/cdac.py --picture layout/cdac.png $<
+# Render the drawn blocks for the documentation
+picture: $(DRAWN:%=layout/%.png)
+
+layout/%.png: $(BUILD)/gds/%.gds
+	@$(KLAYOUT_PYTHON) layout/$*.py --picture $@ $<
 
 # Install the Python packages
 packages:

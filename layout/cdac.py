@@ -3,11 +3,8 @@
 import os
 import sys
 
-import klayout.db as db
-
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import CONT, M1, M2, M3, M4, M5, NWELL, POLY, TM1, Drawing, picture  # noqa: E402
 
 UNIT = 1.15
 PITCH_X = 2.56
@@ -44,50 +41,6 @@ TM1_WIDTH = 1.64
 M4_WIDTH = 0.2
 M3_WIDTH = 0.2
 M2_WIDTH = 0.2
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("cdac")
-        self.variants = {}
-        self.layers = {}
-
-    def layer(self, number, datatype=0):
-        key = (number, datatype)
-        if key not in self.layers:
-            self.layers[key] = self.layout.layer(number, datatype)
-        return self.layers[key]
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layer(*layer)).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layer(layer[0], 25)).insert(db.Text(text, db.Trans(um(x), um(y))))
-
-    def place(self, name, params, x, y):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
-        self.top.insert(db.CellInstArray(self.variants[key].cell_index(), db.Trans(um(x), um(y))))
-
-    def via(self, bottom, top, x, y):
-        self.place("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1}, x, y)
-        # pad the middle metals of a stack to their minimum area
-        metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-        for name in metals[metals.index(bottom) + 1:metals.index(top) if top in metals else 5]:
-            self.box(METAL[name], x - 0.22, y - 0.22, x + 0.22, y + 0.22)
-
-
-METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
-M1, M2, M3, M4, M5, TM1 = (METAL[name] for name in ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"])
-POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 
 
 def centre(column, row):
@@ -273,33 +226,19 @@ def draw_bottom_plates(drawing, tracks, outputs, spine_p):
     drawing.via("Metal1", "Metal3", x_vss, y_vss)
 
 
-def picture(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 900)
-    print(f"wrote {png}")
-
-
 def main():
     arguments = sys.argv[1:]
     if arguments[:1] == ["--picture"]:
         picture(arguments[2], arguments[1])
         return
     output = arguments[0] if arguments else "build/gds/cdac.gds"
-    drawing = Drawing()
+    drawing = Drawing("cdac")
     units = assign_units()
     print(f"placing {len(units)} switched units and {(ROWS + 2) * (COLUMNS + 2) - len(units)} rim units")
     tracks, spine_p = draw_array(drawing, units)
     outputs = draw_drivers(drawing, spine_p)
     draw_bottom_plates(drawing, tracks, outputs, spine_p)
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-    drawing.layout.write(output)
-    print(f"wrote {output}")
+    drawing.write(output)
 
 
 if __name__ == "__main__":
