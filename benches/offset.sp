@@ -32,15 +32,22 @@ cbridgep outp 0 4f
 cbridgen outn 0 4f
 cbridgeclk clk_logic 0 4f
 
+* AC probes for the capacitance of the drain and latch pairs
+iprobedp 0 xdut.drainp dc 0 ac 0
+iprobedn 0 xdut.drainn dc 0 ac 0
+iprobelp 0 xdut.latchp dc 0 ac 0
+iprobeln 0 xdut.latchn dc 0 ac 0
+
 .control
 * search the trip point at the sampled and at the lowest common mode
 * Every step is a fresh run from the operating point, with one reset phase and one decision read at 3.95 ns.
+* Twelve steps over +-30 mV leave a 15 uV bracket, fine enough for the systematic offset of the nominal cell.
 foreach level 0 1
   alterparam low = $level
   let below = -0.03
   let above = 0.03
   let step = 0
-  repeat 9
+  repeat 12
     let middle = (below + above) / 2
     alterparam vd = $&middle
     reset
@@ -122,6 +129,10 @@ echo "vos_mv = $&const.vos"
 echo "vos_low_mv = $&const.vos_low"
 let shift = const.vos_low - const.vos
 echo "vos_shift_mv = $&shift"
+let vos_abs = abs(const.vos)
+let vos_low_abs = abs(const.vos_low)
+let vos_sys = (vos_abs + vos_low_abs + abs(vos_abs - vos_low_abs)) / 2
+echo "vos_sys_mv = $&vos_sys"
 echo "tdec_ps = $&decision_ps"
 echo "tdec_low_ps = $decision_low"
 echo "clk_cmp_ps = $&clk_cmp_ps"
@@ -133,5 +144,35 @@ echo "kick_cm_mv = $&kick_cm_mv"
 echo "kick_cm_low_mv = $kick_cm_low"
 echo "kick_left_mv = $&kick_left_mv"
 echo "kick_left_low_mv = $kick_left_low"
+* read each node's capacitance at 1 GHz in reset, with 1 A of AC current into it
+alterparam vd = 0
+reset
+alter iprobedp acmag=1
+ac lin 1 1g 1g
+let capacitance = 1e15 * imag(1 / v(xdut.drainp)) / (2 * pi * 1e9)
+set c_drainp = $&capacitance
+alter iprobedp acmag=0
+alter iprobedn acmag=1
+ac lin 1 1g 1g
+let capacitance = 1e15 * imag(1 / v(xdut.drainn)) / (2 * pi * 1e9)
+set c_drainn = $&capacitance
+alter iprobedn acmag=0
+alter iprobelp acmag=1
+ac lin 1 1g 1g
+let capacitance = 1e15 * imag(1 / v(xdut.latchp)) / (2 * pi * 1e9)
+set c_latchp = $&capacitance
+alter iprobelp acmag=0
+alter iprobeln acmag=1
+ac lin 1 1g 1g
+let capacitance = 1e15 * imag(1 / v(xdut.latchn)) / (2 * pi * 1e9)
+set c_latchn = $&capacitance
+let cdrain_diff_ff = abs($c_drainp - $c_drainn)
+let clatch_diff_ff = abs($c_latchp - $c_latchn)
+echo "c_drainp_ff = $c_drainp"
+echo "c_drainn_ff = $c_drainn"
+echo "c_latchp_ff = $c_latchp"
+echo "c_latchn_ff = $c_latchn"
+echo "cdrain_diff_ff = $&cdrain_diff_ff"
+echo "clatch_diff_ff = $&clatch_diff_ff"
 .endc
 .end

@@ -7,6 +7,7 @@
 .param lownoise=0
 .param ramp=1u
 .csparam ramp_s={ramp}
+.csparam run_s={ramp + 1.2u}
 .param mixer_return=0.6
 
 * supply ramp, with the full supply as its DC value for the operating point
@@ -63,7 +64,7 @@ foreach mode 0 1
   set vg_op_mv = $&vg_op
 
   * ramp the supply and follow every output and the M1 gate, taking the largest error
-  tran 1n 2.2u
+  tran 1n $&run_s
   let vdd_end = v(vdd)[length(v(vdd))-1]
   let vg_op_mv = $vg_op_mv
   let error = abs(v(outp) - $ref_outp)
@@ -96,16 +97,16 @@ foreach mode 0 1
     end
   end
 
-  * Report the whole run as the settling time when the end is still outside 5 mV or in the wrong state,
-  * so that a loop that stays off fails the row.
+  * Report the whole run, ramp included, as the settling time when the end is still outside 5 mV or in the
+  * wrong state. The run lasts 1.2 us past the ramp, so such a run fails the row whatever the ramp.
   if $settled_right = 1
     meas tran settled when error=5m cross=last
     let settle_ns = (settled - ramp_s)*1e9
+    if settle_ns < 0
+      let settle_ns = 0
+    end
   else
-    let settle_ns = (2.2u - ramp_s)*1e9
-  end
-  if settle_ns < 0
-    let settle_ns = 0
+    let settle_ns = run_s*1e9
   end
   if $mode = 0
     let settle_wide_ns = settle_ns

@@ -434,9 +434,11 @@ Start-up
 The start-up testbench ramps the supply from 0 in 1 µs with ibias running,
 brings up the bias cell, both biquads and the TIA with the sampler and DAC as
 load, and prints VG and the drop from vdd to the pair's tail node at the
-operating point and at the end of the run. A run that ends with VG above
-vdd/2 or with the tail node within 100 mV of vdd is in the second stable
-state and reports the whole run (1200 ns). With::
+operating point and at the end of the run. The run lasts 1.2 µs past the
+end of the ramp. A run that ends more than 5 mV from the operating point,
+with VG above vdd/2 or with the tail node within 100 mV of vdd (the second
+stable state) reports the whole run with the ramp (2200 ns for the 1 µs
+ramp), so it fails the row whatever the ramp. With::
 
     signoff sim signoff/diosar.toml startup --corner CORNER --at temp=TEMP --samples 0
 
@@ -448,6 +450,19 @@ wins against the 150 µA output loads.
 Without the clamp the same deck at ss and 0 C had no operating point, and
 its low-noise ramp ended with VG at 570 mV and the tail node 66 mV below vdd
 (doc/failures/tia-second-state.rst).
+
+The row holds the 1 µs ramp. Other ramps were run at ss and 0 C with::
+
+    signoff sim signoff/diosar.toml startup --corner ss --at temp=0 --at ramp=10n,100n,1u,20u --samples 0
+
+on the schematic of every block but the DAC (commit after 32af4d9). Every
+run ended in the right state, with VG at 361 to 367 mV. The low-noise mode
+settled in 472, 409, 398 and 157 ns after ramps of 10 ns, 100 ns, 1 µs and
+20 µs. In wide mode the 1 µs and 20 µs ramps settled in 100 and 16 ns, but
+after the 10 ns and 100 ns ramps the outputs were still 5.33 and 5.05 mV
+from the operating point at the end of the run, so these two report the
+whole run (1210 and 1300 ns). A supply that rises faster than about 1 µs
+therefore needs about 1.3 µs before the wide mode is within 5 mV.
 
 Distortion
 ----------

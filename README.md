@@ -33,6 +33,17 @@ from which the code is also read. The bias cell copies ibias through
 cascoded mirrors, and the DAC array with its bottom-plate drivers is drawn
 common-centroid and simulated from its extraction.
 
+## Deviations from the specification
+
+Three parts of the design differ from what the specification names. Each was
+changed because the named part missed a row by a measured amount.
+
+| Specification | Built | Reason |
+|---|---|---|
+| StrongARM comparator | double-tail latch with a PMOS input stage | The StrongARM's offset sigma at the lowest common mode of a conversion (0.21·vdd) was 4.69 mV at tt and 7.39 mV at ff against the 4 mV limit (offset bench, 50 samples, on the StrongARM schematic before commit 4311c6b). Built from separate instances it was estimated near 4.3 mV at ff (`doc/failures/comparator-separate-instances.rst`). |
+| rppd load resistors that set the sampled voltage | rppd feedback resistors R_F of a fully differential transimpedance stage | With the resistive load the filter's HD3 was 45.6 dB below the fundamental at ss and 85 C, and the model's SNDR 42.53 dB there against 45 dB (`.ci/run` on a clean clone of 575749b). The output drain followed the swing, and no drain does now. |
+| second-order lowpass | the biquad and the real pole R_F·C_F of the transimpedance stage (third order) | The real pole narrows the band in which the noise of the output replica, its sink and R_F reaches the sampler. The biquad itself is the specified current-mode second-order lowpass. |
+
 ## Results
 
 Every figure below comes from `.ci/run` on a clean clone of commit 5d1a1bb
