@@ -455,7 +455,7 @@ The row holds the 1 µs ramp. Other ramps were run at ss and 0 C with::
 
     signoff sim signoff/diosar.toml startup --corner ss --at temp=0 --at ramp=10n,100n,1u,20u --samples 0
 
-on the schematic of every block but the DAC (commit after 32af4d9). Every
+on the schematic of every block but the DAC (commit 66ad6e5). Every
 run ended in the right state, with VG at 361 to 367 mV. The low-noise mode
 settled in 472, 409, 398 and 157 ns after ramps of 10 ns, 100 ns, 1 µs and
 20 µs. In wide mode the 1 µs and 20 µs ramps settled in 100 and 16 ns, but
