@@ -7,7 +7,7 @@ BUILD := build
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-.PHONY: all netlists cosim synth layout picture test check tone crossed packages clean
+.PHONY: all netlists cosim synth layout abstracts picture test check tone crossed packages clean
 
 all: netlists cosim synth layout
 
@@ -44,11 +44,18 @@ $(BUILD)/synth/sar_logic.spice: rtl/sar_logic.sv scripts/synth.tcl scripts/veril
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := cdac comparator sampler clkgen
 
-layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds) abstracts
 
 $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p $(BUILD)/gds
 	@$(KLAYOUT_PYTHON) layout/$*.py $@
+
+# Write the LEF abstract of each drawn block
+abstracts: $(DRAWN:%=$(BUILD)/lef/%.lef)
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/xschem/%.spice layout/abstract.py
+	@mkdir -p $(BUILD)/lef
+	@$(KLAYOUT_PYTHON) layout/abstract.py $< $(BUILD)/xschem/$*.spice $@
 
 # Render the drawn blocks for the documentation
 picture: $(DRAWN:%=layout/%.png)

@@ -91,14 +91,14 @@ def draw_row(drawing):
         track = TRACKS[net]
         drawing.box(M2, min(xs) - 0.145, track - 0.1, max(xs) + 0.145, track + 0.1)
 
-    # rails with their taps, one pair a column
+    # rails, each on one long tap
+    # A single ntap1 keeps its buried-layer shape in one piece, because taps side by side break NBL.b.
+    tap = f"{right - left - 0.8:.2f}u"
     drawing.box(M1, left, vss_top - 0.9, right, vss_top)
     drawing.box(M1, left, vdd_bottom, right, vdd_bottom + 1.3)
     drawing.box(NWELL, left, GAP - 0.31, right, vdd_bottom + 1.55)
-    for index in range(len(COLUMNS)):
-        x = index * PITCH
-        drawing.place("ptap1", {"w": "0.78u", "l": "0.78u"}, x, vss_top - 0.84)
-        drawing.place("ntap1", {"w": "1.0u", "l": "1.0u"}, x - 0.1, vdd_bottom + 0.15)
+    drawing.place("ptap1", {"w": tap, "l": "0.78u"}, left + 0.4, vss_top - 0.84)
+    drawing.place("ntap1", {"w": tap, "l": "1.0u"}, left + 0.4, vdd_bottom + 0.15)
     pins["vss"] = (left + 0.3, vss_top - 0.45)
     pins["vdd"] = (left + 0.3, vdd_bottom + 0.65)
     return pins
