@@ -170,3 +170,96 @@ leaves nx about 0.05 V above vdd. The first inverter of the phase chain alone
 reaches 1.353 V. The row is not met at tt and ff. See
 :doc:`failures/sampler-stress-full-range` and
 :doc:`failures/sampler-stress-fast-corner`.
+
+Layout
+------
+
+``layout/sampler.py`` draws the cell with the kit's PCells. You build it with
+``make build/gds/sampler.gds`` and picture it with
+``layout/sampler.py --picture layout/sampler.png build/gds/sampler.gds``.
+The P side is drawn left of the cell's axis and the N side is its mirror
+image, device for device and wire for wire. The phase chain sits on the axis
+between them.
+
+Each side has an NMOS row and a PMOS row, all gates vertical and at
+minimum L except M5 and M6. Three channels of horizontal Metal2 tracks, one
+track a net at a pitch of 0.6 µm, take the Metal1 stubs of the terminals:
+below the NMOS row the sources and drains, between the rows the gates, and
+above the PMOS row the PMOS sources and drains. A net that appears in more
+than one channel is linked by one vertical Metal3 wire. The vss rail with its
+substrate ties runs along the bottom edge and the vdd rail along the top of
+the upper channel. The phase inverters join their gates in poly across the
+middle channel and their drains in Metal1, and their outputs hold1, track2,
+hold2 and hold3 run across the whole cell on shared tracks.
+
+M13 and M14 of each side sit at the outer end of the PMOS row in their own
+n-well, tapped to ctop. The vdd well holds the phase chain's PMOS, M11 and
+M17 of both sides, and is tapped under the vdd rail. The two wells are 2.8 µm
+apart. The boost capacitor lies above the rows, so its Metal5 bottom plate
+(cbot) is over no device and is reached by one Metal3 wire through Via4 in
+the plate's margin. The top plate (ctop) comes down through a TopMetal1 strap
+and a via stack onto the ctop track next to M13 and M14. The switch M10 is at
+the outer end of the NMOS row under M13 and M14, so the boosted gate g is one
+track in each channel. inp and topp leave the cell on Metal2 at its left
+edge, inn and topn at its right edge, on mirrored tracks. hold comes in on
+Metal3 from the bottom edge to the first inverter's gate.
+
+M5n is 0.25 µm wide, narrower than a contact, and is drawn without the PCell.
+See :doc:`failures/sampler-layout-narrow-nmos`. The track width is set by
+:doc:`failures/sampler-layout-track-notches`.
+
+Every port and every net that a testbench probes is labelled in the top cell
+on its own metal (datatype 25): the ports, track1 to hold3 on the inverter
+drains, and g, ctop, cbot, nx and n1 of both sides on their tracks.
+
+=====================  ==================================
+Item                   Value
+=====================  ==================================
+cell                   37.0 x 35.4 µm
+devices                36 MOS and 2 cap_cmim, as in the schematic
+extraction             every device as drawn, 134 wiring capacitors, 100.0 fF in all
+wiring on g            5.0 fF
+wiring on ctop         6.3 fF, of which 1.0 fF to cbot
+=====================  ==================================
+
+Drawn results
+~~~~~~~~~~~~~
+
+``signoff run signoff/sampler.toml`` checks the cell alone: DRC with the
+kit's KLayout deck, LVS against ``build/xschem/sampler.spice``, extraction of
+capacitance, and the row sampler_switch_ron (at most 1000 Ω at every corner
+at 0 and 85 C). Its testbench, ``benches/sampler_switch.sp``, drives each
+input through the filter's 6 kΩ rppd and loads each top plate with 0.65 pF of
+cap_cmim and 10 fF of wire in place of the DAC. hold comes from a source with
+50 ps edges and 20 fF of wire. After one 8 ns hold phase, the common mode is
+ramped over 0.42·vdd ± 1.05 times the corner's full scale while both
+switches track, and a 10 µA test current from each top plate gives the
+on-resistance. One run takes about 3 CPU seconds.
+
+The table compares the drawn and extracted cell with the schematic. The
+figures were made by
+``signoff sim signoff/sampler.toml sampler --corner tt,ss,ff -j 2``, once on
+the extracted cell and once with ``--schematic``.
+
+==========  ==================  ==================  =====================  =====================
+Corner      Ron max drawn (Ω)   Ron max sch. (Ω)    boost at 0.42·vdd,     boost at 0.42·vdd,
+                                                    drawn (V)              sch. (V)
+==========  ==================  ==================  =====================  =====================
+tt, 0 C     225.1               212.5               1.035                  1.061
+tt, 85 C    244.7               233.5               1.033                  1.060
+ss, 0 C     326.7               298.9               0.946                  0.969
+ss, 85 C    338.8               315.3               0.944                  0.968
+ff, 0 C     179.5               173.2               1.118                  1.147
+ff, 85 C    202.9               197.1               1.116                  1.146
+==========  ==================  ==================  =====================  =====================
+
+The boost at the common mode falls from 0.884·vdd to 0.862·vdd at tt, so
+Cpar grows from about 20 fF to about 24 fF. The on-resistance rises by 6% at
+tt and by 9% at ss, and stays a third of the limit.
+
+With the drawn cell in the channel's sampler testbench (real DAC, tt,
+``signoff sim`` on a copy of the channel's configuration that adds the
+sampler's layout), Ron max after hold is 230.7 Ω at 0 C and 249.8 Ω at 85 C,
+the boost at 0.42·vdd is 1.032 V and the largest stress is 1.354 V, across
+M3n from drain to source at a hold edge. That stress is as on the schematic
+(1.361 V), so sampler_stress is still missed at tt.
