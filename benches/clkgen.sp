@@ -3,6 +3,7 @@ clock generator delays into the comparator's clock input
 .param cm={0.42*vdd}
 .csparam half={vdd/2}
 
+* The comparator is no cell of this configuration, so its schematic netlist is read as written.
 .include build/xschem/comparator.spice
 
 * supply, pad clock and enable
@@ -26,7 +27,7 @@ cbridgeclk clk_logic 0 4f
 save clk clk_cmp clk_logic
 tran 2p 12n
 
-* second cycle, after the first reset
+* measure both delays in the second cycle, after the first reset
 meas tran tcmp trig v(clk) val=$&half fall=2 targ v(clk_cmp) val=$&half rise=2
 meas tran tlogic trig v(clk) val=$&half rise=2 targ v(clk_logic) val=$&half rise=2
 let delay_ps = 1e12 * tcmp

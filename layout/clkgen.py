@@ -23,6 +23,9 @@ COLUMNS = [
 ]
 TRACKS = {"clkb": CLKB_TRACK, "gated": GATED_TRACK}
 
+# clk and cmp_en are contacted where no Metal2 track passes overhead, so that the channel can reach them in Metal2
+CONTACT_HEIGHT = {**TRACKS, "clk": GATED_TRACK, "cmp_en": CLKB_TRACK}
+
 
 def gate_contact(drawing, x, y, gate_x):
     drawing.box(POLY, x - 0.15, y - 0.15, gate_x, y + 0.15)
@@ -47,16 +50,16 @@ def draw_row(drawing):
         drawing.place("nmos", {"w": f"{width_n}u", "l": "0.13u", "ng": 1}, x, -width_n)
         drawing.place("pmos", {"w": f"{width_p}u", "l": "0.13u", "ng": 1}, x, GAP)
 
-        # gate across the gap, contacted on its left
+        # run the gate across the gap and contact it on the left
         drawing.box(POLY, x + 0.34, 0, x + 0.47, GAP)
-        gate_y = TRACKS.get(gate, CLKB_TRACK)
+        gate_y = CONTACT_HEIGHT[gate]
         gate_contact(drawing, x - 0.2, gate_y, x + 0.47)
         pins.setdefault(gate, (x - 0.2, gate_y))
         if gate in TRACKS:
             drawing.via("Metal1", "Metal2", x - 0.2, gate_y)
             spans.setdefault(gate, []).append(x - 0.2)
 
-        # source and drain strips out to the rails or into the gap
+        # take source and drain strips to the rails or into the gap
         for strip_x, net, bottom, top in [(x + 0.07, left_n, -width_n, 0), (x + 0.58, right_n, -width_n, 0),
                                           (x + 0.07, left_p, GAP, GAP + width_p), (x + 0.58, right_p, GAP, GAP + width_p)]:
             centre = strip_x + STRIP / 2
@@ -77,21 +80,22 @@ def draw_row(drawing):
                 drawing.box(M1, strip_x, 0, strip_x + STRIP, GAP)
                 pins[net] = (centre, GAP / 2)
 
-    # stack node under the NAND's NMOS pair
+    # join the stack node under the NAND's NMOS pair
     stack_left = 2 * PITCH + 0.07
     stack_right = 3 * PITCH + 0.07 + STRIP
-    stack_bottom = -3.0 - 0.55
-    drawing.box(M1, stack_left, stack_bottom, stack_left + STRIP, -3.0)
-    drawing.box(M1, stack_right - STRIP, stack_bottom, stack_right, -3.0)
+    nand_bottom = -COLUMNS[2][1][0]
+    stack_bottom = nand_bottom - 0.55
+    drawing.box(M1, stack_left, stack_bottom, stack_left + STRIP, nand_bottom)
+    drawing.box(M1, stack_right - STRIP, stack_bottom, stack_right, nand_bottom)
     drawing.box(M1, stack_left, stack_bottom, stack_right, stack_bottom + 0.2)
     pins["stack"] = ((stack_left + stack_right) / 2, stack_bottom + 0.1)
 
-    # clkb and gated in Metal2 across the gap
-    for net, xs in spans.items():
+    # run clkb and gated in Metal2 across the gap
+    for net, positions in spans.items():
         track = TRACKS[net]
-        drawing.box(M2, min(xs) - 0.145, track - 0.1, max(xs) + 0.145, track + 0.1)
+        drawing.box(M2, min(positions) - 0.145, track - 0.1, max(positions) + 0.145, track + 0.1)
 
-    # rails, each on one long tap
+    # lay each rail on one long tap
     # A single ntap1 keeps its buried-layer shape in one piece, because taps side by side break NBL.b.
     tap = f"{right - left - 0.8:.2f}u"
     drawing.box(M1, left, vss_top - 0.9, right, vss_top)
