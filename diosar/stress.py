@@ -1,6 +1,7 @@
 """Voltage stress of every device in a cell"""
 
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,7 @@ from .waveforms import BenchDataError, read_table, run_folder
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 TWO_TERMINAL_MODELS = {"cap_cmim", "rppd", "rsil", "rhigh"}
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?[a-z]*")
 
 
 def logical_lines(text):
@@ -48,6 +50,11 @@ def instance_nodes(text, instance, cell):
     raise BenchDataError(f"no instance {instance} of {cell} in the deck")
 
 
+def wiring(words):
+    """True for a plain capacitor or resistor of an extraction (Cw..., Rfloat..., Rw...), which has two nodes and a value."""
+    return words[0][0] in "cr" and len(words) == 4 and NUMBER.fullmatch(words[3]) is not None
+
+
 def devices(ports, body, instance, nodes):
     """Name, kind and bench-level terminals of every device of the cell."""
     if len(nodes) != len(ports):
@@ -59,9 +66,11 @@ def devices(ports, body, instance, nodes):
 
     found = []
     for words in body:
+        model = next((word for word in words[1:] if "=" not in word and word in MOS_MODELS | TWO_TERMINAL_MODELS), None)
+        if model is None and wiring(words):
+            continue
         if not words[0].startswith("x"):
             raise BenchDataError(f"device {words[0]} is not a kit subcircuit")
-        model = next((word for word in words[1:] if "=" not in word and word in MOS_MODELS | TWO_TERMINAL_MODELS), None)
         if model is None:
             raise BenchDataError(f"device {words[0]} has a model that the stress check does not know")
         position = words.index(model)
