@@ -168,6 +168,8 @@ def print_parameters(values, filters=None):
     print(f"cm_mv = {values['cm_v'] * 1e3:.1f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"full_scale_v = {full_scale(values):.4f}")
+    for mode in MODES:
+        print(f"input_full_scale_{mode}_ua = {1e6 * full_scale(values) / 4 / values[f'gain_{mode}_ohm']:.3f}")
     for side in SIDES:
         for group in range(GROUPS - 1, -1, -1):
             print(f"weight_{side}{group} = {values[f'weight_{side}{group}_v'] / lsb:.4f}")

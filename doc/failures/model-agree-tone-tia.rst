@@ -41,6 +41,23 @@ Attempts
       fit the model gives 2.18 LSB rms with the measured memory of -0.06,
       1.06 LSB with no memory and 0.94 LSB with -0.02.
 
+   4. The memory was made to depend on the kick, a = a0 + a1·|k| with
+      k the previous held value less the present output, fitted by least
+      squares to the memories that the channel deck measured after a
+      group-6, a group-5 and a group-4 step (each track after 32 ns of
+      hold, as in a frame) and never to the transistors' tone. At tt on
+      commit 5b95e2f (``signoff sim signoff/diosar.toml dc --corner tt
+      --samples 0`` with the deck extended by the two tracks) the three
+      memories were -0.0260, +0.0144 and +0.0155 for steps of 235, 118
+      and 59 mV, so the fit gave a0 = +0.036 and a1 = -0.251 /V. With the
+      same transistor codes (161 227 241 194 111 36 12 50) the model gave
+      162 228 240 194 107 35 13 50, 1.62 LSB rms, against 163 228 241 193
+      109 35 12 51 and 1.225 LSB with the single group-6 memory. The
+      smaller steps leave a positive memory, the stage's own incomplete
+      settling, and the tone's fourth and fifth samples, which follow
+      kicks near the group-6 step, moved the wrong way. The extension was
+      taken out again.
+
    The memory stays the one that the channel deck measures, because
    choosing it from the transistors' tone would tune the model to the row
    that judges it. agree_tone stays open in ``signoff/pending``.
