@@ -51,7 +51,7 @@ foreach level 0 1
     let middle = (below + above) / 2
     alterparam vd = $&middle
     reset
-    tran 5p 3.95n
+    tran 20p 3.95n
     let last = length(time) - 1
     let decision = v(outp)[last] - v(outn)[last]
     set result = $&decision
