@@ -179,6 +179,65 @@ MOPx, MONx          2 / 1 µm            output inverter for the bridge, the
                                         logic's input and the wire
 ==================  ==================  ========================================
 
+Layout
+------
+
+The cell is drawn by ``layout/comparator.py`` with the kit's PCells and is
+built with ``make build/gds/comparator.gds``. ``layout/comparator.py --picture
+PNG GDS`` draws ``layout/comparator.png``. The cell is 116 µm wide and 25.5 µm
+high.
+
+Every row lies on one horizontal axis, with the P side above it and the N side
+below it. The lower half is the upper half mirrored about the axis with every
+sided net exchanged for its twin, so the mirror maps each P-side device, track
+and column onto its N-side twin. From left to right the groups are:
+
+==================  =============================================================
+Group               Arrangement
+==================  =============================================================
+input pair          two rows of ten, ABBAABBA above BAABBAAB (A is MIP, B is
+                    MIN), with a dummy at both ends of each row
+MT                  on the axis
+pull-ups            two rows of six, ABBA above BAAB (A is MUP, B is MUN), with
+                    a dummy at both ends of each row
+MXP, MXN            one device a side
+MOPP, MONP          one device a side
+MCKP, MCKN          on the axis, at the edge of the well
+MRDP, MRDN          one device a side
+MT2                 on the axis
+latch NMOS          two rows of four, AB above BA (A is MLP, B is MLN), with a
+                    dummy at both ends of each row
+MOPN, MONN          one device a side
+==================  =============================================================
+
+In each row the drain tracks run in Metal2 on the axis side of the devices,
+0.6 and 1.6 µm from the axis, and the drain strips run down to them in
+Metal1. The source track lies over the fingers and the gate tracks lie above
+them, 1 µm apart. Vertical Metal3 columns at both ends of a group join a net's
+tracks in the two rows and reach the Metal4 trunks above the supply rails
+(drain, supply, latch and output trunks, with their twins below). A net that
+crosses the axis does so at one end of its group and its twin at the other
+end, so a half turn of the group maps each crossing onto its twin's. Each
+group ends in a column of a net that both sides share (vdd, vss, tail or
+ltail), which keeps the sided columns of neighbouring groups apart (see
+:doc:`failures/comparator-layout-neighbour-columns`). clk runs on the axis in
+Metal2, clkb and ltail in Metal4.
+
+The dummies have every terminal on the supply rail of their row and are
+dropped by LVS. The ntap1 and ptap1 rails along the top and bottom edges are
+the supply rails. Every port and every probed inner net is labelled in the
+top cell:
+
+=================================  ========
+Nets                               Layer
+=================================  ========
+vdd, vss, outp, outn               Metal4
+drainp, drainn, latchp, latchn     Metal4
+clkb, ltail                        Metal4
+clk                                Metal2
+inp, inn, tail                     Metal3
+=================================  ========
+
 Results
 -------
 
@@ -268,6 +327,95 @@ take about 10 to 15 CPU minutes. The noise bench takes a few CPU minutes a
 run. Its comparator figure is a .noise estimate of the integration phase,
 taken at both ends of the common mode, and noise.vn_mv uses the larger.
 
+Extraction
+----------
+
+``signoff extract signoff/comparator.toml comparator`` writes the netlist
+that every check of the drawn cell simulates to
+``build/extracted/comparator.spice``. Magic gives one device for each gate
+stripe, so each input pair instance of four fingers becomes four devices of
+w = 1.5 µm. The netlist also holds 63 wiring capacitors.
+
+====================  =========================  ======================================
+Devices               Schematic                  Extracted
+====================  =========================  ======================================
+input pair            16, w = 6 µm, ng = 4       64, w = 1.5 µm
+all other devices     24                         24, as drawn
+dummies               none                       24: 16 stripes of the pair's four, four
+                                                 pull-ups and four latch NMOS, with
+                                                 every terminal on vdd or vss
+total                 40                         112
+====================  =========================  ======================================
+
+Every extracted device draws its own mismatch. The threshold and mobility
+terms scale with area, so the four stripes of a pair instance draw together
+what the 6 µm device drew. The length error of 2 nm is 0.4% of a 0.5 µm
+stripe, as of the whole device, but four stripes average it to 0.2%. The
+width error of 4 nm is 0.27% of a 1.5 µm stripe against 0.07% of 6 µm, and
+averages to 0.13%. The split therefore lowers the pair's length draw and
+raises its width draw, and together the two fall from about 0.41% to 0.24%
+of the current of one pair instance. Every other device is drawn with one
+stripe, so its draws are unchanged.
+
+The comparator testbench (``benches/comparator.sp``) holds the drawn cell
+alone. It clocks clk from an ideal 250 MHz source with 50 ps edges, feeds
+each input from 0.21·vdd plus or minus vd/2 through 100 kΩ onto 0.65 pF of
+cap_cmim (20.8 by 20.8 µm), and loads each output with 4 fF. Ten fresh 4 ns
+transients bisect the trip point over ±30 mV to 0.06 mV (vos_low_mv, signed).
+An AC run in reset then drives 1 A into each of drainp, drainn, latchp and
+latchn in turn, and takes each node's capacitance as imag(1/v)/(2π·1 GHz).
+The bench prints the four capacitances and the absolute differences
+cdrain_diff_ff and clatch_diff_ff. One run takes about 18 CPU seconds on the
+extracted netlist and 6 on the schematic.
+
+==========================  ==========  ==========  ==========
+Figure                      tt          ss          ff
+==========================  ==========  ==========  ==========
+offset sigma, schematic     2.31 mV     2.40 mV     2.76 mV
+offset sigma, extracted     3.33 mV     3.61 mV     3.71 mV
+trip point at 0.21·vdd      0.21 mV     0.15 mV     0.26 mV
+trip point at 0.42·vdd      0.09 mV     0.03 mV     0.15 mV
+drain node, each            70.8 fF     70.8 fF     70.6 fF
+drainp less drainn          0.022 fF    0.022 fF    0.022 fF
+latch node, each            48.4 fF     48.4 fF     48.4 fF
+latchp less latchn          0.35 fF     0.35 fF     0.35 fF
+==========================  ==========  ==========  ==========
+
+The sigma rows are over 50 fixed-seed samples at 0.21·vdd, against the 4 mV
+of comparator_offset_drawn. The trip points are those of the nominal
+extracted netlist, against the 0.5 mV of comparator_systematic_offset. On the
+schematic the drain nodes are 45.4 fF and the latch nodes 25.3 fF at tt, and
+the trip point is within the 0.06 mV of the search.
+
+The offset sigma rises by 40 to 50% from the schematic to the extraction. The
+split alone lowers the pair's draws, so the rise comes from the wiring, which
+was not broken down further. Each drain carries 36 fF of wiring, of which
+9.6 fF couples drainp to drainn and counts twice against the first stage's
+differential signal, and the wiring doubles the capacitance of the latch
+nodes. Both lower the gain through which the latch NMOS, the largest term,
+is referred to the input.
+
+The planted fault ``tests/faults/comparator_drain_wire.patch`` extends the
+upper drain track of drainp 8 µm past the end of the input pair, as a routing
+slip would. It adds 0.62 fF to drainp alone and moves the nominal trip point
+to -0.85, -0.62 and -1.14 mV at 0.21·vdd and to -0.79, -0.56 and -1.08 mV at
+0.42·vdd (tt, ss and ff), so comparator_systematic_offset fails at every
+corner. That is 1.0 to 1.2 mV per fF at ss and 2.0 to 2.3 mV per fF at ff.
+
+The figures were made with these commands, the patched ones from a copy of
+the tree with the patch applied:
+
+.. code-block:: sh
+
+   signoff run signoff/comparator.toml -j 2
+   signoff sim signoff/comparator.toml comparator --corner tt,ss,ff --samples 50 -j 2 --schematic --out build/signoff/comparator-work-sch
+   signoff sim signoff/comparator.toml comparator --corner tt,ss,ff --samples 0 -j 2 --out build/signoff/comparator-work
+   signoff sim signoff/comparator.toml comparator --corner tt,ss,ff --samples 0 -j 2 --at level=0.42 --out build/signoff/comparator-work-high
+
+``signoff run`` passed DRC with the kit's KLayout deck, LVS, the extraction
+and the offset row at all three corners (SIGNOFF PASS). Its 150 runs of the
+bench took 1384 s on two cores.
+
 Open points
 -----------
 
@@ -280,3 +428,10 @@ The supply current is three times that of the StrongARM, because MT2 draws
 current through the pull-ups until the drains have risen. A weaker MT2 with
 weaker pull-ups keeps the ratio and lowers that current, at the cost of a
 slower fall of the latch node.
+
+The drawn cell leaves 9.6 fF between drainp and drainn and 5.7 fF between
+latchp and latchn. Their Metal2 tracks run 0.8 to 1 µm apart along the rows,
+so wider spacing on the drains, or shorter latch trunks with the latch NMOS
+next to the pull-ups, would win back part of the offset and of the latch's
+speed. latchp carries 0.34 fF more to vss than latchn, for a reason not yet
+found in the layout.
