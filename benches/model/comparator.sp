@@ -87,10 +87,10 @@ foreach level 0 1
     destroy all
   end
 
-  * time the integration phase
+  * time the integration phase, which the drawn cell's drain wiring stretches past 1 ns at ss
   alterparam vd = 0
   reset
-  tran 2p 3n
+  tran 2p 3.6n
   meas tran tint trig v(clk_cmp) val=$&half rise=1 targ v(xdut.drainp) val=$&third rise=1
   set integration = $&tint
   destroy all
