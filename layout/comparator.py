@@ -133,6 +133,15 @@ class Comparator:
         for net, y in list(tracks.items()) + list(gates.items()):
             self.line(M2, name(net), x1, x2, sign * y, WIRE if net == group["source"] else 0.2)
 
+        # shield each sided pair of tracks with the source, the axis once for both halves
+        if group["shield"]:
+            for pair in (group[key] for key in group["shield"]):
+                if len(pair) == 2 and pair[0] == twin(pair[1]):
+                    middle = (tracks.get(pair[0], gates.get(pair[0])) + tracks.get(pair[1], gates.get(pair[1]))) / 2
+                    self.line(M2, group["source"], x1, x2, sign * middle, 0.2)
+            if sign > 0:
+                self.line(M2, group["source"], x1, x2, 0.0, 0.2)
+
     def columns_at(self, entries):
         for entry in entries:
             for net in (entry if isinstance(entry, tuple) else (entry,)):
@@ -140,7 +149,7 @@ class Comparator:
             self.cursor += COLUMN_PITCH
 
     # a group of rows with its columns: crossings at both ends, each end the other's rotation
-    def group(self, device, pattern, roles, source, drains, gates, left, right):
+    def group(self, device, pattern, roles, source, drains, gates, left, right, shield=()):
         start = self.cursor
         self.columns_at(left)
         self.cursor += 1.0 - COLUMN_PITCH
@@ -153,7 +162,7 @@ class Comparator:
         end = self.cursor - COLUMN_PITCH
         self.cursor += GROUP_GAP
         self.rows.append({"device": device, "pattern": pattern, "roles": roles, "source": source, "drains": drains,
-                          "gates": gates, "x": positions, "span": (start - 0.2, end + 0.2)})
+                          "gates": gates, "x": positions, "span": (start - 0.2, end + 0.2), "shield": shield})
 
     # a lone device centred on the axis; its strips reach the nearest column of their net by stubs
     def lone(self, device, gate, left, right, stubs=(1.0, 1.0), own=(True, True)):
@@ -278,12 +287,14 @@ def floorplan(comparator):
     # PMOS region: pair, first-stage tail, pull-ups, latch PMOS, output PMOS, clock inverter PMOS
     pmos_start = c.cursor - 0.8
     c.group(pair, "dABBAABBAd", {"A": ("inp", "drainp"), "B": ("inn", "drainn")}, "tail",
-            ["drainp", "drainn"], ["inp", "inn"], ["tail", "inp", "drainp"], ["drainn", "inn", "tail"])
+            ["drainp", "drainn"], ["inp", "inn"], ["tail", "inp", "drainp"], ["drainn", "inn", "tail"],
+            shield=("drains",))
     c.lone(Device("pmos", 3.0, 0.13), "clkb", "tail", "vdd", stubs=(0.0, 0.0), own=(False, False))
     c.group(pull_up, "dABBAd", {"A": ("drainn", "latchp"), "B": ("drainp", "latchn")}, "vdd",
-            ["latchp", "latchn"], ["drainn", "drainp"], ["vdd", "drainp", "latchp"], ["latchn", "drainn", "vdd"])
+            ["latchp", "latchn"], ["drainn", "drainp"], ["vdd", "drainp", "latchp"], ["latchn", "drainn", "vdd"],
+            shield=("drains", "gates"))
     c.group(Device("pmos", 2.0, 0.13), "A", {"A": ("latchn", "latchp")}, "vdd",
-            ["latchp"], ["latchn"], ["vdd", "latchp"], ["latchn", "vdd"])
+            ["latchp"], ["latchn"], ["vdd", "latchp"], ["latchn", "vdd"], shield=("drains",))
     c.group(Device("pmos", 2.0, 0.13), "A", {"A": ("latchp", "outp")}, "vdd",
             ["outp"], ["latchp"], [("latchp", "latchn"), "vdd"], [("outp", "outn")])
     clock_pmos = Device("pmos", 6.0, 0.13)
@@ -297,7 +308,8 @@ def floorplan(comparator):
             ["drainp"], ["clkb"], ["vss", "clkb"], [("drainp", "drainn")])
     c.lone(Device("nmos", 2.0, 0.13), "clk", "vss", "ltail", stubs=(0.6, 0.6))
     c.group(latch, "dABd", {"A": ("latchn", "latchp"), "B": ("latchp", "latchn")}, "ltail",
-            ["latchp", "latchn"], ["latchn", "latchp"], ["ltail", "latchp"], ["latchn", "ltail"])
+            ["latchp", "latchn"], ["latchn", "latchp"], ["ltail", "latchp"], ["latchn", "ltail"],
+            shield=("drains", "gates"))
     c.group(Device("nmos", 1.0, 0.13), "A", {"A": ("latchp", "outp")}, "vss",
             ["outp"], ["latchp"], [("latchp", "latchn"), "vss"], [("outp", "outn")])
     nmos_end = c.cursor - GROUP_GAP + 0.6

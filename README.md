@@ -30,8 +30,11 @@ samples each output onto the top plate of a binary capacitor DAC of cap_cmim
 units, and a double-tail comparator with a PMOS input pair resolves eight bits by monotonic
 switching. Each decision sets the DAC through a set latch of the SAR logic,
 from which the code is also read. The bias cell copies ibias through
-cascoded mirrors, and the DAC array with its bottom-plate drivers is drawn
-common-centroid and simulated from its extraction.
+cascoded mirrors. The converter's core is drawn: the DAC array with its
+bottom-plate drivers, the comparator, the sampler and the clock generator,
+each by a short KLayout script with the matching that it needs, and every
+channel bench simulates their extraction. The filter and the bias cell are
+still simulated from their schematics.
 
 ## Deviations from the specification
 
@@ -236,7 +239,7 @@ reason. The datasheet is `doc/datasheet.rst`.
 | flow | configuration, constraints and script of the logic's OpenROAD flow |
 | benches | ngspice testbenches with their shared sources (benches/sources.inc), the model's block decks (benches/model) and the logic's Icarus testbenches (benches/logic) |
 | diosar | measurements that the benches call |
-| layout | the drawing script of the DAC and its picture |
+| layout | the drawing scripts of the DAC, comparator, sampler and clock generator with their pictures, their shared drawing helpers, and the script that writes each block's LEF abstract |
 | scripts | synthesis of the logic to kit cells, the datasheet's curves and tables, and the table of each bench's run times |
 | signoff | configurations, locked limits, the pending list, and the crossed corners (not run by CI) |
 | doc | design notes, the review table and notes on design failures |
