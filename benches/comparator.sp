@@ -31,11 +31,12 @@ ilatchn 0 xcmp.latchn dc 0 ac 0
 .control
 save v(outp) v(outn) v(xcmp.drainp) v(xcmp.drainn) v(xcmp.latchp) v(xcmp.latchn)
 
-* bisect the trip point, each step a fresh run through one reset and one decision
-let below = -0.03
-let above = 0.03
+* bisect the trip point over +-20 mV, about five sigma at ff, to 0.16 mV, each step a fresh run through one
+* reset and one decision
+let below = -0.02
+let above = 0.02
 let step = 0
-repeat 10
+repeat 8
   let middle = (below + above) / 2
   alterparam vd = $&middle
   reset
@@ -73,7 +74,12 @@ end
 
 let drain_difference = abs(c_drainp - c_drainn)
 let latch_difference = abs(c_latchp - c_latchn)
-echo "vos_low_mv = $&vos"
+* leave the figure out when the trip point lies at the edge of the window, so that the run fails
+if abs(vos) < 19.8
+  echo "vos_low_mv = $&vos"
+else
+  echo "trip point $&vos mV at the edge of the search window"
+end
 echo "cdrainp_ff = $&c_drainp"
 echo "cdrainn_ff = $&c_drainn"
 echo "clatchp_ff = $&c_latchp"
