@@ -140,18 +140,61 @@ at most 1 dB in wide mode at every corner, and 149 ps in low-noise mode. The
 budget is tighter than with the resistive output stage (60.5 ps), because
 the worst SNDR is 3.5 dB higher and the jitter must stay further below it.
 
+Deviations from the specification
+---------------------------------
+
+Three parts differ from what the specification names, each because the
+named part missed a row by a measured amount.
+
+========================  ============================  ================================================
+Specification             Built                         Reason
+========================  ============================  ================================================
+StrongARM comparator      double-tail latch with a      offset sigma at 0.21·vdd of 4.69 mV at tt and
+                          PMOS input stage              7.39 mV at ff against 4 mV (50 samples, on
+                                                        the StrongARM schematic before commit 4311c6b)
+rppd load resistors       rppd feedback resistors R_F   HD3 45.6 dB at ss and 85 C, and the model's
+                          of a fully differential       SNDR 42.53 dB there against 45 dB (clean-clone
+                          transimpedance stage          CI run of 575749b)
+second-order lowpass      the biquad and the real       the pole narrows the noise band of the output
+                          pole R_F·C_F (third order)    replica, its sink and R_F
+========================  ============================  ================================================
+
 Layout
 ------
 
-The DAC array and its bottom-plate drivers are drawn as one cell by
-``layout/cdac.py``: both arrays of 1.15 µm cap_cmim units in one 16 by 16
-common-centroid grid, a rim of units at vss, the attenuation capacitors above
-and the drivers below. It is clean in DRC and matches its schematic in LVS,
-and every channel bench simulates its extraction. The SAR logic is routed by
-the stock OpenROAD flow on sg13g2_stdcell (``doc/flow.rst``).
+The converter's core is drawn, each block by a short KLayout script under
+``layout/`` with the kit's PCells, and each is clean in DRC, matches its
+schematic in LVS and has a LEF abstract. Every channel bench simulates the
+extraction of all four, while the filter and the bias cell are simulated
+from their schematics.
+
+==============  ===============  ===========================================================
+Block           Size (µm)        Matching
+==============  ===============  ===========================================================
+DAC             106.1 x 116.9    both arrays in one common-centroid grid of 1.15 µm units,
+                                 a rim of units at vss, drivers below
+comparator      116 x 25.5       pair common-centroid in two rows, pull-ups and latch NMOS
+                                 cross-coupled, dummies at every row end, one mirror axis
+sampler         37.0 x 35.4      both sides mirrored about the phase chain, each boost
+                                 plate away from its switch
+clock           8.4 x 17.65      one row, the comparator's clock driver at the edge where
+generator                        clk_cmp leaves
+==============  ===============  ===========================================================
+
+The SAR logic is routed by the stock OpenROAD flow on sg13g2_stdcell
+(``doc/flow.rst``).
 
 .. image:: ../layout/cdac.png
    :width: 400
+
+.. image:: ../layout/comparator.png
+   :width: 400
+
+.. image:: ../layout/sampler.png
+   :width: 300
+
+.. image:: ../layout/clkgen.png
+   :width: 200
 
 Results at every corner
 -----------------------
