@@ -11,7 +11,7 @@ PITCH_X = 2.56
 PITCH_Y = 3.28
 COLUMNS = 16
 ROWS = 16
-ATTENUATION = 11.35
+ATTENUATION = 10.45
 
 # P and N rows in pairs, so that both sets are symmetric about the centre
 def side_of_row(row):

@@ -272,7 +272,7 @@ C {sg13g2_pr/cap_cmim.sym} 500 1260 0 0 {name=Cpdummy model=cap_cmim w=1.15u l=1
 C {lab_pin.sym} 500 1230 0 0 {name=p205 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 500 1290 0 0 {name=p206 sig_type=std_logic lab=vdd}
 T {dummy unit, bottom plate stays at vdd} 560 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1420 0 0 {name=Cpatt model=cap_cmim w=11.35u l=11.35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1420 0 0 {name=Cpatt model=cap_cmim w=10.45u l=10.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1390 0 0 {name=p207 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 500 1450 0 0 {name=p208 sig_type=std_logic lab=vss}
 T {attenuation with the edge units sets C_T near 307 units, counting the comparator and twice the coupling between the top plates} 560 1450 0 0 0.2 0.2 {}
@@ -526,7 +526,7 @@ C {sg13g2_pr/cap_cmim.sym} 500 3660 0 0 {name=Cndummy model=cap_cmim w=1.15u l=1
 C {lab_pin.sym} 500 3630 0 0 {name=p395 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 500 3690 0 0 {name=p396 sig_type=std_logic lab=vdd}
 T {dummy unit, bottom plate stays at vdd} 560 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 3820 0 0 {name=Cnatt model=cap_cmim w=11.35u l=11.35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 3820 0 0 {name=Cnatt model=cap_cmim w=10.45u l=10.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 3790 0 0 {name=p397 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 500 3850 0 0 {name=p398 sig_type=std_logic lab=vss}
 T {attenuation with the edge units sets C_T near 307 units, counting the comparator and twice the coupling between the top plates} 560 3850 0 0 0.2 0.2 {}
