@@ -64,7 +64,7 @@ Device                  Size                  Reason
 ======================  ====================  ==========================================
 unit                    cap_cmim 1.15 µm      smallest unit that passes MIM.f
 rim units               34 units a side       edge environment for every switched unit
-attenuation             cap_cmim 11.35 µm     with the rim units, the comparator and the top-plate coupling, sets C_T near 307 units
+attenuation             cap_cmim 10.45 µm     with the rim units, the comparator and the top-plate coupling, sets C_T near 307 units
 group 6 driver          0.3/0.6, 1/2,         64 units and about 70 fF of drawn wiring
                         3/6 µm
 group 5 driver          0.3/0.6, 0.5/1,       half the load of group 6
@@ -262,6 +262,12 @@ C_T of 310 units and a full scale of 0.992 Vpp. The sampler testbench on
 that commit reads 273.5 units, because it sees one top plate without the
 comparator and with the other top plate held. `signoff run
 signoff/cdac.toml` on that commit passed DRC, LVS, the fault and every row.
+
+The drawn comparator and sampler add about 35 fF of wiring to each top
+plate, which took 4% of the full scale in the model bench at tt (0.9058
+against 0.9441 Vpp). The attenuation capacitor is therefore 10.45 µm, which
+gave 0.9409 Vpp in the same bench
+(doc/failures/cdac-full-scale-drawn-core.rst).
 
 Wire loads
 ----------
