@@ -184,7 +184,7 @@ Layout
 
 The cell is drawn by ``layout/comparator.py`` with the kit's PCells and is
 built with ``make build/gds/comparator.gds``. ``layout/comparator.py --picture
-PNG GDS`` draws ``layout/comparator.png``. The cell is 116 µm wide and 25.5 µm
+PNG GDS`` draws ``layout/comparator.png``. The cell is 116 µm wide and 23 µm
 high.
 
 Every row lies on one horizontal axis, with the P side above it and the N side
@@ -214,8 +214,12 @@ In each row the drain tracks run in Metal2 on the axis side of the devices,
 0.6 and 1.6 µm from the axis, and the drain strips run down to them in
 Metal1. The source track lies over the fingers and the gate tracks lie above
 them, 1 µm apart. Vertical Metal3 columns at both ends of a group join a net's
-tracks in the two rows and reach the Metal4 trunks above the supply rails
-(drain, supply, latch and output trunks, with their twins below). A net that
+tracks in the two rows and reach its Metal4 trunk. The drain, supply and
+output trunks lie above the supply rails, with their twins below. The latch
+trunk runs over the rows, 3.3 µm from the axis and 0.2 µm wide, from the
+pull-ups to the output NMOS, because above the rails its columns and its run
+beside the supply trunks added 7.5 fF to each latch node (see
+:doc:`failures/comparator-layout-latch-trunk`). A net that
 crosses the axis does so at one end of its group and its twin at the other
 end, so a half turn of the group maps each crossing onto its twin's. Each
 group ends in a column of a net that both sides share (vdd, vss, tail or

@@ -2,15 +2,26 @@ Verification
 ============
 
 Every row of the specification is judged by ``signoff``, the project's
-sign-off tool, on two configurations. ``signoff/diosar.toml`` (kind models)
+sign-off tool, on five configurations. ``signoff/diosar.toml`` (kind models)
 holds the channel's rows and runs the benches of ``benches/`` at the corners
 of the specification: tt at 1.2 V and 27 C, ss at 1.08 V and 0 C, ff at
 1.32 V and 85 C, and at 0 and 85 C where a row asks for both ends of the
-range. The cell cdac has its layout key there, so every bench that holds the
-DAC simulates the extracted array, while the other cells are simulated from
-their xschem netlists. ``signoff/cdac.toml`` (kind analog) holds the drawn
-DAC alone: DRC, LVS, the extraction, cdac_linearity over 20 fixed-seed
-samples and the placement rows read from the drawn cell.
+range. The cells cdac, comparator, sampler and clkgen have their layout keys
+there, so every bench that holds them simulates their extraction, while the
+bias cell, the biquad and the transimpedance stage are simulated from their
+xschem netlists. Each drawn block also has a configuration of kind analog of
+its own, with DRC, LVS, the extraction, its LEF abstract and its own rows on
+the block alone:
+
+=======================  ====================================================================
+Configuration            Rows on the drawn block alone
+=======================  ====================================================================
+signoff/cdac.toml        cdac_linearity over 20 samples, cdac_centroid and cdac_ring
+signoff/comparator.toml  comparator_offset_drawn, the offset sigma at 0.21·vdd over 50
+                         samples at tt, ss and ff (locked)
+signoff/sampler.toml     sampler_switch_ron, the on-resistance over the input range
+signoff/clkgen.toml      clkgen_delay, clk falling to clk_cmp rising
+=======================  ====================================================================
 
 You run everything as CI does with
 
@@ -19,7 +30,7 @@ You run everything as CI does with
    bash .ci/run
 
 which builds from source, runs the pytest tests of the measurements, runs
-both configurations side by side and prints ``signoff/pending``. One bench at
+every configuration side by side and prints ``signoff/pending``. One bench at
 one corner is
 
 .. code-block:: sh

@@ -25,8 +25,14 @@ TRUNK_WIDTH = 0.3
 TRUNK_PITCH = 1.2
 
 # Trunks above the rail, from the rows outward; vdd and vss share a height and part
-# the drain trunk from the latch trunk
-TRUNKS = {"drainp": 0, "vdd": 1, "vss": 1, "latchp": 2, "outp": 3}
+# the drain trunk from the output trunk
+TRUNKS = {"drainp": 0, "vdd": 1, "vss": 1, "outp": 2}
+
+# Run the latch trunk over the rows instead of above the rail. Its columns up past the
+# rails and its run beside the supply trunks added 7.5 fF to each latch node, and the
+# latch node's capacitance raises the offset.
+LATCH_TRUNK = 3.3
+LATCH_TRUNK_WIDTH = 0.2
 
 
 def twin(net):
@@ -133,15 +139,6 @@ class Comparator:
         for net, y in list(tracks.items()) + list(gates.items()):
             self.line(M2, name(net), x1, x2, sign * y, WIRE if net == group["source"] else 0.2)
 
-        # shield each sided pair of tracks with the source, the axis once for both halves
-        if group["shield"]:
-            for pair in (group[key] for key in group["shield"]):
-                if len(pair) == 2 and pair[0] == twin(pair[1]):
-                    middle = (tracks.get(pair[0], gates.get(pair[0])) + tracks.get(pair[1], gates.get(pair[1]))) / 2
-                    self.line(M2, group["source"], x1, x2, sign * middle, 0.2)
-            if sign > 0:
-                self.line(M2, group["source"], x1, x2, 0.0, 0.2)
-
     def columns_at(self, entries):
         for entry in entries:
             for net in (entry if isinstance(entry, tuple) else (entry,)):
@@ -149,7 +146,7 @@ class Comparator:
             self.cursor += COLUMN_PITCH
 
     # a group of rows with its columns: crossings at both ends, each end the other's rotation
-    def group(self, device, pattern, roles, source, drains, gates, left, right, shield=()):
+    def group(self, device, pattern, roles, source, drains, gates, left, right):
         start = self.cursor
         self.columns_at(left)
         self.cursor += 1.0 - COLUMN_PITCH
@@ -162,7 +159,7 @@ class Comparator:
         end = self.cursor - COLUMN_PITCH
         self.cursor += GROUP_GAP
         self.rows.append({"device": device, "pattern": pattern, "roles": roles, "source": source, "drains": drains,
-                          "gates": gates, "x": positions, "span": (start - 0.2, end + 0.2), "shield": shield})
+                          "gates": gates, "x": positions, "span": (start - 0.2, end + 0.2)})
 
     # a lone device centred on the axis; its strips reach the nearest column of their net by stubs
     def lone(self, device, gate, left, right, stubs=(1.0, 1.0), own=(True, True)):
@@ -246,12 +243,12 @@ class Comparator:
                 self.drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(mirror, um(x1), um(sign * rail))))
                 self.line(M1, net, x1 + 0.3, x2 - 0.3, sign * (rail + 0.5))
 
-        # draw trunks above the rails, twinned below, and the clock lines on the axis
-        for net, level in TRUNKS.items():
+        # draw the trunks, twinned below the axis, and the clock lines on the axis
+        trunks = [(net, rail + 1.6 + TRUNK_PITCH * level, TRUNK_WIDTH) for net, level in TRUNKS.items()]
+        for net, y, width in trunks + [("latchp", LATCH_TRUNK, LATCH_TRUNK_WIDTH)]:
             placed = [x for x, name in self.columns if name in (net, twin(net))]
-            y = rail + 1.6 + TRUNK_PITCH * level
             for sign in (1, -1):
-                self.line(M4, net if sign > 0 else twin(net), min(placed) - 0.3, max(placed) + 0.3, sign * y, TRUNK_WIDTH)
+                self.line(M4, net if sign > 0 else twin(net), min(placed) - 0.3, max(placed) + 0.3, sign * y, width)
         for net, layer in (("clkb", M4), ("clk", M2), ("ltail", M4)):
             placed = [x for x, name in self.columns if name == net]
             self.line(layer, net, min(placed) - 0.145, max(placed) + 0.145, 0.0)
@@ -287,14 +284,12 @@ def floorplan(comparator):
     # PMOS region: pair, first-stage tail, pull-ups, latch PMOS, output PMOS, clock inverter PMOS
     pmos_start = c.cursor - 0.8
     c.group(pair, "dABBAABBAd", {"A": ("inp", "drainp"), "B": ("inn", "drainn")}, "tail",
-            ["drainp", "drainn"], ["inp", "inn"], ["tail", "inp", "drainp"], ["drainn", "inn", "tail"],
-            shield=("drains",))
+            ["drainp", "drainn"], ["inp", "inn"], ["tail", "inp", "drainp"], ["drainn", "inn", "tail"])
     c.lone(Device("pmos", 3.0, 0.13), "clkb", "tail", "vdd", stubs=(0.0, 0.0), own=(False, False))
     c.group(pull_up, "dABBAd", {"A": ("drainn", "latchp"), "B": ("drainp", "latchn")}, "vdd",
-            ["latchp", "latchn"], ["drainn", "drainp"], ["vdd", "drainp", "latchp"], ["latchn", "drainn", "vdd"],
-            shield=("drains", "gates"))
+            ["latchp", "latchn"], ["drainn", "drainp"], ["vdd", "drainp", "latchp"], ["latchn", "drainn", "vdd"])
     c.group(Device("pmos", 2.0, 0.13), "A", {"A": ("latchn", "latchp")}, "vdd",
-            ["latchp"], ["latchn"], ["vdd", "latchp"], ["latchn", "vdd"], shield=("drains",))
+            ["latchp"], ["latchn"], ["vdd", "latchp"], ["latchn", "vdd"])
     c.group(Device("pmos", 2.0, 0.13), "A", {"A": ("latchp", "outp")}, "vdd",
             ["outp"], ["latchp"], [("latchp", "latchn"), "vdd"], [("outp", "outn")])
     clock_pmos = Device("pmos", 6.0, 0.13)
@@ -308,8 +303,7 @@ def floorplan(comparator):
             ["drainp"], ["clkb"], ["vss", "clkb"], [("drainp", "drainn")])
     c.lone(Device("nmos", 2.0, 0.13), "clk", "vss", "ltail", stubs=(0.6, 0.6))
     c.group(latch, "dABd", {"A": ("latchn", "latchp"), "B": ("latchp", "latchn")}, "ltail",
-            ["latchp", "latchn"], ["latchn", "latchp"], ["ltail", "latchp"], ["latchn", "ltail"],
-            shield=("drains", "gates"))
+            ["latchp", "latchn"], ["latchn", "latchp"], ["ltail", "latchp"], ["latchn", "ltail"])
     c.group(Device("nmos", 1.0, 0.13), "A", {"A": ("latchp", "outp")}, "vss",
             ["outp"], ["latchp"], [("latchp", "latchn"), "vss"], [("outp", "outn")])
     nmos_end = c.cursor - GROUP_GAP + 0.6
