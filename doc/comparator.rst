@@ -338,7 +338,7 @@ Extraction
 that every check of the drawn cell simulates to
 ``build/extracted/comparator.spice``. Magic gives one device for each gate
 stripe, so each input pair instance of four fingers becomes four devices of
-w = 1.5 µm. The netlist also holds 63 wiring capacitors.
+w = 1.5 µm. The netlist also holds 64 wiring capacitors.
 
 ====================  =========================  ======================================
 Devices               Schematic                  Extracted
@@ -364,47 +364,54 @@ stripe, so its draws are unchanged.
 The comparator testbench (``benches/comparator.sp``) holds the drawn cell
 alone. It clocks clk from an ideal 250 MHz source with 50 ps edges, feeds
 each input from 0.21·vdd plus or minus vd/2 through 100 kΩ onto 0.65 pF of
-cap_cmim (20.8 by 20.8 µm), and loads each output with 4 fF. Ten fresh 4 ns
-transients bisect the trip point over ±30 mV to 0.06 mV (vos_low_mv, signed).
+cap_cmim (20.8 by 20.8 µm), and loads each output with 4 fF. Eight fresh 4 ns
+transients bisect the trip point over ±20 mV to 0.16 mV (vos_low_mv, signed),
+and a trip point at the edge of that window gives no figure.
 An AC run in reset then drives 1 A into each of drainp, drainn, latchp and
 latchn in turn, and takes each node's capacitance as imag(1/v)/(2π·1 GHz).
 The bench prints the four capacitances and the absolute differences
-cdrain_diff_ff and clatch_diff_ff. One run takes about 18 CPU seconds on the
-extracted netlist and 6 on the schematic.
+cdrain_diff_ff and clatch_diff_ff. One run takes about 5 CPU seconds on the
+extracted netlist.
 
 ==========================  ==========  ==========  ==========
 Figure                      tt          ss          ff
 ==========================  ==========  ==========  ==========
 offset sigma, schematic     2.31 mV     2.40 mV     2.76 mV
-offset sigma, extracted     3.33 mV     3.61 mV     3.71 mV
-trip point at 0.21·vdd      0.21 mV     0.15 mV     0.26 mV
-trip point at 0.42·vdd      0.09 mV     0.03 mV     0.15 mV
-drain node, each            70.8 fF     70.8 fF     70.6 fF
-drainp less drainn          0.022 fF    0.022 fF    0.022 fF
-latch node, each            48.4 fF     48.4 fF     48.4 fF
-latchp less latchn          0.35 fF     0.35 fF     0.35 fF
+offset sigma, extracted     3.12 mV     3.42 mV     3.49 mV
+trip point at 0.21·vdd      0.08 mV     0.08 mV     0.08 mV
+trip point at 0.42·vdd      0.08 mV     0.08 mV     0.08 mV
+drain node, each            70.0 fF     70.1 fF     69.8 fF
+drainn less drainp          0.030 fF    0.029 fF    0.030 fF
+latch node, each            40.7 fF     40.7 fF     40.7 fF
+latchp less latchn          0.019 fF    0.018 fF    0.019 fF
 ==========================  ==========  ==========  ==========
 
 The sigma rows are over 50 fixed-seed samples at 0.21·vdd, against the 4 mV
 of comparator_offset_drawn. The trip points are those of the nominal
-extracted netlist, against the 0.5 mV of comparator_systematic_offset. On the
-schematic the drain nodes are 45.4 fF and the latch nodes 25.3 fF at tt, and
-the trip point is within the 0.06 mV of the search.
+extracted netlist, against the 0.5 mV of comparator_systematic_offset, and
+0.08 mV is the middle of the search step next to zero. On the schematic the
+drain nodes are 45.4 fF and the latch nodes 25.3 fF at tt.
 
-The offset sigma rises by 40 to 50% from the schematic to the extraction. The
-split alone lowers the pair's draws, so the rise comes from the wiring, which
-was not broken down further. Each drain carries 36 fF of wiring, of which
-9.6 fF couples drainp to drainn and counts twice against the first stage's
-differential signal, and the wiring doubles the capacitance of the latch
-nodes. Both lower the gain through which the latch NMOS, the largest term,
-is referred to the input.
+The offset sigma rises by 26 to 43% from the schematic to the extraction,
+and almost all of the rise comes from the wiring on the latch nodes. Run by
+hand through ngspice from the decks of the ff run, the same 50 samples give
+2.43 mV with every wiring capacitor taken out of the extracted netlist, and
+3.83 mV with the latch nodes' wiring alone. The likely reason, not measured,
+is that a slower fall of the latch nodes lets the drains rise further before
+the latch decides, where the pull-ups turn a drain difference into less
+current, so the latch NMOS, the largest term, weigh more at the input. Each
+latch node carries 22.2 fF of wiring, of which 6.0 fF couples latchp to
+latchn, 7.3 fF goes to vdd and 3.9 fF to vss. The drain wiring matters
+little. Each drain carries 35.4 fF, of which 9.7 fF couples drainp to drainn,
+and shields that cut that coupling to 0.85 fF left the sigma at ff unchanged
+(see :doc:`failures/comparator-layout-latch-trunk`).
 
 The planted fault ``tests/faults/comparator_drain_wire.patch`` extends the
 upper drain track of drainp 8 µm past the end of the input pair, as a routing
-slip would. It adds 0.62 fF to drainp alone and moves the nominal trip point
-to -0.85, -0.62 and -1.14 mV at 0.21·vdd and to -0.79, -0.56 and -1.08 mV at
+slip would. It adds 0.54 fF to drainp alone and moves the nominal trip point
+to -1.02, -0.70 and -1.33 mV at 0.21·vdd and to -0.86, -0.55 and -1.17 mV at
 0.42·vdd (tt, ss and ff), so comparator_systematic_offset fails at every
-corner. That is 1.0 to 1.2 mV per fF at ss and 2.0 to 2.3 mV per fF at ff.
+corner. That is 1.2 to 1.5 mV per fF at ss and 2.3 to 2.6 mV per fF at ff.
 
 The figures were made with these commands, the patched ones from a copy of
 the tree with the patch applied:
@@ -413,12 +420,15 @@ the tree with the patch applied:
 
    signoff run signoff/comparator.toml -j 2
    signoff sim signoff/comparator.toml comparator --corner tt,ss,ff --samples 50 -j 2 --schematic --out build/signoff/comparator-work-sch
-   signoff sim signoff/comparator.toml comparator --corner tt,ss,ff --samples 0 -j 2 --out build/signoff/comparator-work
-   signoff sim signoff/comparator.toml comparator --corner tt,ss,ff --samples 0 -j 2 --at level=0.42 --out build/signoff/comparator-work-high
+   signoff sim signoff/comparator.toml comparator --corner tt --samples 50 -j 2 --out build/signoff/comparator2-tt
+   signoff sim signoff/comparator.toml comparator --corner ss --samples 50 -j 2 --out build/signoff/comparator2-ss
+   signoff sim signoff/comparator.toml comparator --corner ff --samples 50 -j 2 --out build/signoff/comparator2-ff
+   signoff sim signoff/comparator.toml comparator --corner tt,ss,ff --samples 0 -j 2 --out build/signoff/comparator2-work
+   signoff sim signoff/comparator.toml comparator --corner tt,ss,ff --samples 0 -j 2 --at level=0.42 --out build/signoff/comparator2-work-high
 
 ``signoff run`` passed DRC with the kit's KLayout deck, LVS, the extraction
 and the offset row at all three corners (SIGNOFF PASS). Its 150 runs of the
-bench took 1384 s on two cores.
+bench took 388 s on two cores, about 5 CPU seconds a run.
 
 Open points
 -----------
@@ -433,9 +443,12 @@ current through the pull-ups until the drains have risen. A weaker MT2 with
 weaker pull-ups keeps the ratio and lowers that current, at the cost of a
 slower fall of the latch node.
 
-The drawn cell leaves 9.6 fF between drainp and drainn and 5.7 fF between
-latchp and latchn. Their Metal2 tracks run 0.8 to 1 µm apart along the rows,
-so wider spacing on the drains, or shorter latch trunks with the latch NMOS
-next to the pull-ups, would win back part of the offset and of the latch's
-speed. latchp carries 0.34 fF more to vss than latchn, for a reason not yet
-found in the layout.
+The drawn cell's offset sigma at ff (3.49 mV) is still 0.7 mV above the
+schematic's, and the latch nodes' 22.2 fF of wiring is the lever. Each 1 fF
+less on both latch nodes gave about 0.035 mV at ff. The rest is spread over
+the Metal2 tracks of the pull-ups and the latch NMOS, whose latchp and latchn
+tracks alternate 0.8 to 1 µm apart, and over the Metal3 columns. Source wires
+between those tracks cut the coupling but added more capacitance to ground
+than they removed. Placing the latch NMOS next to the pull-ups would shorten
+the latch trunk and columns further, but clkb and ltail then both need the
+axis in Metal4 over the same span, so one of them needs another layer.
