@@ -118,10 +118,12 @@ third, as a designer would who drew them with 5 fingers instead of 15.
 What is not verified
 --------------------
 
-The comparator's offset over mismatch runs at tt alone in CI, as
-``samples`` rows do. Its figures at ss and ff come from ``signoff sim
-signoff/diosar.toml offset --corner ss --samples 50`` and ``--corner ff``
-on the schematic (``doc/comparator.rst``), and are at most 2.60 mV. The noise
+The channel's comparator_offset and comparator_offset_low_cm run at tt
+alone, as ``samples`` rows do, while the drawn comparator's own
+configuration judges the offset at the lowest common mode over 50 samples
+at tt, ss and ff on the comparator alone. The offset at the sampled common
+mode is not judged at ss and ff. The bias cell, the biquads and the
+transimpedance stage are not drawn, so they carry no wiring yet. The noise
 is a .noise estimate, because ngspice has no periodic noise analysis. The
 model bench's block runs are shortened versions of the block benches. The
 start-up bench keeps its own supply and mixer sources, because it ramps the
