@@ -19,7 +19,7 @@ Pins
 Pin         Direction       Description
 ==========  ==============  =======================================================================================
 vdd, vss    supply          1.08 to 1.32 V, one supply for analog and logic
-iinp, iinn  input, current  mixer output current, zero DC, full scale ±6 µA peak per side at 1.2 V, scaled with vdd
+iinp, iinn  input, current  mixer output current, zero DC, full scale about ±6 µA peak per side at 1.2 V (see Input full scale)
 ibias       input, current  PTAT reference, 10 µA at 27 C, sunk by the IP
 clk         input           250 MHz, 50% duty
 rst_n       input           reset, active low, asynchronous assert
@@ -139,6 +139,19 @@ and by more for neighbours further out. A clock of 40 ps rms therefore costs
 at most 1 dB in wide mode at every corner, and 149 ps in low-noise mode. The
 budget is tighter than with the resistive output stage (60.5 ps), because
 the worst SNDR is 3.5 dB higher and the jitter must stay further below it.
+
+Input full scale
+----------------
+
+The code's full scale is the DAC's, 2·vdd·128·Cu/C_T, while the input
+current that reaches it is that voltage divided by the filter's
+transresistance, which moves with R_F and the core's gain. The table gives
+the differential full scale at the sampler and the peak current a side that
+reaches it, from the gain and the group steps that the model bench fitted
+at each corner, temperature and mismatch sample. At ss a mixer that drives
+the nominal ±6 µA·vdd/1.2 at -1 dBFS therefore reaches the top code.
+
+.. include:: datasheet_full_scale.rst
 
 Deviations from the specification
 ---------------------------------
