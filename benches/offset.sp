@@ -75,10 +75,11 @@ foreach level 0 1
 end
 
 * time a decision with half an LSB of overdrive at the lowest common mode
+* Steps of at most 10 ps give the decision times of 5 ps steps within 1.1 ps at tt.
 let drive = vos_low / 1000 + $&half_lsb
 alterparam vd = $&drive
 reset
-tran 5p 6n
+tran 10p 6n
 meas tran tdec_low trig v(clk) val=$&half fall=1 targ v(outp) val=$&half rise=1
 let decision_low_ps = 1e12 * tdec_low
 meas tran qcmp_low integ i(vddcmp) from=2n to=6n
@@ -103,7 +104,7 @@ alterparam low = 0
 let drive = vos / 1000 + $&half_lsb
 alterparam vd = $&drive
 reset
-tran 5p 6n
+tran 10p 6n
 meas tran tdec trig v(clk) val=$&half fall=1 targ v(outp) val=$&half rise=1
 let decision_ps = 1e12 * tdec
 let plates = (v(inp) + v(inn)) / 2

@@ -69,7 +69,7 @@ foreach level 0 1
   let drive = offset + $&small
   alterparam vd = $&drive
   reset
-  tran 5p 4.4n
+  tran 10p 4.4n
   meas tran tsmall trig v(clk) val=$&half fall=1 targ v(outp) val=$&half rise=1
   set decision_small = $&tsmall
   meas tran tlogic trig v(clk) val=$&half rise=1 targ v(clk_logic) val=$&half rise=1
@@ -81,7 +81,7 @@ foreach level 0 1
     let drive = offset + 16 * $&small
     alterparam vd = $&drive
     reset
-    tran 5p 4n
+    tran 10p 4n
     meas tran tstrong trig v(clk) val=$&half fall=1 targ v(outp) val=$&half rise=1
     set decision_strong = $&tstrong
     destroy all
