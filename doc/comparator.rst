@@ -364,8 +364,8 @@ stripe, so its draws are unchanged.
 The comparator testbench (``benches/comparator.sp``) holds the drawn cell
 alone. It clocks clk from an ideal 250 MHz source with 50 ps edges, feeds
 each input from 0.21·vdd plus or minus vd/2 through 100 kΩ onto 0.65 pF of
-cap_cmim (20.8 by 20.8 µm), and loads each output with 4 fF. Eight fresh 4 ns
-transients bisect the trip point over ±20 mV to 0.16 mV (vos_low_mv, signed),
+cap_cmim (20.8 by 20.8 µm), and loads each output with 4 fF. Eight fresh 3 ns
+transients, each with 1 ns of reset, bisect the trip point over ±20 mV to 0.16 mV (vos_low_mv, signed),
 and a trip point at the edge of that window gives no figure.
 An AC run in reset then drives 1 A into each of drainp, drainn, latchp and
 latchn in turn, and takes each node's capacitance as imag(1/v)/(2π·1 GHz).
@@ -387,7 +387,8 @@ latchp less latchn          0.019 fF    0.018 fF    0.019 fF
 ==========================  ==========  ==========  ==========
 
 The sigma rows are over 50 fixed-seed samples at 0.21·vdd, against the 4 mV
-of comparator_offset_drawn. The trip points are those of the nominal
+of comparator_offset_drawn. The schematic's row was run with the bench's
+earlier search, ten steps over ±30 mV with 2 ns of reset. The trip points are those of the nominal
 extracted netlist, against the 0.5 mV of comparator_systematic_offset, and
 0.08 mV is the middle of the search step next to zero. On the schematic the
 drain nodes are 45.4 fF and the latch nodes 25.3 fF at tt.
