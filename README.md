@@ -49,87 +49,98 @@ changed because the named part missed a row by a measured amount.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 5d1a1bb
-(`signoff run signoff/diosar.toml` and `signoff run signoff/cdac.toml`), as
-the worst over the corners, temperatures and samples that the row names. The
-source column says what was simulated: the schematic of every block but the
-DAC, which is extracted from its drawn layout, the real-number model with
-the block figures of that corner and sample, the RTL in Icarus, or the logic
-routed by OpenROAD. Rows marked open are in `signoff/pending`.
+Every figure below comes from `.ci/run` on a clean clone of commit eb7f275
+(`signoff run` on each configuration in `signoff/`), as the worst over the
+corners, temperatures and samples that the row names. The source column says
+what was simulated: the channel with the comparator, sampler, clock
+generator and DAC extracted from their drawn layouts and the filter and bias
+cell from their schematics, a drawn block alone from its extraction, the
+real-number model with the block figures of that corner and sample, the RTL
+in Icarus, or the logic routed by OpenROAD. Rows marked open are in
+`signoff/pending`.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, wrong conversions at tt | 0 | 0 | tt | extracted DAC | met |
-| function, wrong conversions | 0 | 0 | tt, ss, ff | extracted DAC | met |
-| dc_linearity, largest distance from the best-fit line | ≤ 1 LSB | 0.513 LSB | ff | extracted DAC | met |
-| filter_wide, -3 dB corner | 7.5 to 12.5 MHz | 8.16 to 10.24 MHz | ss, 85 C | extracted DAC | met |
-| filter_lownoise, -3 dB corner | 1.875 to 3.125 MHz | 2.079 to 2.921 MHz | ff, 0 C | extracted DAC | met |
-| filter_loop_wide, phase margin | ≥ 45° | 65.8° | ss, 0 C | extracted DAC | met |
-| filter_loop_lownoise, phase margin | ≥ 45° | 68.2° | tt, 0 C | extracted DAC | met |
-| noise, wide mode, .noise estimate | ≤ 0.9 mV rms | 0.832 mV rms | ss, 85 C | extracted DAC | met |
-| comparator_offset, sigma of 50 samples | ≤ 4 mV | 1.47 mV | tt | schematic | met |
-| power, wide mode | ≤ 2.0 mW | 1.723 mW | tt | extracted DAC, logic as kit cells | met |
-| sndr_wide, -1 dBFS near 3 MHz | ≥ 45 dB | 46.02 dB | ss, 85 C, sample 3 | model | met |
-| sndr_lownoise, -1 dBFS near 0.8 MHz | ≥ 46 dB | 46.76 dB | ff, 85 C, sample 6 | model | met |
-| model_agreement, twelve DC levels | ≤ 1 LSB | 1 LSB | tt, ff | model against extracted DAC | met |
-| logic_bench, wrong conversions | 0 | 0 | | RTL and model in Icarus | met |
-| logic_bench_length, conversions checked | ≥ 1000 | 3063 | | RTL and model in Icarus | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
-| flow_violations, routing DRC and antenna | 0 | 0 | | routed logic | met |
+| function_tt, wrong conversions at tt | 0 | 0 | tt | extracted core and DAC | met |
+| function, wrong conversions | 0 | 0 | tt, ss, ff | extracted core and DAC | met |
+| dc_linearity, largest distance from the best-fit line | ≤ 1 LSB | 0.430 LSB | tt | extracted core and DAC | met |
+| filter_wide, -3 dB corner | 7.5 to 12.5 MHz | 8.16 to 10.24 MHz | ss, 85 C | extracted core and DAC | met |
+| filter_lownoise, -3 dB corner | 1.875 to 3.125 MHz | 2.079 to 2.921 MHz | ff, 0 C | extracted core and DAC | met |
+| filter_loop_wide, phase margin | ≥ 45° | 65.8° | ss, 0 C | extracted core and DAC | met |
+| filter_loop_lownoise, phase margin | ≥ 45° | 68.2° | tt, 0 C | extracted core and DAC | met |
+| noise, wide mode, .noise estimate | ≤ 0.9 mV rms | 0.828 mV rms | ss, 85 C | extracted core and DAC | met |
+| comparator_offset, sigma of 50 samples | ≤ 4 mV | 2.59 mV | tt | extracted core and DAC | met |
+| power, wide mode | ≤ 2.0 mW | 1.743 mW | tt | extracted core and DAC, logic as kit cells | met |
+| sndr_wide, -1 dBFS near 3 MHz | ≥ 45 dB | 45.97 dB | ss, 85 C, sample 3 | model | met |
+| sndr_lownoise, -1 dBFS near 0.8 MHz | ≥ 46 dB | 46.92 dB | ff, 85 C, sample 3 | model | met |
+| model_agreement, twelve DC levels | ≤ 1 LSB | 1 LSB | tt, ff | model against extracted core and DAC | met |
+| logic_bench, wrong conversions | 0 | 0 |  | RTL and model in Icarus | met |
+| logic_bench_length, conversions checked | ≥ 1000 | 3063 |  | RTL and model in Icarus | met |
+| logic_reset, unknown outputs after reset | 0 | 0 |  | RTL in Icarus | met |
+| flow_violations, routing DRC and antenna | 0 | 0 |  | routed logic | met |
 | flow_setup, worst setup slack | ≥ 0 ns | 0.003 ns | slow | routed logic | met |
 | flow_hold, worst hold slack | ≥ 0 ns | 0.073 ns | fast | routed logic | met |
-| comparator_offset_stretch | ≤ 2.5 mV | 1.47 mV | tt | schematic | met (stretch) |
-| sndr_lownoise_stretch | ≥ 47 dB | 46.76 dB | ff, 85 C, sample 6 | model | missed at 5 of 36 points (stretch) |
-| sndr_wide_typical (own row), tt, nominal sample | ≥ 45 dB | 46.95 dB | tt | model | met |
-| agree_tone (own row), rms code difference over 8 tone conversions | ≤ 1 LSB | 1.696 LSB | ss | model against extracted DAC | open, missed |
-| filter_startup (own row), settling after a 1 µs supply ramp | ≤ 1000 ns | 398 ns | ss, 0 C | extracted DAC | met |
-| tia_loop_diff_wide (own row), TIA differential loop | ≥ 45° | 95.0° | ff, 85 C | extracted DAC | met |
-| tia_loop_cm_wide (own row), TIA common-mode loop | ≥ 45° | 59.7° | ff, 85 C | extracted DAC | met |
-| tia_loop_diff_lownoise (own row) | ≥ 45° | 89.6° | ff, 85 C | extracted DAC | met |
-| tia_loop_cm_lownoise (own row) | ≥ 45° | 59.7° | ff, 85 C | extracted DAC | met |
-| filter_hd3_wide (own row), dB below the fundamental | ≥ 55 dB | 58.6 dB | ff, 0 C | extracted DAC | met |
-| filter_hd3_lownoise (own row) | ≥ 55 dB | 57.1 dB | ff, 0 C | extracted DAC | met |
-| comparator_offset_low_cm (own row), sigma of 50 samples | ≤ 4 mV | 2.03 mV | tt | schematic | met |
-| comparator_decision (own row), 1/2 LSB at the sampled CM | ≤ 1700 ps | 1185 ps | ss | schematic | met |
-| comparator_decision_low_cm (own row) | ≤ 1700 ps | 938 ps | ss | schematic | met |
-| sampler_on_resistance (own row) | ≤ 1000 Ω | 323 Ω | ss, 85 C | extracted DAC | met |
-| sampler_on_resistance_ss_high (own row), slow devices at 1.32 V | ≤ 1000 Ω | 213 Ω | ss, 85 C | extracted DAC | met |
-| sampler_stress (own row) | ≤ 1.32 V | 1.447 V | ff | extracted DAC | open, missed |
-| cdac DRC and LVS | clean, matched | clean, matched | | layout | met |
-| cdac_linearity, worst of 20 samples | ≤ 1 LSB | 0.277 LSB | tt | extracted DAC | met |
-| cdac_centroid (own row), groups 6 to 1 | ≤ 0.5 µm | 0.0 µm | | layout | met |
-| cdac_ring (own row), units without four neighbours | 0 | 0 | | layout | met |
+| comparator_offset_stretch | ≤ 2.5 mV | 2.59 mV | tt | extracted core and DAC | missed (stretch) |
+| sndr_lownoise_stretch | ≥ 47 dB | 46.92 dB | ff, 85 C, sample 3 | model | missed at 4 of 36 points (stretch) |
+| sndr_wide_typical (own row), tt, nominal sample | ≥ 45 dB | 46.98 dB | tt | model | met |
+| agree_tone (own row), rms code difference over 8 tone conversions | ≤ 1 LSB | 1.500 LSB | ss | model against extracted core and DAC | open, missed at ss |
+| filter_startup (own row), settling after a 1 µs supply ramp | ≤ 1000 ns | 398 ns | ss, 0 C | extracted core and DAC | met |
+| tia_loop_diff_wide (own row), TIA differential loop | ≥ 45° | 95.1° | ff, 85 C | extracted core and DAC | met |
+| tia_loop_cm_wide (own row), TIA common-mode loop | ≥ 45° | 59.7° | ff, 85 C | extracted core and DAC | met |
+| tia_loop_diff_lownoise (own row) | ≥ 45° | 89.7° | ff, 85 C | extracted core and DAC | met |
+| tia_loop_cm_lownoise (own row) | ≥ 45° | 59.8° | ff, 85 C | extracted core and DAC | met |
+| filter_hd3_wide (own row), dB below the fundamental | ≥ 55 dB | 58.6 dB | ff, 0 C | extracted core and DAC | met |
+| filter_hd3_lownoise (own row) | ≥ 55 dB | 57.1 dB | ff, 0 C | extracted core and DAC | met |
+| comparator_offset_low_cm (own row), sigma of 50 samples | ≤ 4 mV | 3.73 mV | tt | extracted core and DAC | met |
+| comparator_systematic_offset (own row), nominal trip point at both common modes | ≤ 0.5 mV | 0.125 mV | ff | extracted core and DAC | met |
+| comparator_decision (own row), 1/2 LSB at the sampled CM | ≤ 1700 ps | 1433 ps | ss | extracted core and DAC | met |
+| comparator_decision_low_cm (own row) | ≤ 1700 ps | 1233 ps | ss | extracted core and DAC | met |
+| sampler_on_resistance (own row) | ≤ 1000 Ω | 347 Ω | ss, 85 C | extracted core and DAC | met |
+| sampler_on_resistance_ss_high (own row), slow devices at 1.32 V | ≤ 1000 Ω | 223 Ω | ss, 85 C, 1.32 V | extracted core and DAC | met |
+| sampler_stress (own row) | ≤ 1.32 V | 1.450 V | ff | extracted core and DAC | open, missed |
+| DRC and LVS of cdac, comparator, sampler and clkgen | clean, matched | clean, matched |  | layout | met |
+| cdac_linearity (cdac.toml), worst of 20 samples | ≤ 1 LSB | 0.281 LSB | tt | extracted DAC | met |
+| cdac_centroid (cdac.toml), groups 6 to 1 | ≤ 0.5 µm | 0.0 µm |  | layout | met |
+| cdac_ring (cdac.toml), units without four neighbours | 0 | 0 |  | layout | met |
+| comparator_offset_drawn (comparator.toml), sigma of 50 samples at 0.21·vdd | ≤ 4 mV | 3.49 mV (3.12 at tt, 3.42 at ss, 3.49 at ff) | ff | extracted comparator alone | met |
+| sampler_switch_ron (sampler.toml) | ≤ 1000 Ω | 339 Ω | ss, 85 C | extracted sampler alone | met |
+| clkgen_delay (clkgen.toml), clk to clk_cmp | ≤ 200 ps | 145 ps | ss, 85 C | extracted clock generator alone | met |
 
-Four planted faults are caught: a C2 bank switch on the wrong mode polarity
+Five planted faults are caught: a C2 bank switch on the wrong mode polarity
 (filter_wide, 2.95 MHz), the TIA's output loads drawn with 5 fingers instead
-of 15 (the model's SNDR at tt falls to 20.51 dB), the code read from the N
-latches (logic_bench) and a DAC unit strapped to its neighbouring group (LVS
-of cdac).
+of 15 (the model's SNDR at tt falls to 20.64 dB), the code read from the N
+latches (logic_bench, 914 wrong conversions), an 8 µm stub of Metal2 on the
+comparator's drainp alone (comparator_systematic_offset, 0.73 to 1.33 mV at
+every corner) and a DAC unit strapped to its neighbouring group (LVS of
+cdac).
 
 The SNDR of the worst point, ss at 85 C in wide mode, splits into its parts
-as follows (model runs with one part alone taken out, `doc/model.rst`):
+as follows (`python3 -m diosar.model budget` on that point's parameter file
+of the same run, noise seed 3, `doc/model.rst`):
 
 | Part | SNDR without it | Share of noise and distortion |
 |---|---|---|
-| every part | 46.02 dB | |
-| sampled noise, 0.795 mV rms | 48.00 dB | 36.7% |
-| comparator offset and noise | 46.43 dB | 8.9% |
-| DAC group weights | 46.53 dB | 11.1% |
-| filter HD3, 75.2 dB | 46.14 dB | 2.6% |
-| track memory, -0.023 | 46.27 dB | 5.5% |
-| quantisation alone | 48.77 dB | |
+| every part | 45.97 dB | |
+| sampled noise, 0.795 mV rms | 48.00 dB | 37.3% |
+| comparator offset and noise | 46.14 dB | 3.8% |
+| DAC group weights | 46.54 dB | 12.3% |
+| filter HD3, 71.6 dB | 45.98 dB | 0.1% |
+| track memory, -0.025 | 46.19 dB | 4.8% |
+| quantisation alone | 48.76 dB | |
 
-The filter's output now drives the virtual ground of a transimpedance
-stage, which took its third harmonic from 45.6 dB to at least 57.1 dB at
-every corner, and the comparator is a double tail whose offset sigma stays
-at most 2.60 mV at both ends of its common mode at tt, ss and ff
-(`doc/comparator.rst`, 50 samples each outside CI). The model's tone still
-leads the transistors' by 1.2 to 1.7 LSB rms (`doc/failures/model-agree-tone-tia.rst`),
-and the sampler's stress, which no rail-to-rail node meets at the ff supply,
-stays missed after three recorded attempts. The datasheet
-(`doc/datasheet.rst`) has the curves of the model at tt, the results of
-every row at every corner and the clock jitter budget, and the crossed
-corners of the specification's ranges are in `doc/corners.rst`.
+At ss and 85 C the six samples give 45.97 to 46.52 dB in wide mode and
+47.04 to 47.52 dB in low-noise mode. The drawn comparator raised the
+offset sigma at the lowest common mode at tt in the channel from 2.03 mV
+(schematic, clean-clone run of 5d1a1bb) to 3.73 mV, and to 3.49 mV at ff on the comparator alone, because of the
+wiring on its latch nodes (`doc/comparator.rst`); the rows hold, but the
+stretch row of 2.5 mV is now missed. The model's tone agrees with the
+transistors within 0.87 LSB rms at tt and ff and misses at ss with 1.50 LSB
+(`doc/failures/model-agree-tone-tia.rst`), and the sampler's stress, which no
+rail-to-rail node meets at the ff supply, stays missed after three recorded
+attempts. The datasheet (`doc/datasheet.rst`) has the curves of the model
+at tt, the input full scale at every corner, the results of every row at
+every corner and the clock jitter budget, and the crossed corners of the
+specification's ranges are in `doc/corners.rst`.
 
 The channel on transistors converts a -1 dBFS tone at 2.73 MHz in wide mode
 at tt with an SNDR of 46.5 dB over 64 codes (`signoff sim signoff/diosar.toml
@@ -140,12 +151,22 @@ is the plot that `make tone` writes (diosar/tone.py) from that run.
 
 ![Codes and spectrum of a tone at tt](doc/tone_tt.png)
 
-The DAC is drawn common-centroid by `layout/cdac.py` on KLayout's API: both
-arrays of 1.15 µm units in one 16 by 16 grid with rows of P and N top plates
-in pairs, a rim of units at vss, the attenuation capacitors above and the
-bottom-plate drivers below (`layout/cdac.png`, written by `make picture`).
+Each drawn block is one short script under `layout/` on KLayout's API, with
+the kit's PCells, and `make picture` writes its picture. The DAC puts both
+arrays of 1.15 µm units in one 16 by 16 common-centroid grid with rows of P
+and N top plates in pairs, a rim of units at vss, the attenuation capacitors
+above and the bottom-plate drivers below. The comparator lies on one mirror
+axis, with the input pair common-centroid in two rows and the pull-ups and
+latch NMOS cross-coupled, each row with a dummy at both ends. The sampler's
+two sides are mirror images about the phase chain, with each boost
+capacitor's bottom plate away from its switch. The clock generator is one
+row whose output driver sits where clk_cmp leaves.
 
 ![Drawn DAC](layout/cdac.png)
+
+![Drawn comparator](layout/comparator.png)
+
+![Drawn sampler](layout/sampler.png) ![Drawn clock generator](layout/clkgen.png)
 
 ## Getting started
 
@@ -194,7 +215,8 @@ The benches are plain ngspice decks that `signoff` runs at the corners of the
 specification (tt at 1.2 V and 27 C, ss at 1.08 V and 0 C, ff at 1.32 V and
 85 C), at 0 and 85 C where a row asks for both ends of the range, and over 50
 fixed-seed mismatch samples for the comparator's offset. Every bench that
-holds the DAC simulates the array extracted from its layout. Every deck drives the
+holds the DAC, the comparator, the sampler or the clock generator simulates
+its extraction. Every deck drives the
 filter from the mixer model (100 kΩ returned through a large capacitor, and
 0.2 pF, on each side), feeds ibias from a PTAT source with 1 MΩ and 1 pF, and
 the clock from 50 Ω with 50 ps edges.
@@ -207,11 +229,14 @@ the clock from 50 Ω with 50 ps edges.
 | distortion | filter_hd3_wide, filter_hd3_lownoise | transient of the filter with the sampler and DAC as load, -1 dBFS at the sampler in each mode over a coherent record; HD2, HD3, THD, VG, the range of every bank node and the saturation margins of the core and the TIA at both peaks |
 | startup | filter_startup | vdd ramped from 0 in 1 µs with ibias running, on the bias cell, both biquads and the TIA with their load, in both modes; a run that ends in the TIA's second stable state (VG above vdd/2) fails |
 | noise | noise | .noise of the channel in track at the top plates, with the boosted gates at their tracking voltage, and of the comparator's integration phase at both ends of its common mode |
-| offset | comparator_offset, comparator_offset_low_cm, comparator_decision, comparator_decision_low_cm | binary search of the comparator's trip point at the sampled and at the lowest common mode, their shift, and the decision time for 1/2 LSB |
+| offset | comparator_offset, comparator_offset_low_cm, comparator_systematic_offset, comparator_decision, comparator_decision_low_cm | 12-step binary search of the comparator's trip point at the sampled and at the lowest common mode, their shift and the larger of the two on the nominal cell, the decision time for 1/2 LSB, and the capacitance of both drains and both latch nodes in reset |
 | power | power | one wide frame after the priming frame, with the SAR logic synthesised to sg13g2_stdcell |
 | sampler | sampler_on_resistance, sampler_on_resistance_ss_high, sampler_stress | on-resistance of both gates over 0.42·vdd ± 1.05 times full scale, acquisition, DAC steps, and the stress of every device through both edges |
 | cdac (cdac.toml) | cdac_linearity | each group's weight on both sides of the extracted array, and the 256 levels built from them |
 | placement (cdac.toml) | cdac_centroid, cdac_ring | each group's centroids and the units without four neighbours, read from the drawn cell |
+| comparator (comparator.toml) | comparator_offset_drawn | the drawn comparator alone from an ideal clock, 8-step search of the trip point at 0.21·vdd, and the capacitance of its drain and latch nodes |
+| sampler (sampler.toml) | sampler_switch_ron | the drawn sampler alone on 0.65 pF a side, on-resistance of both gates over the input range after a hold phase |
+| clkgen (clkgen.toml) | clkgen_delay | the drawn clock generator alone into the comparator's schematic, clk to clk_cmp and clk_logic |
 | model | sndr_wide, sndr_lownoise, sndr_wide_typical | command bench: short runs of the filter (AC and HD3 in both modes), the channel in track (track memory, group steps, sampled noise) and the comparator (offset, decision time and noise at both common modes) at the corner and sample, then the real-number model driven by rtl/sar_logic.sv in Icarus on a coherent -1 dBFS tone of 1024 conversions in each mode |
 | logic | logic_bench, logic_bench_length, logic_reset | command bench: sar_logic around the model in Icarus against the bench's own reference conversion, over both modes, DC levels, tones, mode changes, resets and late decisions, and a reset test from unknown state |
 | flow | flow_violations, flow_setup, flow_hold | command bench: the stock OpenROAD-flow-scripts flow on sg13g2_stdcell, timed at the slow and fast Liberty corners with a 5% derate |
