@@ -483,3 +483,128 @@ DAC extracted and on the model, unless another run is named.
      - minor
      - The distortion rows hold every corner (``doc/failures/tia-hd3-fast-corner.rst``).
      - filter_hd3_wide at ff and 0 C (58.6 dB)
+
+Review of the landed channel and of the drawn core
+--------------------------------------------------
+
+The landed channel (commit 49f8d9f) was read again from its netlists,
+benches, notes and a clean-clone CI run, with probes of single benches at
+single corners, and the plan for the drawn comparator, sampler and clock
+generator was reviewed before they were drawn (E1 to E4). Figures in the
+last column come from ``.ci/run`` on a clean clone of commit eb7f275, with the
+comparator, sampler, clock generator and DAC extracted from their layouts,
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The README and the datasheet presented the design as the
+       specification's, while the comparator, the element that sets the
+       sampled voltage and the filter's order differ from it.
+     - serious
+     - A table of deviations in the README and in the datasheet: what the
+       specification names, what was built, and why, with the figures of
+       what was replaced.
+     - the tables themselves (no run)
+   * - D2
+     - The comparator's offset over mismatch was judged at tt alone in CI.
+       Its figures at ss and ff came from runs outside CI, so a change that
+       moved them would have landed unseen.
+     - serious
+     - The drawn comparator's own configuration judges the offset at the
+       lowest common mode over 50 samples at tt, ss and ff, on its
+       extraction.
+     - comparator_offset_drawn (3.12, 3.42 and 3.49 mV at tt, ss and ff on the drawn cell against 4 mV; 2.31 to 2.76 mV on its schematic in the same bench)
+   * - D3
+     - The integrating drains carried no wiring. A difference of 1 fF
+       between drainp and drainn is an offset of about 1.3 mV at ss and
+       2 mV at ff, which moves the mean and which no mismatch sigma shows.
+     - serious
+     - The comparator is drawn with both sides mirrored about one axis, and
+       its systematic offset is a row of its own at every corner. The
+       offset bench prints the extracted capacitance of both drain and
+       both latch nodes.
+     - comparator_systematic_offset (0.066 to 0.125 mV, the largest at ff); cdrain_diff_ff and
+       clatch_diff_ff of the offset bench (0.030 fF between the drains and 0.019 fF between the latch nodes at every corner)
+   * - D4
+     - The input full scale in current moves with R_F and the core's gain:
+       the model bench at ss, 85 C, sample 3 fitted 48.2 kΩ against 43.7 kΩ
+       nominal, so the nominal -1 dBFS current reaches the top code there.
+     - minor
+     - The datasheet gives the input full scale in µA at each corner and
+       temperature from the gain that the model bench fits.
+     - ``doc/datasheet_full_scale.rst`` (4.40 to 4.49 µA peak a side at ss, 5.27 to 5.32 at tt and 6.29 to 6.34 at ff)
+   * - D5
+     - The start-up bench reported 0 ns, a pass, whenever its supply ramp
+       was longer than the simulated time, because an unsettled run gave
+       the time left after the ramp, clamped at zero.
+     - minor
+     - The run lasts 1.2 µs past the ramp, and a run that does not settle
+       in the right state reports the whole run with its ramp. The range
+       of ramps that was run is in ``doc/filter.rst``.
+     - filter_startup (398 ns at ss and 0 C, every run in the right state); ramps of 10 ns, 100 ns and 20 µs at ss,
+       0 C on commit 66ad6e5 (the two short ramps leave the wide mode 5.33
+       and 5.05 mV out after 1.2 µs, so they fail the row's 1000 ns)
+   * - D6
+     - agree_tone stays missed. A memory that depends on the step, fitted
+       to the channel deck's steps, had not been tried.
+     - minor
+     - Tried as the fourth attempt: the memories after group-6, 5 and 4
+       steps at tt were -0.026, +0.014 and +0.016, and the fitted memory
+       gave 1.62 LSB rms against 1.225 LSB with the single memory, so it
+       was taken out (``doc/failures/model-agree-tone-tia.rst``).
+     - agree_tone, open in ``signoff/pending`` (1.500 LSB at ss, 0.866 at tt and 0.791 at ff)
+   * - D7
+     - The filter's devices keep little saturation margin at the peaks of
+       a -1 dBFS tone: M1 16.8 mV at ff and 85 C, M2 26.0 mV at ss and 0 C,
+       MB 32.6 mV and the TIA's M5 57.6 mV at ss and 85 C (clean-clone run
+       of 49f8d9f).
+     - minor now, serious once the filter is drawn
+     - None yet. The HD3 rows hold, and the filter's drawing, which adds
+       wiring drops and mismatch, must restore the margin.
+     - filter_hd3_wide and filter_hd3_lownoise (58.6 and 57.1 dB at ff and 0 C, the lowest), with the margins
+       printed by the distortion bench
+   * - E1
+     - The sampler's stress script read every line of the cell as a kit
+       device, so the extraction's wiring capacitors and floating-metal
+       resistors would have voided the sampler bench.
+     - serious
+     - The script takes the kit's devices, passes over the extraction's
+       wiring elements and still fails on an unknown model, with a
+       known-answer case in the extracted style. Every probed inner net is
+       labelled in its block's top cell.
+     - tests/test_stress.py; the sampler bench on the drawn sampler at
+       every corner (sampler_on_resistance 347 Ω at ss and 85 C; sampler_stress stays open at 1.450 V)
+   * - E2
+     - The drain balance was put three times too loose, and a single ABBA
+       row of pull-ups cannot be mirrored.
+     - serious
+     - Pull-ups and latch NMOS in two cross-coupled rows with dummies at
+       the row ends, on the pair's mirror axis.
+     - comparator_systematic_offset; cdrain_diff_ff and clatch_diff_ff
+   * - E3
+     - A signed systematic offset with a lone max fails whenever it is
+       negative, and a 9-step search leaves a 0.117 mV bracket.
+     - serious
+     - The row takes the larger absolute trip point of both common modes
+       from a 12-step search (15 µV).
+     - comparator_systematic_offset, and the planted fault
+       comparator_drain_wire (caught at every corner, 0.73 to 1.33 mV)
+   * - E4
+     - The drawn core's simulation cost was not budgeted.
+     - serious
+     - Each block's cost was measured before its layout key landed: a power
+       run at tt on a clean clone took 507 and 489 CPU seconds with the
+       sampler or the clock generator drawn against 516 without, and a
+       function run at tt 842 against 676 seconds with the whole core drawn.
+       The offset bench and the model's comparator deck time their decisions
+       with 10 ps steps, and the comparator's own bench resets for 1 ns and
+       searches in 8 steps of 20 ps.
+     - ``doc/verification.rst``; missed: .ci/run took 36.4 minutes and 269 CPU minutes (user time) on 8 cores on a clean clone of eb7f275, against 30 and 240
