@@ -44,76 +44,78 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's runs in ``.ci/run`` on a clean clone of commit
-62a5ab6 with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
-build/signoff/diosar`` (and ``build/signoff/cdac``) prints them.
-``report.json`` gives only the time of each check, so the time of each run
-is read from its run folder, from its first file to its last. Every core was
-busy while most runs went, and the cdac configuration ran beside the
-channel's, so these times bound the CPU time of each run from above.
+eb7f275 with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
+build/signoff/NAME`` prints them for each configuration. ``report.json``
+gives only the time of each check, so the time of each run is read from its
+run folder, from its first file to its last. All five configurations run
+side by side, the drawn blocks' own with two cores each, so more runs than
+cores went at once for the first 20 minutes, and these times bound the CPU
+time of each run from above.
 
-================  ====  ===========  ===========
-Bench             Runs  CPU minutes  Longest run
-================  ====  ===========  ===========
-model             37    56.6         2.1
-dc                3     38.6         13.2
-function          3     28.0         9.5
-offset            53    10.3         0.3
-distortion        6     9.8          1.7
-power             1     7.0          7.0
-noise             6     5.6          1.0
-sampler           11    4.6          0.5
-filter            6     2.4          0.7
-startup           6     1.6          0.3
-flow              1     1.2          1.2
-logic             1     0.1          0.1
-cdac (cdac.toml)  20    6.5          0.4
-================  ====  ===========  ===========
+============================  ====  ===========  ===========
+Bench                         Runs  CPU minutes  Longest run
+============================  ====  ===========  ===========
+model                         37    71.7         2.5
+dc                            3     70.7         24.1
+function                      3     54.2         18.8
+offset                        53    21.7         0.6
+noise                         6     16.4         3.7
+distortion                    6     10.7         1.9
+power                         1     8.1          8.1
+sampler                       11    5.3          0.6
+filter                        6     4.4          0.9
+startup                       6     2.3          0.4
+flow                          1     1.4          1.4
+logic                         1     0.1          0.1
+comparator (comparator.toml)  150   22.4         0.7
+cdac (cdac.toml)              20    7.1          0.7
+clkgen (clkgen.toml)          6     1.9          0.6
+sampler (sampler.toml)        6     1.4          0.6
+============================  ====  ===========  ===========
 
-The channel's configuration took 166 CPU minutes and the drawn DAC's 6.5,
-172 in all, about 22 minutes over 8 cores. The three faults of the channel
-reran their rows in 85 s (the model bench once at tt for the output-load
-fault, the logic bench, and the filter bench at six points), and the layout
-fault reran LVS in 3 s. The whole of ``.ci/run`` took 1401 s (23.3
-minutes). The longest run is the dc bench at ss (13.2 minutes), which
-converts the twelve levels and the tone on transistors once, where the
-dc and agreement benches converted the levels twice before (92.7 CPU
-minutes of the 236 on commit 575749b). The whole-channel transients
-(function, dc and power) cost 74 of the 172 CPU minutes, and the model's
-37 runs 56.6, more than before because each holds the transimpedance stage
-and switches the sampler in its distortion run.
+The whole of ``.ci/run`` took 2187 s (36.4 minutes) and 16161 s of user CPU
+time (269 minutes), build and tests included. That misses the aim of 30
+minutes and 240 CPU minutes on 8 cores. The run before it, on commit
+2a74aa0, whose only difference is 5 ps in place of 10 ps steps for the
+decision times, took 2162 s and 15871 s. On the last clean-clone run with
+the schematic core (commit 62a5ab6) the channel's benches took 166 CPU
+minutes by the same count.
 
-The run before it, on commit 5d1a1bb, whose circuits and benches are the
-same (62a5ab6 changed documents, the pending list's wording, the start-up
-row's description and a seed option of the SNDR budget command), exited 0
-in 1565 s (26.1 minutes) with the same figures and verdicts, 190 CPU
-minutes for the channel and 7.5 for the DAC. The same runs took 10 to 25%
-longer there, because more of them shared the machine's memory at once.
+The drawn core costs CPU time in three places. The whole-channel transients
+(function, dc and power) simulate 112 comparator devices in place of 40, 64
+of them the stripes of the input pair, and 171 fF of its wiring: one
+function run at tt took 842 CPU seconds with the core drawn against 676
+with its schematics (``signoff sim signoff/diosar.toml function --corner tt``
+in the work tree on commit 2a74aa0 and on a clean clone of 7ef5e41). The
+offset bench's 53 runs went from 10.3 to 21.7 CPU minutes, with twelve
+search steps in place of nine and the extracted comparator. The comparator's
+own configuration adds 150 runs of its bench, 22.4 minutes. The sampler and
+the clock generator cost nothing measurable: one power run at tt on a clean
+clone of 7ef5e41 took 507 and 489 CPU seconds with either drawn, against 516
+with neither. Shorter whole-channel transients would pay for the rest, but
+each would convert fewer codes than the function and dc rows now check, so
+none was made.
 
-On a machine with 2 cores about 180 to 200 CPU minutes take 90 to 100
-minutes, inside CI's limit of 120 but with little to spare. This was
-estimated from the two tables and not run.
-
-A first pass on commit 4450b79 took 1452 s and failed, because one model
-run of the 36 (ss, 0 C, sample 6) did not find the operating point of its
-noise run (``doc/failures/model-noise-operating-point.rst``).
+On a machine with 2 cores about 270 CPU minutes take about 135 minutes,
+over CI's limit of 120. This was estimated from the user time and not run.
 
 Planted faults
 --------------
 
-=====================================  ==================  ==================================================
-Fault                                  Aimed at            Caught on commit 62a5ab6
-=====================================  ==================  ==================================================
-c2_bank_polarity (biquad.sch)          filter_wide         2.95 MHz at ss and 85 C, out of its window
-tia_output_load_fingers (tia.sch)      sndr_wide_typical   20.51 dB at tt against 45 dB (46.95 dB without it)
-logic_code_from_n_latches              logic_bench         914 wrong conversions
-(sar_logic.sv)
-cdac_unit_on_neighbour_group           LVS of cdac         groups 3 and 2 differ in MIM area
-(cdac.py)
-=====================================  ==================  ==================================================
+=========================================  ============================  ==============================================================================
+Fault                                      Aimed at                      Caught on commit eb7f275
+=========================================  ============================  ==============================================================================
+c2_bank_polarity (biquad.sch)              filter_wide                   2.95 MHz at ss and 85 C, out of its window
+tia_output_load_fingers (tia.sch)          sndr_wide_typical             20.64 dB at tt against 45 dB (46.98 dB without it)
+logic_code_from_n_latches (sar_logic.sv)   logic_bench                   914 wrong conversions
+comparator_drain_wire (comparator.py)      comparator_systematic_offset  0.73 to 1.33 mV at tt, ss and ff against 0.5 mV (0.07 to 0.12 mV without it)
+cdac_unit_on_neighbour_group (cdac.py)     LVS of cdac                   groups 3 and 2 differ in MIM area
+=========================================  ============================  ==============================================================================
 
-The fault on the halves of the old output load was removed with the load.
-Its successor halves the output loads of the transimpedance stage to a
-third, as a designer would who drew them with 5 fingers instead of 15.
+The drawn comparator's fault extends its upper drainp track 8 µm past the
+end of the input pair in Metal2, a stub on one drain that a routing slip
+would leave. It adds about 0.54 fF to drainp alone. The four faults of the
+channel reran their rows in 105 s, and the DAC's fault reran LVS in 3 s.
 
 What is not verified
 --------------------
