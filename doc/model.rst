@@ -276,9 +276,11 @@ with all of them out, which leaves the quantisation.
 Results
 -------
 
-Every figure of this section comes from ``.ci/run`` on a clean clone of
-commit 5d1a1bb, on the schematic of every block but the DAC, which is
-extracted, unless another run is named.
+The SNDR of the 36 points and its budget come from ``.ci/run`` on a clean
+clone of commit eb7f275, with the comparator, sampler, clock generator and
+DAC extracted. The block figures at tt come from the clean-clone run of
+commit 5d1a1bb, with the schematic core and the DAC extracted, unless
+another run is named, and were not measured again on the drawn core.
 
 The block figures of the model bench at tt on the nominal sample follow the
 benches that they shorten:
@@ -330,25 +332,25 @@ temperatures, six samples) gave:
      - low-noise, 0 C
      - low-noise, 85 C
    * - tt
-     - 46.75 to 47.57
-     - 46.32 to 46.97
-     - 47.05 to 47.67
-     - 47.17 to 47.73
+     - 46.69 to 47.16
+     - 46.58 to 46.82
+     - 47.08 to 47.66
+     - 47.09 to 47.56
    * - ss
-     - 46.69 to 47.22
-     - 46.02 to 46.66
-     - 47.09 to 47.74
-     - 46.96 to 47.57
+     - 46.40 to 46.88
+     - 45.97 to 46.52
+     - 47.01 to 47.68
+     - 47.04 to 47.52
    * - ff
-     - 46.85 to 47.58
-     - 46.53 to 47.17
-     - 46.95 to 47.53
-     - 46.76 to 47.52
+     - 46.79 to 47.37
+     - 46.38 to 46.83
+     - 46.95 to 47.62
+     - 46.92 to 47.39
 
 Both rows are met at every point, the worst at ss and 85 C in wide mode
-(46.02 dB, sample 3) and at ff and 85 C in low-noise mode (46.76 dB, sample
-6). The stretch row of 47 dB in low-noise mode is missed at 5 of the 36
-points. sndr_wide_typical is 46.95 dB.
+(45.97 dB, sample 3) and at ff and 85 C in low-noise mode (46.92 dB, sample
+3). The stretch row of 47 dB in low-noise mode is missed at 4 of the 36
+points. sndr_wide_typical is 46.98 dB.
 
 SNDR budget
 ~~~~~~~~~~~
@@ -373,37 +375,37 @@ out and leaves the quantisation of the -1 dBFS tone.
      - low-noise (dB)
      - share
    * - every part
-     - 46.02
+     - 45.97
      -
-     - 47.06
+     - 47.04
      -
-   * - without the sampled noise (0.795 mV wide, 0.511 mV low-noise)
+   * - without the sampled noise (0.795 mV wide, 0.510 mV low-noise)
      - 48.00
-     - 36.7%
-     - 47.83
-     - 16.2%
+     - 37.3%
+     - 47.70
+     - 14.0%
    * - without the comparator's offset and noise
-     - 46.43
-     - 8.9%
-     - 47.14
-     - 1.8%
-   * - without the DAC's group weights
-     - 46.53
-     - 11.1%
-     - 47.67
-     - 13.0%
-   * - without HD3 (75.2 and 64.1 dB)
      - 46.14
-     - 2.6%
-     - 47.50
-     - 9.5%
-   * - without the track memory (-0.023)
-     - 46.27
-     - 5.5%
-     - 47.06
+     - 3.8%
+     - 47.09
+     - 1.0%
+   * - without the DAC's group weights
+     - 46.54
+     - 12.3%
+     - 47.54
+     - 10.8%
+   * - without HD3 (71.6 and 64.2 dB)
+     - 45.98
+     - 0.1%
+     - 47.56
+     - 11.1%
+   * - without the track memory (-0.025)
+     - 46.19
+     - 4.8%
+     - 47.04
      - 0.0%
    * - quantisation alone
-     - 48.77
+     - 48.76
      -
      - 48.73
      -
@@ -412,7 +414,9 @@ The shares do not add to 100%, because each run draws its own noise and the
 parts interact: the track memory, for one, changes the tone's gain, which the
 -1 dBFS level makes up for. The sampled noise is the largest part, and the
 filter's third harmonic, which set the SNDR before the transimpedance stage,
-is now the smallest.
+is now the smallest in wide mode. With the drawn comparator its share fell
+from 8.9% to 3.8%, because the drawn cell's nominal trip points lie within
+0.2 mV and its noise at the integration phase is lower.
 
 Agreement
 ~~~~~~~~~
