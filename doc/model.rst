@@ -414,9 +414,10 @@ The shares do not add to 100%, because each run draws its own noise and the
 parts interact: the track memory, for one, changes the tone's gain, which the
 -1 dBFS level makes up for. The sampled noise is the largest part, and the
 filter's third harmonic, which set the SNDR before the transimpedance stage,
-is now the smallest in wide mode. With the drawn comparator its share fell
-from 8.9% to 3.8%, because the drawn cell's nominal trip points lie within
-0.2 mV and its noise at the integration phase is lower.
+is now the smallest in wide mode. The comparator's share at this point went
+from 8.9% on the schematic core (clean-clone run of 5d1a1bb) to 3.8% with
+the drawn cell, whose own mismatch draw differs, so the two are not a
+comparison of the cells.
 
 Agreement
 ~~~~~~~~~
