@@ -52,23 +52,23 @@ Typical performance
 -------------------
 
 The model converts with the block figures of the typical corner, measured by
-its own block runs on the nominal sample (``model/parameters_tt.txt``, made
-by ``make model-parameters`` on commit 7641398, whose circuits are those of
-5d1a1bb), driven by the SAR logic in Icarus. The curves below come from
-``python3 scripts/datasheet.py`` on commit 5d1a1bb, 1024 conversions a
-record.
+its own block runs on the nominal sample with the comparator, sampler, clock
+generator and DAC extracted (``model/parameters_tt.txt``, made by ``make
+model-parameters`` on commit 7ef118a), driven by the SAR logic in Icarus.
+The curves below come from ``python3 scripts/datasheet.py --parameters
+model/parameters_tt.txt`` on commit 42b4b6d, 1024 conversions a record.
 
 ===================================  =================  =========
 Figure at tt, model                  wide               low-noise
 ===================================  =================  =========
-SNDR, -1 dBFS near 3 MHz or 0.8 MHz  46.95 dB           47.50 dB
+SNDR, -1 dBFS near 3 MHz or 0.8 MHz  46.97 dB           47.48 dB
 filter -3 dB corner                  9.15 MHz           2.46 MHz
-filter HD3 at -1 dBFS                71.5 dB            61.2 dB
-sampled noise, rms                   0.730 mV           0.472 mV
-comparator noise, rms                0.212 mV           0.212 mV
-track memory                         -0.026
+filter HD3 at -1 dBFS                71.0 dB            60.9 dB
+sampled noise, rms                   0.729 mV           0.471 mV
+comparator noise, rms                0.202 to 0.211 mV  0.202 to 0.211 mV
+track memory                         -0.027
 DNL, slow ramp, noise off            -0.17 to 0.08 LSB
-INL, slow ramp, noise off            -0.17 to 0.16 LSB
+INL, slow ramp, noise off            -0.17 to 0.18 LSB
 ===================================  =================  =========
 
 The filter response of both modes, on the schematic DAC and on the DAC
@@ -85,8 +85,8 @@ longer stands above the noise and the DAC's spurs:
 .. image:: datasheet_spectrum.png
 
 SNDR against input frequency at -1 dBFS, and against input level near
-3 MHz (wide) and 0.8 MHz (low-noise). It stays within 46.7 to 47.2 dB in
-wide mode and 47.5 to 47.7 dB in low-noise mode over the band:
+3 MHz (wide) and 0.8 MHz (low-noise). It stays within 46.7 to 47.1 dB in
+wide mode and 47.4 to 47.6 dB in low-noise mode over the band:
 
 .. image:: datasheet_sndr.png
 
@@ -115,7 +115,10 @@ The worst SNDR of each mode is that of the model in ``.ci/run`` on a clean
 clone of commit 5d1a1bb (ss, 85 C, sample 3 in wide mode, ff, 85 C, sample 6
 in low-noise mode), and the filter response is
 that of the extracted DAC above. The figures are printed by
-``python3 scripts/datasheet.py`` with that run's values.
+``python3 scripts/datasheet.py`` with that run's values. With the drawn
+core the worst points give 45.97 and 46.92 dB (clean-clone run of
+eb7f275), which move each σ by less than 2%, so the table was not made
+again.
 
 ==================================================================  ============  ============
 Jitter budget                                                       wide          low-noise
