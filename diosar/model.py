@@ -120,6 +120,11 @@ def full_scale(values):
     return 256 * total / (2 * (2**GROUPS - 1))
 
 
+def input_full_scale(values, mode):
+    """Peak input current a side (A) that reaches the full scale through the mode's fitted gain."""
+    return full_scale(values) / 4 / values[f"gain_{mode}_ohm"]
+
+
 def tone(values, mode):
     """Coherent tone near the mode's frequency and the current that puts it at -1 dBFS at the sampler."""
     rate = CLOCK_HZ / FRAME_CLOCKS[mode]
@@ -169,7 +174,7 @@ def print_parameters(values, filters=None):
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"full_scale_v = {full_scale(values):.4f}")
     for mode in MODES:
-        print(f"input_full_scale_{mode}_ua = {1e6 * full_scale(values) / 4 / values[f'gain_{mode}_ohm']:.3f}")
+        print(f"input_full_scale_{mode}_ua = {1e6 * input_full_scale(values, mode):.3f}")
     for side in SIDES:
         for group in range(GROUPS - 1, -1, -1):
             print(f"weight_{side}{group} = {values[f'weight_{side}{group}_v'] / lsb:.4f}")

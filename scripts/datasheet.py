@@ -206,7 +206,7 @@ def full_scale_table(folder, output, source):
     for path in sorted(folder.glob("*/model_parameters.txt")):
         values = model.read_parameters(path)
         scale = model.full_scale(values)
-        currents = [1e6 * scale / 4 / values[f"gain_{mode}_ohm"] for mode in MODES]
+        currents = [1e6 * model.input_full_scale(values, mode) for mode in MODES]
         point = re.sub(r"_sample_\d+$", "", path.parent.name).replace("_temp_", ", ").replace("_", " ")
         points.setdefault(point, []).append((values["vdd_v"], scale, *currents))
     if not points:
