@@ -77,7 +77,9 @@ The whole of ``.ci/run`` took 2187 s (36.4 minutes) and 16161 s of user CPU
 time (269 minutes), build and tests included. That misses the aim of 30
 minutes and 240 CPU minutes on 8 cores. The run before it, on commit
 2a74aa0, whose only difference is 5 ps in place of 10 ps steps for the
-decision times, took 2162 s and 15871 s. On the last clean-clone run with
+decision times, took 2162 s and 15871 s, and the run after it, on commit
+cd36321, which changes documents, the pending list and the datasheet
+script, took 2262 s and 16749 s, with the same verdicts and figures. On the last clean-clone run with
 the schematic core (commit 62a5ab6) the channel's benches took 166 CPU
 minutes by the same count.
 
