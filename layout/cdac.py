@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import CONT, M1, M2, M3, M4, M5, NWELL, POLY, TM1, Drawing, picture  # noqa: E402
+from drawing import CONT, M1, M2, M3, M4, M5, NWELL, POLY, TM1, Drawing, command_line  # noqa: E402
 
 UNIT = 1.15
 PITCH_X = 2.56
@@ -227,11 +227,9 @@ def draw_bottom_plates(drawing, tracks, outputs, spine_p):
 
 
 def main():
-    arguments = sys.argv[1:]
-    if arguments[:1] == ["--picture"]:
-        picture(arguments[2], arguments[1])
+    output = command_line("cdac", 900)
+    if output is None:
         return
-    output = arguments[0] if arguments else "build/gds/cdac.gds"
     drawing = Drawing("cdac")
     units = assign_units()
     print(f"placing {len(units)} switched units and {(ROWS + 2) * (COLUMNS + 2) - len(units)} rim units")

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import CONT, M1, M2, NWELL, POLY, Drawing, picture  # noqa: E402
+from drawing import CONT, M1, M2, NWELL, POLY, Drawing, command_line  # noqa: E402
 
 PITCH = 1.6
 GAP = 2.0
@@ -109,11 +109,9 @@ def draw_row(drawing):
 
 
 def main():
-    arguments = sys.argv[1:]
-    if arguments[:1] == ["--picture"]:
-        picture(arguments[2], arguments[1], 600)
+    output = command_line("clkgen")
+    if output is None:
         return
-    output = arguments[0] if arguments else "build/gds/clkgen.gds"
     drawing = Drawing("clkgen")
     pins = draw_row(drawing)
 

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import CONT, M1, M2, M3, M4, NWELL, POLY, Drawing, picture, um  # noqa: E402
+from drawing import CONT, M1, M2, M3, M4, NWELL, POLY, Drawing, command_line, um  # noqa: E402
 
 VIA1, VIA2, VIA3 = (19, 0), (29, 0), (49, 0)
 
@@ -311,11 +311,9 @@ def floorplan(comparator):
 
 
 def main():
-    arguments = sys.argv[1:]
-    if arguments[:1] == ["--picture"]:
-        picture(arguments[2], arguments[1], size=600)
+    output = command_line("comparator")
+    if output is None:
         return
-    output = arguments[0] if arguments else "build/gds/comparator.gds"
     comparator = Comparator()
     pmos, nmos = floorplan(comparator)
     devices = sum(len(group["pattern"]) for group in comparator.rows) * 2 + len(comparator.axis)

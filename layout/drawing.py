@@ -64,6 +64,15 @@ class Drawing:
         print(f"wrote {path}")
 
 
+def command_line(name, size=600):
+    """The GDS that a drawing script writes, or None once --picture PNG GDS has drawn the picture."""
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["--picture"]:
+        picture(arguments[2], arguments[1], size)
+        return None
+    return arguments[0] if arguments else f"build/gds/{name}.gds"
+
+
 def picture(gds, png, size=900):
     import klayout.lay as lay
 

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import CONT, M1, M2, M3, M4, M5, NWELL, POLY, TM1, Drawing, picture  # noqa: E402
+from drawing import CONT, M1, M2, M3, M4, M5, NWELL, POLY, TM1, Drawing, command_line  # noqa: E402
 
 PSD = (14, 0)
 VIA = {M1: (19, 0), M2: (29, 0), M3: (49, 0), M4: (66, 0)}
@@ -274,11 +274,9 @@ def draw_wells_and_rails(drawing):
 
 
 def main():
-    arguments = sys.argv[1:]
-    if arguments[:1] == ["--picture"]:
-        picture(arguments[2], arguments[1], 600)
+    output = command_line("sampler")
+    if output is None:
         return
-    output = arguments[0] if arguments else "build/gds/sampler.gds"
     drawing = Drawing("sampler")
     spans = {sign: draw_side(drawing, sign) for sign in (1, -1)}
     outputs = draw_chain(drawing)
