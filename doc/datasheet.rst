@@ -19,7 +19,7 @@ Pins
 Pin         Direction       Description
 ==========  ==============  =======================================================================================
 vdd, vss    supply          1.08 to 1.32 V, one supply for analog and logic
-iinp, iinn  input, current  mixer output current, zero DC, full scale about ±6 µA peak per side at 1.2 V (see Input full scale)
+iinp, iinn  input, current  mixer output current, zero DC, full scale ±5.3 µA peak per side at 1.2 V (see Input full scale)
 ibias       input, current  PTAT reference, 10 µA at 27 C, sunk by the IP
 clk         input           250 MHz, 50% duty
 rst_n       input           reset, active low, asynchronous assert
@@ -44,8 +44,9 @@ ibias                       10 µA·T/300.15 K from 1 MΩ and 1 pF
 test tone                   -1 dBFS at the sampler, of that corner's
                             full scale, near 3 MHz (wide) and near
                             0.8 MHz (low-noise)
-full scale                  2·vdd·128·Cu/C_T, 0.99 Vpp differential at
-                            1.2 V on the extracted DAC
+full scale                  2·vdd·128·Cu/C_T, 0.94 Vpp differential at
+                            1.2 V on the extracted core (0.86 Vpp at
+                            1.08 V, 1.01 Vpp at 1.32 V)
 ==========================  =========================================
 
 Typical performance
@@ -151,16 +152,18 @@ current that reaches it is that voltage divided by the filter's
 transresistance, which moves with R_F and the core's gain. The table gives
 the differential full scale at the sampler and the peak current a side that
 reaches it, from the gain and the group steps that the model bench fitted
-at each corner, temperature and mismatch sample. At ss a mixer that drives
-the nominal ±6 µA·vdd/1.2 at -1 dBFS therefore reaches the top code.
+at each corner, temperature and mismatch sample. A mixer that drives -1 dBFS
+of the full scale at tt, ±4.73 µA a side, reaches the top code at ss, where
+the full scale is 4.40 to 4.49 µA.
 
 .. include:: datasheet_full_scale.rst
 
 Deviations from the specification
 ---------------------------------
 
-Three parts differ from what the specification names, each because the
-named part missed a row by a measured amount.
+Four parts differ from what the specification names. Three were changed
+because the named part missed a row by a measured amount; the fourth, the
+full scale, follows from the DAC's reference and the load on its top plates.
 
 ========================  ============================  ================================================
 Specification             Built                         Reason
@@ -173,6 +176,10 @@ rppd load resistors       rppd feedback resistors R_F   HD3 45.6 dB at ss and 85
                           transimpedance stage          CI run of 575749b)
 second-order lowpass      the biquad and the real       the pole narrows the noise band of the output
                           pole R_F·C_F (third order)    replica, its sink and R_F
+1.0 Vpp differential      2·vdd·128·Cu/C_T, 0.94 Vpp    the DAC's reference is the supply, and the
+full scale                at 1.2 V (0.86 at 1.08 V,     comparator, the sampler and the wiring add to
+                          1.01 at 1.32 V), ±5.3 µA      C_T (Input full scale)
+                          peak a side at tt
 ========================  ============================  ================================================
 
 Layout

@@ -571,6 +571,12 @@ unless another run is named.
        wiring drops and mismatch, must restore the margin.
      - filter_hd3_wide and filter_hd3_lownoise (58.6 and 57.1 dB at ff and 0 C, the lowest), with the margins
        printed by the distortion bench
+   * - D8
+     - The README and the datasheet gave 1.0 Vpp and ±6 µA a side at 1.2 V;
+       the channel has 0.94 Vpp and ±5.3 µA.
+     - minor
+     - Both give the table's figures and list the full scale as a deviation.
+     - ``doc/datasheet_full_scale.rst`` (no new run)
    * - E1
      - The sampler's stress script read every line of the cell as a kit
        device, so the extraction's wiring capacitors and floating-metal

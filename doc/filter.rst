@@ -142,13 +142,13 @@ diode MNO of the same length.
 
 I_B is 2.75 times the reference (26.2 µA per side at tt and 27 C), and M2
 and M3 are 2 µm long. Every thermal noise source of the filter scales with
-I_B at a fixed gm/I, while the full-scale input current of ±6 µA is fixed by
-the mixer, so I_B sets the balance between HD3, which grows as m², and the
-noise row. The modulation index m of a -1 dBFS tone is about 0.22 at tt and
-27 C and 0.25 at ff and 0 C, where R_F is lowest and the PTAT I_B is
-smallest. M1, M2, M3, MB and MS are scaled with I_B at the densities that
-they had at 22.5 µA, so every voltage of the core, gm/I, f0 and Q stay where
-they were.
+I_B at a fixed gm/I, while the full-scale input current (±5.3 µA a side at
+tt) is fixed by the DAC's full scale and R_F, so I_B sets the balance
+between HD3, which grows as m², and the noise row. The modulation index m of
+a -1 dBFS tone is about 0.22 at tt and 27 C and 0.25 at ff and 0 C, where
+R_F is lowest and the PTAT I_B is smallest. M1, M2, M3, MB and MS are scaled
+with I_B at the densities that they had at 22.5 µA, so every voltage of the
+core, gm/I, f0 and Q stay where they were.
 The longer M2 lowers its gm/I and its flicker noise, and pulls Y down by its
 larger overdrive, which is what limits MB at ss and 85 C.
 

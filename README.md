@@ -38,14 +38,17 @@ still simulated from their schematics.
 
 ## Deviations from the specification
 
-Three parts of the design differ from what the specification names. Each was
-changed because the named part missed a row by a measured amount.
+Four parts of the design differ from what the specification names. Three
+were changed because the named part missed a row by a measured amount; the
+fourth, the full scale, follows from the DAC's reference and the load on its
+top plates.
 
 | Specification | Built | Reason |
 |---|---|---|
 | StrongARM comparator | double-tail latch with a PMOS input stage | The StrongARM's offset sigma at the lowest common mode of a conversion (0.21·vdd) was 4.69 mV at tt and 7.39 mV at ff against the 4 mV limit (offset bench, 50 samples, on the StrongARM schematic before commit 4311c6b). Built from separate instances it was estimated near 4.3 mV at ff (`doc/failures/comparator-separate-instances.rst`). |
 | rppd load resistors that set the sampled voltage | rppd feedback resistors R_F of a fully differential transimpedance stage | With the resistive load the filter's HD3 was 45.6 dB below the fundamental at ss and 85 C, and the model's SNDR 42.53 dB there against 45 dB (`.ci/run` on a clean clone of 575749b). The output drain followed the swing, and no drain does now. |
 | second-order lowpass | the biquad and the real pole R_F·C_F of the transimpedance stage (third order) | The real pole narrows the band in which the noise of the output replica, its sink and R_F reaches the sampler. The biquad itself is the specified current-mode second-order lowpass. |
+| 1.0 Vpp differential full scale | 2·vdd·128·Cu/C_T, 0.94 Vpp at 1.2 V (0.86 at 1.08 V, 1.01 at 1.32 V) and ±5.3 µA peak a side at tt | The DAC's reference is the supply, and the comparator, the sampler and the wiring add to C_T (datasheet, Input full scale, from `.ci/run` on a clean clone of eb7f275). |
 
 ## Results
 
@@ -197,7 +200,7 @@ ngspice at tt, is `make tone` (about 25 minutes, plot in
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, one supply for analog and logic |
-| iinp, iinn | input, current | mixer output current, zero DC, full scale ±6 µA peak per side |
+| iinp, iinn | input, current | mixer output current, zero DC, full scale ±5.3 µA peak per side at tt (4.4 at ss, 6.3 at ff) |
 | ibias | input, current | PTAT reference, 10 µA at 27 C, sunk by the IP |
 | clk | input | 250 MHz, 50% duty |
 | rst_n | input | reset, active low, asynchronous assert |
@@ -206,8 +209,9 @@ ngspice at tt, is `make tone` (about 25 minutes, plot in
 | valid | output | high for one clock in every frame when data is updated, except the first frame after reset |
 
 A positive differential current (iinp above iinn) raises the code. Full scale is
-2·vdd·128·Cu/C_T, which is 1.0 Vpp differential at 1.2 V, so it scales with
-vdd.
+2·vdd·128·Cu/C_T, 0.94 Vpp differential at 1.2 V on the extracted core (0.86
+Vpp at 1.08 V, 1.01 Vpp at 1.32 V), so it scales with vdd. The datasheet's
+Input full scale gives it at every corner, temperature and sample.
 
 ## Verification
 
