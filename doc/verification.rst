@@ -44,7 +44,7 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's runs in ``.ci/run`` on a clean clone of commit
-eb7f275 with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
+4eb3798 with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
 build/signoff/NAME`` prints them for each configuration. ``report.json``
 gives only the time of each check, so the time of each run is read from its
 run folder, from its first file to its last. All five configurations run
@@ -55,33 +55,33 @@ time of each run from above.
 ============================  ====  ===========  ===========
 Bench                         Runs  CPU minutes  Longest run
 ============================  ====  ===========  ===========
-model                         37    71.7         2.5
-dc                            3     70.7         24.1
-function                      3     54.2         18.8
-offset                        53    21.7         0.6
-noise                         6     16.4         3.7
-distortion                    6     10.7         1.9
-power                         1     8.1          8.1
-sampler                       11    5.3          0.6
-filter                        6     4.4          0.9
-startup                       6     2.3          0.4
-flow                          1     1.4          1.4
+model                         37    62.8         2.0
+dc                            3     59.0         19.7
+function                      3     47.2         16.1
+offset                        53    20.7         0.5
+noise                         6     13.1         3.1
+distortion                    6     7.5          1.3
+power                         1     6.3          6.3
+sampler                       11    6.0          0.7
+filter                        6     3.2          0.7
+startup                       6     2.1          0.4
+flow                          1     1.7          1.7
 logic                         1     0.1          0.1
-comparator (comparator.toml)  150   22.4         0.7
-cdac (cdac.toml)              20    7.1          0.7
-clkgen (clkgen.toml)          6     1.9          0.6
-sampler (sampler.toml)        6     1.4          0.6
+comparator (comparator.toml)  150   17.9         0.5
+cdac (cdac.toml)              20    4.6          0.7
+clkgen (clkgen.toml)          6     1.4          0.4
+sampler (sampler.toml)        6     1.0          0.4
 ============================  ====  ===========  ===========
 
-The whole of ``.ci/run`` took 2187 s (36.4 minutes) and 16161 s of user CPU
-time (269 minutes), build and tests included. That misses the aim of 30
-minutes and 240 CPU minutes on 8 cores. The run before it, on commit
-2a74aa0, whose only difference is 5 ps in place of 10 ps steps for the
-decision times, took 2162 s and 15871 s, and the run after it, on commit
-cd36321, which changes documents, the pending list and the datasheet
-script, took 2262 s and 16749 s, with the same verdicts and figures. On the last clean-clone run with
-the schematic core (commit 62a5ab6) the channel's benches took 166 CPU
-minutes by the same count.
+The whole of ``.ci/run`` took 1915 s (31.9 minutes) and 14021 s of user CPU
+time (234 minutes), build and tests included. That meets the aim of 240 CPU
+minutes and misses the 30 minutes on 8 cores. The same benches on the same
+circuits took 2187 s and 16161 s on a clean clone of commit eb7f275 and
+2262 s and 16749 s on commit cd36321 (these commits differ from 4eb3798 in
+documents and the layout scripts' command line only), so the CPU time of one
+run of CI moves by up to a fifth on this machine. On the last clean-clone
+run with the schematic core (commit 62a5ab6) the channel's benches took 166
+CPU minutes by the same count.
 
 The drawn core costs CPU time in three places. The whole-channel transients
 (function, dc and power) simulate 112 comparator devices in place of 40, 64
@@ -89,17 +89,18 @@ of them the stripes of the input pair, and 171 fF of its wiring: one
 function run at tt took 842 CPU seconds with the core drawn against 676
 with its schematics (``signoff sim signoff/diosar.toml function --corner tt``
 in the work tree on commit 2a74aa0 and on a clean clone of 7ef5e41). The
-offset bench's 53 runs went from 10.3 to 21.7 CPU minutes, with twelve
-search steps in place of nine and the extracted comparator. The comparator's
-own configuration adds 150 runs of its bench, 22.4 minutes. The sampler and
-the clock generator cost nothing measurable: one power run at tt on a clean
+offset bench's 53 runs went from 10.3 to 21.7 CPU minutes (on eb7f275), with
+twelve search steps in place of nine and the extracted comparator. The
+comparator's own configuration adds 150 runs of its bench, 22.4 minutes on
+eb7f275 and 17.9 on 4eb3798. The sampler and the clock generator cost nothing measurable: one power run at tt on a clean
 clone of 7ef5e41 took 507 and 489 CPU seconds with either drawn, against 516
 with neither. Shorter whole-channel transients would pay for the rest, but
 each would convert fewer codes than the function and dc rows now check, so
 none was made.
 
-On a machine with 2 cores about 270 CPU minutes take about 135 minutes,
-over CI's limit of 120. This was estimated from the user time and not run.
+On a machine with 2 cores 234 to 279 CPU minutes take about 117 to 140
+minutes, at or over CI's limit of 120. This was estimated from the user time
+and not run.
 
 Planted faults
 --------------
