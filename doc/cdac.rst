@@ -23,7 +23,8 @@ LSB at the top plate is vdd·Cu/C_T, and the differential full scale is
    V_{FS} = 2 \cdot vdd \cdot \frac{128\, C_u}{C_T}
 
 which is 0.94 Vpp at 1.2 V on the extracted core, an effective C_T near 326
-units, and scales with vdd (datasheet, Input full scale). The kT/C noise of
+units, and scales with vdd (model bench, .ci/run on a clean clone of eb7f275;
+datasheet, Input full scale). The kT/C noise of
 one side is kT/C_T, about 77 µV rms at 27 C.
 
 Each unit is its own instance (an xschem instance array such as

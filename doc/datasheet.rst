@@ -46,7 +46,8 @@ test tone                   -1 dBFS at the sampler, of that corner's
                             0.8 MHz (low-noise)
 full scale                  2·vdd·128·Cu/C_T, 0.94 Vpp differential at
                             1.2 V on the extracted core (0.86 Vpp at
-                            1.08 V, 1.01 Vpp at 1.32 V)
+                            1.08 V, 1.01 Vpp at 1.32 V; Input full
+                            scale)
 ==========================  =========================================
 
 Typical performance
@@ -152,9 +153,10 @@ current that reaches it is that voltage divided by the filter's
 transresistance, which moves with R_F and the core's gain. The table gives
 the differential full scale at the sampler and the peak current a side that
 reaches it, from the gain and the group steps that the model bench fitted
-at each corner, temperature and mismatch sample. A mixer that drives -1 dBFS
-of the full scale at tt, ±4.73 µA a side, reaches the top code at ss, where
-the full scale is 4.40 to 4.49 µA.
+to its block runs on the extracted core at each corner, temperature and
+mismatch sample, in ``.ci/run`` on a clean clone of commit eb7f275. A mixer
+that drives -1 dBFS of the full scale at tt, ±4.73 µA a side, reaches the
+top code at ss, where the full scale is 4.40 to 4.49 µA.
 
 .. include:: datasheet_full_scale.rst
 

@@ -143,7 +143,8 @@ diode MNO of the same length.
 I_B is 2.75 times the reference (26.2 µA per side at tt and 27 C), and M2
 and M3 are 2 µm long. Every thermal noise source of the filter scales with
 I_B at a fixed gm/I, while the full-scale input current (±5.3 µA a side at
-tt) is fixed by the DAC's full scale and R_F, so I_B sets the balance
+tt, model bench on the extracted core, .ci/run on a clean clone of eb7f275)
+is fixed by the DAC's full scale and R_F, so I_B sets the balance
 between HD3, which grows as m², and the noise row. The modulation index m of
 a -1 dBFS tone is about 0.22 at tt and 27 C and 0.25 at ff and 0 C, where
 R_F is lowest and the PTAT I_B is smallest. M1, M2, M3, MB and MS are scaled

@@ -210,8 +210,10 @@ ngspice at tt, is `make tone` (about 25 minutes, plot in
 
 A positive differential current (iinp above iinn) raises the code. Full scale is
 2·vdd·128·Cu/C_T, 0.94 Vpp differential at 1.2 V on the extracted core (0.86
-Vpp at 1.08 V, 1.01 Vpp at 1.32 V), so it scales with vdd. The datasheet's
-Input full scale gives it at every corner, temperature and sample.
+Vpp at 1.08 V, 1.01 Vpp at 1.32 V), so it scales with vdd. These figures and
+the currents above are the model bench's fits to its block runs on the
+extracted core, in `.ci/run` on a clean clone of eb7f275; the datasheet's
+Input full scale gives them at every corner, temperature and sample.
 
 ## Verification
 
