@@ -8,7 +8,7 @@ from pathlib import Path
 
 GROUPS = 7
 SIDES = {"topp": "p", "topn": "n"}
-PITCH_X = 2.56
+PITCH_X = 2.59
 PITCH_Y = 3.28
 ALIGNED = 0.1
 

@@ -7,7 +7,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import CONT, M1, M2, M3, M4, M5, NWELL, POLY, TM1, Drawing, command_line  # noqa: E402
 
 UNIT = 1.15
-PITCH_X = 2.56
+# a unit's Metal5 bottom plate is 2.35 um wide (0.6 um around the MIM), and the kit's
+# M5.e asks 0.24 um beside a line wider than 0.39 um: 2.35 + 0.24 = 2.59
+PITCH_X = 2.59
 PITCH_Y = 3.28
 COLUMNS = 16
 ROWS = 16
