@@ -90,7 +90,9 @@ which writes ``build/gds/cdac.gds``, and ``make picture`` renders
 
 Both arrays share one grid of 16 by 16 units. Each row carries one top-plate
 net on a 1.64 µm TopMetal1 strap, rows are 3.28 µm apart and units along a
-row 2.56 µm apart. The rows run P N N P from the bottom, repeated four times,
+row 2.59 µm apart. Each unit's Metal5 bottom plate is 2.35 µm wide, and the
+kit's M5.e rule asks for 0.24 µm beside a line wider than 0.39 µm, which sets
+the pitch along a row. The rows run P N N P from the bottom, repeated four times,
 so the set of P rows and the set of N rows are each symmetric about the
 centre of the grid. Every group of two or more units is placed in pairs that
 are mirror images through that centre:
@@ -144,8 +146,9 @@ cdac_ring          switched units without a full ring of neighbours     0       
 
 A group of one unit cannot lie nearer the centre than its place in the grid
 allows, so group 0 is reported apart (placement.centroid_lsb_um) and is not
-held to the 0.5 µm limit. It is 2.08 µm from the centre on the P side and
-5.08 µm on the N side, whose nearest rows are one and a half rows out.
+held to the 0.5 µm limit. It is 2.09 µm from the centre on the P side and
+5.09 µm on the N side, whose nearest rows are one and a half rows out
+(``signoff run signoff/cdac.toml`` on commit 6f02fe8).
 
 Verification
 ------------

@@ -196,7 +196,7 @@ from their schematics.
 ==============  ===============  ===========================================================
 Block           Size (µm)        Matching
 ==============  ===============  ===========================================================
-DAC             106.1 x 116.9    both arrays in one common-centroid grid of 1.15 µm units,
+DAC             106.1 x 116.0    both arrays in one common-centroid grid of 1.15 µm units,
                                  a rim of units at vss, drivers below
 comparator      116 x 25.5       pair common-centroid in two rows, pull-ups and latch NMOS
                                  cross-coupled, dummies at every row end, one mirror axis

@@ -328,7 +328,7 @@ Review of the revised plan
        top-plate nets.
      - serious
      - Each row of the drawn grid carries one top-plate net, with rows of
-       different nets 3.28 µm apart and units 2.56 µm apart along a row.
+       different nets 3.28 µm apart and units 2.59 µm apart along a row.
      - DRC of ``signoff/cdac.toml``
    * - P4
      - CI could not finish in 30 minutes once the model is in.
@@ -577,6 +577,15 @@ unless another run is named.
      - minor
      - Both give the table's figures and list the full scale as a deviation.
      - ``doc/datasheet_full_scale.rst`` (no new run)
+   * - D9
+     - The DAC's unit plates broke the kit's M5.e in 272 places, 0.21 µm
+       apart where two wide Metal5 lines need 0.24 µm, and the sign-off's
+       DRC passed them.
+     - serious
+     - Units along a row are 2.59 µm apart, and an unshielded check of M1.e
+       to M5.f runs on every drawn block in ``make check``
+       (``doc/failures/cdac-layout-metal5-wide-space.rst``).
+     - ``tests/test_wide_metal_space.py`` (272 on the DAC of 465d855, none in any block on 6f02fe8)
    * - E1
      - The sampler's stress script read every line of the cell as a kit
        device, so the extraction's wiring capacitors and floating-metal

@@ -40,6 +40,18 @@ one corner is
 and the crossed corners of the specification's ranges are ``make crossed``
 (see the corners note). Neither of these is part of CI.
 
+Wide-metal spacing
+------------------
+
+The kit's KLayout deck, as ``signoff`` runs it, checks the wide-metal
+spacing rules (M1.e to M5.f) as a shielded separation of each metal from its
+own wide part. It finds a narrow line too close to a wide one, but never the
+gap between two wide lines, so it passed a DAC whose unit plates were
+0.21 µm apart. ``tests/test_wide_metal_space.py`` measures the same rules on
+every drawn block without shielding, with known answers on plates and lines,
+and runs in ``make check`` and so in CI. It finds the 272 M5.e gaps of the
+DAC drawn on commit 465d855 and none in any block on commit 6f02fe8.
+
 Runs and CPU time
 -----------------
 
