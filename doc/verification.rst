@@ -56,7 +56,7 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's runs in ``.ci/run`` on a clean clone of commit
-4eb3798 with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
+a754477 with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
 build/signoff/NAME`` prints them for each configuration. ``report.json``
 gives only the time of each check, so the time of each run is read from its
 run folder, from its first file to its last. All five configurations run
@@ -67,31 +67,31 @@ time of each run from above.
 ============================  ====  ===========  ===========
 Bench                         Runs  CPU minutes  Longest run
 ============================  ====  ===========  ===========
-model                         37    62.8         2.0
-dc                            3     59.0         19.7
-function                      3     47.2         16.1
-offset                        53    20.7         0.5
-noise                         6     13.1         3.1
-distortion                    6     7.5          1.3
-power                         1     6.3          6.3
-sampler                       11    6.0          0.7
-filter                        6     3.2          0.7
+model                         37    64.9         2.0
+dc                            3     52.7         18.2
+function                      3     39.8         13.6
+offset                        53    19.6         0.5
+noise                         6     11.0         2.3
+distortion                    6     8.2          1.4
+power                         1     7.1          7.1
+sampler                       11    5.2          0.6
+filter                        6     2.3          0.5
 startup                       6     2.1          0.4
-flow                          1     1.7          1.7
+flow                          1     1.3          1.3
 logic                         1     0.1          0.1
-comparator (comparator.toml)  150   17.9         0.5
-cdac (cdac.toml)              20    4.6          0.7
-clkgen (clkgen.toml)          6     1.4          0.4
-sampler (sampler.toml)        6     1.0          0.4
+comparator (comparator.toml)  150   17.2         0.3
+cdac (cdac.toml)              20    3.9          0.5
+clkgen (clkgen.toml)          6     1.2          0.5
+sampler (sampler.toml)        6     0.8          0.2
 ============================  ====  ===========  ===========
 
-The whole of ``.ci/run`` took 1915 s (31.9 minutes) and 14021 s of user CPU
-time (234 minutes), build and tests included. That meets the aim of 240 CPU
-minutes and misses the 30 minutes on 8 cores. The same benches on the same
-circuits took 2187 s and 16161 s on a clean clone of commit eb7f275 and
-2262 s and 16749 s on commit cd36321 (these commits differ from 4eb3798 in
-documents and the layout scripts' command line only), so the CPU time of one
-run of CI moves by up to a fifth on this machine. On the last clean-clone
+The whole of ``.ci/run`` took 1796 s (29.9 minutes) and 13133 s of user CPU
+time (219 minutes), build and tests included. That meets the aims of 240 CPU
+minutes and 30 minutes on 8 cores, by 4 seconds for the second. The same
+benches on circuits that differ only in the DAC's pitch took 1915 s and
+14021 s on a clean clone of commit 4eb3798, 2187 s and 16161 s on eb7f275
+and 2262 s and 16749 s on cd36321, so the CPU time of one run of CI moves by
+up to a fifth on this machine. On the last clean-clone
 run with the schematic core (commit 62a5ab6) the channel's benches took 166
 CPU minutes by the same count.
 
@@ -104,14 +104,14 @@ in the work tree on commit 2a74aa0 and on a clean clone of 7ef5e41). The
 offset bench's 53 runs went from 10.3 to 21.7 CPU minutes (on eb7f275), with
 twelve search steps in place of nine and the extracted comparator. The
 comparator's own configuration adds 150 runs of its bench, 22.4 minutes on
-eb7f275 and 17.9 on 4eb3798. The sampler and the clock generator cost nothing measurable: one power run at tt on a clean
+eb7f275, 17.9 on 4eb3798 and 17.2 on a754477. The sampler and the clock generator cost nothing measurable: one power run at tt on a clean
 clone of 7ef5e41 took 507 and 489 CPU seconds with either drawn, against 516
 with neither. Shorter whole-channel transients would pay for the rest, but
 each would convert fewer codes than the function and dc rows now check, so
 none was made.
 
-On a machine with 2 cores 234 to 279 CPU minutes take about 117 to 140
-minutes, at or over CI's limit of 120. This was estimated from the user time
+On a machine with 2 cores 219 to 279 CPU minutes take about 110 to 140
+minutes, up to 20 minutes over CI's limit of 120. This was estimated from the user time
 and not run.
 
 Planted faults
