@@ -112,10 +112,11 @@ in Icarus, or the logic routed by OpenROAD. Rows marked open are in
 After that run the DAC's units were moved 2.59 µm apart along a row, so that
 their Metal5 plates meet the kit's M5.e rule
 (`doc/failures/cdac-layout-metal5-wide-space.rst`). In `.ci/run` on a clean
-clone of a754477 every row of the table gives the same figure but five:
-sndr_wide 45.95 dB (ss, 85 C, sample 2), sndr_lownoise and
+clone of a754477 every row of the table gives the same figure but five. On
+the model, sndr_wide is 45.95 dB (ss, 85 C, sample 2), sndr_lownoise and
 sndr_lownoise_stretch 46.76 dB (ff, 85 C, sample 1, the stretch row missed
-at 1 of 36 points), sndr_wide_typical 46.96 dB and cdac_linearity 0.206 LSB.
+at 1 of 36 points) and sndr_wide_typical 46.96 dB. On the extracted DAC
+alone, cdac_linearity is 0.206 LSB.
 
 Five planted faults are caught: a C2 bank switch on the wrong mode polarity
 (filter_wide, 2.95 MHz), the TIA's output loads drawn with 5 fingers instead
