@@ -1,4 +1,4 @@
-"""SAR logic bench and reset test in Icarus"""
+"""SAR logic bench, reset test and overlap test in Icarus"""
 
 import argparse
 import math
@@ -281,6 +281,29 @@ def read_reset_summary(text):
     return summary
 
 
+@dataclass
+class OverlapSummary:
+    decisions: int
+    overlapping: int
+    both_latches: int
+    dac_wrong: int
+    code_wrong: int
+    frames: int
+    failures: int
+
+
+def read_overlap_summary(text):
+    """The counts that the overlap test prints when it finishes."""
+    match = re.search(r"(?m)^decisions (\d+) overlapping (\d+) both_latches (\d+) dac_wrong (\d+) code_wrong (\d+) "
+                      r"frames (\d+) failures (\d+)$", text)
+    if not match or not re.search(r"(?m)^overlap test done$", text):
+        raise LogicBenchError("the overlap test did not finish")
+    summary = OverlapSummary(*map(int, match.groups()))
+    if summary.overlapping == 0 or summary.frames == 0:
+        raise LogicBenchError("the overlap test raised no overlapping outputs")
+    return summary
+
+
 def build(target, sources, folder):
     """Compile one testbench with Icarus."""
     output = folder / f"{target}.vvp"
@@ -327,6 +350,17 @@ def run_reset_test(folder, rtl, seed):
     summary = read_reset_summary(simulate(program, folder, {"seed": seed}))
     print(f"reset test: {summary.resets} resets, {summary.during_decision} during a decision, "
           f"{summary.short_pulses} shorter than a clock, {summary.samples} samples")
+    return summary
+
+
+def run_overlap_test(folder, rtl):
+    print(f"building the overlap test with {rtl}")
+    program = build("overlap_tb", [BENCHES / "overlap_tb.sv", rtl], folder)
+    print("running the overlap test")
+    summary = read_overlap_summary(simulate(program, folder, {}))
+    print(f"overlap test: {summary.decisions} decisions, {summary.overlapping} with both outputs high, "
+          f"{summary.both_latches} with both latches set, {summary.dac_wrong} with the DAC wrong, "
+          f"{summary.code_wrong} wrong codes in {summary.frames} frames")
     return summary
 
 
@@ -379,12 +413,14 @@ def main(argv=None):
 
     try:
         summary = run_reset_test(folder, Path(arguments.rtl).resolve(), arguments.reset_seed)
+        overlap = run_overlap_test(folder, Path(arguments.rtl).resolve())
         result = run_logic_bench(folder, Path(arguments.rtl).resolve(), arguments.parameters, arguments.seed)
     except (LogicBenchError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"failures = {result.failures}")
+    print(f"failures = {result.failures + overlap.failures}")
+    print(f"overlap_failures = {overlap.failures}")
     print(f"checked = {sum(result.checked.values())}")
     for mode, name in MODES.items():
         print(f"checked_{name} = {result.checked[mode]}")

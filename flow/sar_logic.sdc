@@ -17,10 +17,11 @@ set_load 0.01 $outputs
 # at 2.0 ns, 1.573 ns of decision, less the 0.097 ns by which clk lags the pad).
 set_input_delay -clock clk 3.476 [get_ports {cmpp cmpn}]
 
-# The comparator returns to zero only after the rising edge, while every set latch is closed, and a
-# latch that was set holds itself through its own output. A falling cmpp or cmpn never reaches a
-# latch, so it has no hold check.
+# Only a rising cmpp or cmpn decides. The comparator returns to zero after the rising edge, while every
+# set latch is closed, and a latch that was set holds itself through its own output. An output that
+# falls while a latch is open comes only from a metastable decision, which sets one side either way.
 set_false_path -hold -from [get_ports {cmpp cmpn}]
+set_false_path -setup -fall_from [get_ports {cmpp cmpn}]
 
 # Each pair of latches locks the other out and each latch holds itself. These paths only keep a latch
 # as it is and have no timing requirement.
@@ -45,8 +46,10 @@ set_false_path -setup -from $lsb_latches -to $lsb_data
 # The DAC must settle by 5.2 ns after the rising edge that starts a decision's cycle (the next
 # evaluation at 6.064 ns less 0.864 ns for the MSB driver and settling at ss). A latch opens at the
 # falling edge and these outputs are captured at the next rising edge, so the 1.2 ns beyond it is a
-# negative output delay.
+# negative output delay. The channel's benches raise dacp or dacn 1.5 ns after cmpp or cmpn, the
+# d_cosim delay of the assembly, so a decision at 3.476 ns must raise them by 4.976 ns.
 set_output_delay -clock clk -max -1.2 [get_ports {dacp[*] dacn[*]}]
+set_output_delay -clock clk -max -rise -0.976 [get_ports {dacp[*] dacn[*]}]
 
 # A decision too late for its window lowers the N side once the pointer has moved on. That switch
 # must settle before the next evaluation, so it is due 1.2 ns after the rising edge (2.064 ns less the

@@ -88,9 +88,11 @@ module sar_logic (
     // Each latch is transparent while clk is low and holds itself through its own output. The comparator
     // enters the data pin, never the gate, so that timing follows cmpp and cmpn through the latch to the
     // DAC. clear needs to gate only the hold term, because the pointer is zero whenever clear is high.
+    // A metastable decision can raise both outputs within one evaluation, before either latch can lock out
+    // the other, so cmpp itself keeps the N latch clear and outputs that rise together set the P latch alone.
     for (genvar bit_index = 0; bit_index < DECISIONS; bit_index++) begin : decision
         assign set_p[bit_index] = pointer[bit_index] & cmpp & ~bitn[bit_index];
-        assign set_n[bit_index] = pointer[bit_index] & cmpn & ~bitp[bit_index];
+        assign set_n[bit_index] = pointer[bit_index] & cmpn & ~cmpp & ~bitp[bit_index];
 
         always_latch
             if (!clk) bitp[bit_index] = (bitp[bit_index] & ~clear) | set_p[bit_index];
@@ -102,8 +104,10 @@ module sar_logic (
     // Lower the higher side's capacitor
     // A decision too late for its window leaves both latches clear. Monotonic switching must still lower one
     // side, or every later decision is off by that capacitor, so once the pointer has moved on the N side
-    // is lowered, as the code's 0 for that bit says. The latches clear at the next low phase, so gate the
-    // outputs with clear to release the DAC at the edge that starts tracking.
+    // is lowered, as the code's 0 for that bit says. The P latch holds the N side up, so that a P latch
+    // that sets while its N latch is still settling leaves exactly one side lowered, the one that the code
+    // reads. The latches clear at the next low phase, so gate the outputs with clear to release the DAC at
+    // the edge that starts tracking.
     logic [7:1] passed;
 
     for (genvar bit_index = 1; bit_index < DECISIONS; bit_index++) begin : window
@@ -111,6 +115,6 @@ module sar_logic (
     end
 
     assign dacp = bitp[7:1] & ~{7{clear}};
-    assign dacn = (bitn[7:1] | (passed & ~bitp[7:1])) & ~{7{clear}};
+    assign dacn = (bitn[7:1] | passed) & ~bitp[7:1] & ~{7{clear}};
 
 endmodule

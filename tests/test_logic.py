@@ -235,6 +235,34 @@ def test_reset_test_finds_an_unreset_register(tmp_path):
     assert logic.run_reset_test(tmp_path, logic.RTL, logic.RESET_SEED).unknown == 0
 
 
+def test_overlap_summary_is_read():
+    text = ("overlap test, 12 cases over 36 frames\n"
+            "decisions 288 overlapping 240 both_latches 72 dac_wrong 63 code_wrong 0 frames 36 failures 30\n"
+            "overlap test done\n")
+    summary = logic.read_overlap_summary(text)
+    assert (summary.both_latches, summary.dac_wrong, summary.failures) == (72, 63, 30)
+
+
+@pytest.mark.parametrize("text", ["decisions 288 overlapping 240 both_latches 0 dac_wrong 0 code_wrong 0 frames 36 failures 0\n",
+                                  "overlap test done\n",
+                                  "decisions 0 overlapping 0 both_latches 0 dac_wrong 0 code_wrong 0 frames 0 failures 0\n"
+                                  "overlap test done\n"])
+def test_unfinished_overlap_test_fails(text):
+    with pytest.raises(LogicBenchError):
+        logic.read_overlap_summary(text)
+
+
+def test_overlap_test_finds_latches_set_together(tmp_path):
+    source = logic.RTL.read_text()
+    lockout = "pointer[bit_index] & cmpn & ~cmpp & ~bitp[bit_index]"
+    assert lockout in source
+    late = tmp_path / "sar_logic.sv"
+    late.write_text(source.replace(lockout, "pointer[bit_index] & cmpn & ~bitp[bit_index]"))
+    assert logic.run_overlap_test(tmp_path, late).both_latches > 0
+    summary = logic.run_overlap_test(tmp_path, logic.RTL)
+    assert (summary.both_latches, summary.dac_wrong, summary.code_wrong) == (0, 0, 0)
+
+
 def test_results_add_in_either_order():
     wide = logic.evaluate(run([10, 10, 10], voltages=(0.0, -0.3011, 0.1)), ideal())
     lownoise = logic.evaluate(run([10, 40, 40], mode_from=1, voltages=(0.0, 0.2, 0.4987)), ideal())
