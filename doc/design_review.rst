@@ -155,9 +155,9 @@ Second review
      - Half-cycle paths between comparator, logic and DAC were neither budgeted
        nor timed, and a logic with no delay flatters them.
      - serious
-     - The d_cosim outputs change 1.3 ns after their cause in every bench,
+     - The d_cosim outputs change 1.5 ns after their cause in every bench,
        above the routed logic's slowest path from the comparator to the DAC
-       (1.27 ns at the slow corner), and the flow holds the comparator's
+       (1.33 ns at the slow corner), and the flow holds the comparator's
        arrival as its input delay and the DAC's settling as its output
        requirement.
      - function and dc_linearity at every corner, flow_setup and flow_hold
@@ -586,6 +586,12 @@ unless another run is named.
        to M5.f runs on every drawn block in ``make check``
        (``doc/failures/cdac-layout-metal5-wide-space.rst``).
      - ``tests/test_wide_metal_space.py`` (272 on the DAC of 465d855, none in any block on 6f02fe8)
+   * - D10
+     - Outputs rising together set both latches of a capacitor, and the
+       code and the DAC disagreed (1.43 LSB at ff, 0 C).
+     - serious
+     - cmpp locks out the N latch, and dacn needs a clear P latch.
+     - dc_transition, overlap test
    * - E1
      - The sampler's stress script read every line of the cell as a kit
        device, so the extraction's wiring capacitors and floating-metal

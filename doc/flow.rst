@@ -10,13 +10,15 @@ The comparator's decision sets the DAC through one latch for each capacitor
 of each side (sg13g2_dllrq_1). Every latch is clocked by clk alone and is
 transparent while clk is low. Its data pin carries the set condition (the
 pointer at that bit, the comparator output of its side and the other side's
-latch still clear) OR its own output, so a decision sets it and it holds
-until clear. Because cmpp and cmpn reach the data pin and never the gate,
+latch still clear, and for the N latch also cmpp low) OR its own output, so
+a decision sets it and it holds until clear. Because cmpp and cmpn reach the data pin and never the gate,
 the analysis follows them through the latch to dacp and dacn. A decision
 that arrives while the latch is open borrows time up to the latch's closing
 edge, and the borrowed arrival is carried on to the output. clear releases
 the DAC through a gate on each output at the edge that starts tracking,
-while the latch itself clears in the next low phase. The code register reads
+while the latch itself clears in the next low phase. The same gate on each
+dacn output takes the P latch of its capacitor, which keeps the N side up
+while the P latch is set. The code register reads
 bits 7 to 1 from the latch outputs and the LSB from its latch's data pin.
 ``doc/failures/flow-latch-gate.rst`` gives the reason for this structure.
 
@@ -116,6 +118,9 @@ dacp, dacn       output delay -1.2 ns            valid by 5.2 ns after the edge 
                                                  at 4.0 + 2.064 ns, less 0.864 ns for the
                                                  group-6 driver and settling at ss
                                                  (``doc/cdac.rst``, extracted array)
+dacp, dacn       rising output delay -0.976 ns   risen by 4.976 ns, 1.5 ns after the
+                                                 comparator's input delay, the d_cosim
+                                                 delay of the channel benches
 hold             output delay 3.0 ns             valid 1.0 ns after the edge, leaving the
                                                  sampler's drivers about 1 ns before the
                                                  first evaluation
@@ -139,7 +144,9 @@ applies at the fast corner.
 
 The DAC outputs are launched by latches that open at the falling edge and
 are captured at the next rising edge, so the 1.2 ns beyond that edge is
-given as a negative output delay. The paths from the clear register to the
+given as a negative output delay. A rising output is a decision, and it is
+held to the delay that the channel benches give the logic, so that the
+benches do not flatter the routed block. The paths from the clear register to the
 same outputs start at the rising edge and are held to the same 5.2 ns. They
 arrive at 1.57 ns at the slow corner.
 
@@ -149,10 +156,12 @@ Timing exceptions
 ==========================================  ===========================================
 Exception                                   Reason
 ==========================================  ===========================================
-no hold check from cmpp and cmpn            the comparator returns to zero only after
-                                            the rising edge, while every latch is
-                                            closed, and a set latch holds itself, so a
-                                            falling cmpp or cmpn never reaches a latch
+no hold check from cmpp and cmpn, and no    only a rising output decides; the
+setup check from their falling edges        comparator returns to zero after the rising
+                                            edge, while every latch is closed, and a
+                                            set latch holds itself, so an output falls
+                                            while a latch is open only in a metastable
+                                            decision, which sets one side either way
 false path from any latch to any latch      the lockout of each pair and each latch's
                                             hold through its own output only keep a
                                             latch as it is
@@ -170,8 +179,8 @@ not find exactly 16 latches and 8 register bits.
 Results
 -------
 
-The figures come from ``signoff sim signoff/diosar.toml flow -j 1 --out
-build/signoff/sim-flow2`` on the RTL and constraints of commit d568c71, the
+The figures come from ``signoff sim signoff/diosar.toml flow --out
+build/signoff/flow-final`` in the work tree that became commit b11b194, the
 routed block with its extracted parasitics. An earlier run on commit
 42884e3, before the late-decision switch of the N side, took 218 s of CPU
 time (191 s user, 27 s system) on one thread.
@@ -179,11 +188,11 @@ time (191 s user, 27 s system) on one thread.
 ===========================  ==========  ==========  ======
 Figure                       slow        fast        Limit
 ===========================  ==========  ==========  ======
-worst setup slack            0.003 ns    0.297 ns    ≥ 0
+worst setup slack            0.018 ns    0.300 ns    ≥ 0
 worst hold slack                         0.073 ns    ≥ 0
 routing DRC errors           0                       0
 nets with antenna violation  0                       0
-cmpp/cmpn to dacp/dacn       1.272 ns
+cmpp/cmpn to dacp/dacn       1.332 ns
 ===========================  ==========  ==========  ======
 
 The routing and antenna counts come from the one routed block. The latch
@@ -191,7 +200,8 @@ margin, the worst borrow left before a latch closes, is included in the
 setup figure. On commit 42884e3 the flow placed 216 cells of 3571 µm² (45
 registers and latches, 13 clock buffers and 15 timing-repair buffers), and
 the electrical checks (maximum slew, capacitance and fanout) reported no
-violation.
+violation. The picture below shows a routed block of that time. It came with
+commit 6e7ec61 and no script of the project draws it again.
 
 .. image:: flow_routing.png
    :width: 400
@@ -201,33 +211,36 @@ Worst paths
 
 The worst setup path at both corners reads the LSB into data[0]. At the slow
 corner cmpp arrives at 3.476 ns and passes two gates and the enable mux of
-the register, with 0.003 ns to spare on commit d568c71 (0.031 ns on commit
-42884e3). The worst hold path is mode_sync[1] at the fast corner. Among the
-outputs, hold has the least slack at the slow corner (0.81 ns after the
-edge).
+the register, with 0.018 ns to spare. The worst hold path is mode_sync[1] at
+the fast corner. Among the outputs, hold has the least slack at the slow
+corner (0.79 ns after the edge).
 
-The worst path from the comparator to the DAC is now cmpp to dacn[6]
-through bitp[7] at the slow corner, 1.272 ns, because the P latch of a
-capacitor also gates the late-decision switch of its N side. On commit
-42884e3, before that switch, it was cmpn to dacn[6] through bitn[7]:
+The worst path from the comparator to the DAC is cmpn to dacn[3] through
+bitn[4] at the slow corner:
 
 ==================================  ========
 Stage                               Delay
 ==================================  ========
-cmpn port to the latch's data pin   0.491 ns
-latch, data to output               0.343 ns
-clear gate to dacn[6]               0.230 ns
-total                               1.066 ns
+cmpn port to the latch's data pin   0.620 ns
+latch, data to output               0.387 ns
+P latch and clear gates to dacn[3]  0.325 ns
+total                               1.332 ns
 ==================================  ========
+
+cmpn passes one gate more than cmpp on its way to a latch, the one that
+takes cmpp out of the N latch's set condition, and the gate on each dacn
+output also takes the P latch. Before both were added (commit 42884e3) this
+path took 1.066 ns.
 
 Comparator to DAC in the channel benches
 ----------------------------------------
 
-Every channel bench gives the d_cosim outputs a delay of 1.3 ns after their
+Every channel bench gives the d_cosim outputs a delay of 1.5 ns after their
 cause (``spice/diosar.spice``), above the flow's worst path from cmpp or
-cmpn to dacp or dacn (1.272 ns at the slow corner) and the clock to the
-register outputs (up to 0.81 ns). A decision for half an LSB then switches
-the DAC 4.87 ns after the rising edge that started its cycle at ss, and the
-MSB settles by 5.74 ns, ahead of the next evaluation at 6.16 ns, all counted from the pad clock's rising edge. Three
-attempts to shorten the comparator's path are in
-``doc/failures/flow-dac-path.rst``.
+cmpn to dacp or dacn (1.332 ns at the slow corner), which the rising output
+delay holds below 1.45 ns, and above the clock to the register outputs (up
+to 0.79 ns). A decision for half an LSB at ss (3.476 ns after the rising
+edge) then switches the DAC by 4.976 ns, within the 5.2 ns by which the DAC
+must settle. Three earlier attempts to shorten the comparator's path are in
+``doc/failures/flow-dac-path.rst``, and the reason for the later ones in
+``doc/failures/logic-overlap-both-latches.rst``.

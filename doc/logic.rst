@@ -6,11 +6,17 @@ rising edges of clk: it tracks, holds, points at one capacitor after the
 other while the comparator decides, and reads the code at the end of the
 frame. The decisions themselves do not pass a clocked register. Each
 capacitor has a latch on each side, transparent while clk is low, that holds
-itself through its own output. The first of the comparator's return-to-zero
-outputs (cmpp, cmpn) to rise while the pointer is at capacitor k sets one of
-the two latches of k, which locks out the other, and that latch drives the
-bottom plates of group k directly. The code is read from the same latches,
-so the code and the DAC cannot disagree.
+itself through its own output, and the latches drive the bottom plates of
+group k directly. While the pointer is at capacitor k, cmpp sets the P latch
+of k unless the N latch is already set, and cmpn sets the N latch only while
+cmpp and the P latch are both low. The first of the comparator's
+return-to-zero outputs to rise therefore sets one latch, which locks out the
+other, and outputs that rise together set the P latch alone. The N side of a
+capacitor is lowered only while its P latch is clear. If the gates still let
+both latches set, for example when cmpp rises while the N latch is setting,
+only the P side is lowered. The code is read from the P latches, so one
+decision switches exactly one side of one capacitor and the code and the DAC
+cannot disagree.
 
 Frame
 -----
@@ -65,9 +71,10 @@ valid         1      0                           high for one clock when data is
 bitp, bitn    8, 8   next low half of clk        decision latches of the P and N sides
 ============  =====  ==========================  ==========================================
 
-dacp[k] and dacn[k] are bitp[k + 1] and bitn[k + 1]. dacp[k] = 1 switches
-group k of the P side from vdd to vss, which lowers topp, so a decision for
-the P side is taken as a 1 of the code. While clear is high, dacp and dacn
+dacp[k] is bitp[k + 1], and dacn[k] is bitn[k + 1] (or the late-decision
+switch) while bitp[k + 1] is clear. dacp[k] = 1 switches group k of the P
+side from vdd to vss, which lowers topp, so a decision for the P side is
+taken as a 1 of the code. While clear is high, dacp and dacn
 are held at 0 and the latches clear in the next low half of clk. rst_n clears
 every other register at once, whatever the clock.
 
@@ -120,17 +127,32 @@ comparator output rose. A quarter of the pulses are shorter than one clock.
 After each release it samples every output bit 0.3 ns after each edge of clk
 for 240 edges, or until the next reset, and counts the bits that are x or z.
 
+Overlap test
+------------
+
+The overlap test (``benches/logic/overlap_tb.sv``) drives the comparator
+outputs the way a metastable decision can raise them. In every low half of
+clk while the sampler holds, it raises cmpp, cmpn or both 0.5 ns after the
+falling edge, in one of twelve patterns: either output alone, both in the
+same time step, one 1, 4 or 200 ps ahead of the other, and some with one
+output falling again 0.2 ns later. Each pattern meets every bit of the
+pointer three times over 36 wide frames. The answer of a decision is the P
+side when cmpp rises first or with cmpn, and the N side when cmpn rises
+first. A frame fails when both latches of one capacitor are set 0.3 ns
+before the next rising edge, when that capacitor is not switched on exactly
+the side of the answer, or when the code differs from the answers.
+
 Running the benches
 -------------------
 
-Both benches run from one command, which is the logic bench of
+The three testbenches run from one command, which is the logic bench of
 ``signoff/diosar.toml``:
 
 .. code-block:: sh
 
    python3 -m diosar.logic --folder build/logic
 
-It builds both testbenches with ``iverilog -g2012``, runs them with their
+It builds the testbenches with ``iverilog -g2012``, runs them with their
 fixed seeds, and prints the figures below. It exits with an error when a
 testbench does not build or finish, or when a record or a parameter file
 cannot be read. ``make logic`` runs the same command.
@@ -138,21 +160,22 @@ cannot be read. ``make logic`` runs the same command.
 ======================  ================================================  =============  ======
 Figure                  Meaning                                           Limit          Result
 ======================  ================================================  =============  ======
-logic.failures          wrong frames and extra valid pulses               0              0
+logic.failures          wrong frames and extra valid pulses, and failed   0              0
+                        frames of the overlap test
+logic.overlap_failures  of these, frames of the overlap test                             0
 logic.checked           conversions checked in both modes                 at least 1000  3063
 logic.checked_wide      of these, in wide mode                                           2403
 logic.checked_lownoise  of these, in low-noise mode                                      660
-logic.late_decisions    decisions lost in the reference conversions                      1826
+logic.late_decisions    decisions lost in the reference conversions                      914
 logic.unknown_outputs   output bits x or z after a reset                  0              0
 ======================  ================================================  =============  ======
 
 The results come from ``signoff sim signoff/diosar.toml logic --corner tt``
-on commit 914187b (model), and the same figures again after the N side was
-lowered for late decisions (working tree of commit f3b2405 with that change). The reset test took 2.8 CPU seconds and the two
-runs of the logic bench 6.8 and 6.7, and the whole command about 19.
+on commit b11b194. The reset test took 1.3 CPU seconds, the overlap test
+less than 0.1 and the two runs of the logic bench 2.6 and 2.1.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 The fault ``logic_code_from_n_latches`` (``tests/faults/``) reads the code as
 the inverse of the N-side latches. The two agree unless a decision is lost,
@@ -160,25 +183,29 @@ so it moves only the codes of conversions with a late decision. On a patched
 copy of commit 914187b the same command gave 902 failures (27 with
 ``model.txt`` and 875 with ``model_slow.txt``).
 
+The fault ``logic_overlap_lockout`` drops cmpp from the N latch's set
+condition, so that outputs rising together set both latches. Only the
+overlap test can see it, because the model never raises both outputs.
+
 Other slips of the RTL were run through the same command with ``--rtl`` on
-that commit:
+the RTL of commit b11b194:
 
-======================================================  ========
-Edit of ``rtl/sar_logic.sv``                            Failures
-======================================================  ========
-latches transparent while clk is high                   0
-pointer shifted up instead of down                      2989
-mode taken after one flip-flop                          131
-valid also at the end of the priming frame              28
-hold raised one clock late                              3091
-mode of the frame after reset taken from the mode pin   234
-lockout of each latch taken from its own side           0
-======================================================  ========
+======================================================  ========  ============
+Edit of ``rtl/sar_logic.sv``                            Failures  Overlap test
+======================================================  ========  ============
+latches transparent while clk is high                   36        36
+pointer shifted up instead of down                      3040      0
+mode taken after one flip-flop                          131       0
+valid also at the end of the priming frame              28        0
+hold raised one clock late                              3091      0
+mode of the frame after reset taken from the mode pin   234       0
+lockout of each latch taken from its own side           36        36
+======================================================  ========  ============
 
-Two of them pass, and the bench cannot catch either. The model never raises
-both comparator outputs in one decision, so the lockout never acts. A latch
-that is transparent while clk is high still sees the decision at the instant
-of the rising edge, because Icarus clears the comparator outputs and moves
-the pointer later in the same time step, and the model takes the DAC state
-only at the next falling edge. That slip is a matter of timing, which the
-flow's analysis covers.
+The logic bench alone passes two of them. The model never raises both
+comparator outputs in one decision, so the lockout never acts there. A latch
+that is transparent while clk is high still sees the model's decision at the
+instant of the rising edge, because Icarus clears the comparator outputs and
+moves the pointer later in the same time step, and the model takes the DAC
+state only at the next falling edge. The overlap test checks the latches and
+the DAC before the rising edge, so it finds both.

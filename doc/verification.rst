@@ -146,6 +146,9 @@ model bench's block runs are shortened versions of the block benches. The
 start-up bench keeps its own supply and mixer sources, because it ramps the
 supply and returns the mixer to the input node, while every other bench
 that holds the filter takes them from ``benches/sources.inc``. The logic
-bench cannot catch a lockout taken from the wrong side or a latch open while
-clk is high (``doc/logic.rst``), and the flow's timing assumes a 10 fF load
-on every output.
+bench's model never raises both comparator outputs in one decision, so only
+its overlap test, whose comparator outputs are ideal edges, exercises the
+lockout of the latches (``doc/logic.rst``). The channel's transition bench
+converts one DC level on a code transition at one crossing of the ranges
+(ff, 1.32 V, 0 C), and the flow's timing assumes a 10 fF load on every
+output.

@@ -253,12 +253,13 @@ the clock from 50 Ω with 50 ps edges.
 | sampler (sampler.toml) | sampler_switch_ron | the drawn sampler alone on 0.65 pF a side, on-resistance of both gates over the input range after a hold phase |
 | clkgen (clkgen.toml) | clkgen_delay | the drawn clock generator alone into the comparator's schematic, clk to clk_cmp and clk_logic |
 | model | sndr_wide, sndr_lownoise, sndr_wide_typical | command bench: short runs of the filter (AC and HD3 in both modes), the channel in track (track memory, group steps, sampled noise) and the comparator (offset, decision time and noise at both common modes) at the corner and sample, then the real-number model driven by rtl/sar_logic.sv in Icarus on a coherent -1 dBFS tone of 1024 conversions in each mode |
-| logic | logic_bench, logic_bench_length, logic_reset | command bench: sar_logic around the model in Icarus against the bench's own reference conversion, over both modes, DC levels, tones, mode changes, resets and late decisions, and a reset test from unknown state |
+| transition | dc_transition | command bench: a wide-mode DC level on the transition from code 155 to 156 at ff, 1.32 V and 0 C, where the comparator's outputs rise nearly together in the group-1 decision, four conversions from the operating point, and one conversion 1 nA a side either side of it |
+| logic | logic_bench, logic_bench_length, logic_reset | command bench: sar_logic around the model in Icarus against the bench's own reference conversion, over both modes, DC levels, tones, mode changes, resets and late decisions, a reset test from unknown state, and an overlap test that raises both comparator outputs together or a few picoseconds apart |
 | flow | flow_violations, flow_setup, flow_hold | command bench: the stock OpenROAD-flow-scripts flow on sg13g2_stdcell, timed at the slow and fast Liberty corners with a 5% derate |
 | tone | none | the transistor run of `make tone` |
 
 The SAR logic runs inside ngspice through d_cosim with Verilator, behind
-bridges with 50 ps edges, and its outputs change 1.3 ns after their cause,
+bridges with 50 ps edges, and its outputs change 1.5 ns after their cause,
 above the routed logic's slowest path from the comparator to the DAC. The
 noise figures are .noise estimates, because ngspice has no periodic noise
 analysis and its devices are silent in a transient. Each bench's runs and CPU
