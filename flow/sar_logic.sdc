@@ -46,10 +46,10 @@ set_false_path -setup -from $lsb_latches -to $lsb_data
 # The DAC must settle by 5.2 ns after the rising edge that starts a decision's cycle (the next
 # evaluation at 6.064 ns less 0.864 ns for the MSB driver and settling at ss). A latch opens at the
 # falling edge and these outputs are captured at the next rising edge, so the 1.2 ns beyond it is a
-# negative output delay. The channel's benches raise dacp or dacn 1.5 ns after cmpp or cmpn, the
-# d_cosim delay of the assembly, so a decision at 3.476 ns must raise them by 4.976 ns.
+# negative output delay. The channel's benches raise dacp or dacn 1.4 ns after cmpp or cmpn, the
+# d_cosim delay of the assembly, so a decision at 3.476 ns must raise them by 4.876 ns.
 set_output_delay -clock clk -max -1.2 [get_ports {dacp[*] dacn[*]}]
-set_output_delay -clock clk -max -rise -0.976 [get_ports {dacp[*] dacn[*]}]
+set_output_delay -clock clk -max -rise -0.926 [get_ports {dacp[*] dacn[*]}]
 
 # A decision too late for its window lowers the N side once the pointer has moved on. That switch
 # must settle before the next evaluation, so it is due 1.2 ns after the rising edge (2.064 ns less the

@@ -83,8 +83,8 @@ abridge_out [d_hold d_cmp_en d_dacp6 d_dacp5 d_dacp4 d_dacp3 d_dacp2 d_dacp1 d_d
 
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-* The outputs change 1.5 ns after their cause, above the routed logic's slowest path at the slow corner
-* (1.33 ns from cmpp and cmpn through the latches to dacp and dacn, 0.79 ns clock-to-output of hold),
+* The outputs change 1.4 ns after their cause, above the routed logic's slowest path at the slow corner
+* (1.35 ns from cmpp and cmpn through the latches to dacp and dacn, 0.80 ns clock-to-output of hold),
 * so the comparator and DAC timing is not flattered by a logic with no delay.
-.model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=1.5n
+.model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=1.4n
 .ends
