@@ -24,8 +24,8 @@ drives the NAND's bottom NMOS, because it settles at least 0.4 ns before the
 falling clock edge that starts an evaluation, and the clock drives the top one. The output
 driver (MIO) inverts the NAND output into clk_cmp.
 
-cmp_en must be stable while clk is low. The logic changes it within 0.79 ns
-of a rising edge at the slow corner (1.5 ns in the channel benches), while
+cmp_en must be stable while clk is low. The logic changes it within 0.80 ns
+of a rising edge at the slow corner (1.4 ns in the channel benches), while
 clk is high and clk_cmp is low whatever cmp_en is, so
 a change of cmp_en never cuts an evaluation short.
 

@@ -155,9 +155,9 @@ Second review
      - Half-cycle paths between comparator, logic and DAC were neither budgeted
        nor timed, and a logic with no delay flatters them.
      - serious
-     - The d_cosim outputs change 1.5 ns after their cause in every bench,
+     - The d_cosim outputs change 1.4 ns after their cause in every bench,
        above the routed logic's slowest path from the comparator to the DAC
-       (1.33 ns at the slow corner), and the flow holds the comparator's
+       (1.35 ns at the slow corner), and the flow holds the comparator's
        arrival as its input delay and the DAC's settling as its output
        requirement.
      - function and dc_linearity at every corner, flow_setup and flow_hold

@@ -118,7 +118,7 @@ dacp, dacn       output delay -1.2 ns            valid by 5.2 ns after the edge 
                                                  at 4.0 + 2.064 ns, less 0.864 ns for the
                                                  group-6 driver and settling at ss
                                                  (``doc/cdac.rst``, extracted array)
-dacp, dacn       rising output delay -0.976 ns   risen by 4.976 ns, 1.5 ns after the
+dacp, dacn       rising output delay -0.926 ns   risen by 4.876 ns, 1.4 ns after the
                                                  comparator's input delay, the d_cosim
                                                  delay of the channel benches
 hold             output delay 3.0 ns             valid 1.0 ns after the edge, leaving the
@@ -180,7 +180,7 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/diosar.toml flow --out
-build/signoff/flow-final`` in the work tree that became commit b11b194, the
+build/signoff/flow-14`` on commit a753e00, the
 routed block with its extracted parasitics. An earlier run on commit
 42884e3, before the late-decision switch of the N side, took 218 s of CPU
 time (191 s user, 27 s system) on one thread.
@@ -188,11 +188,11 @@ time (191 s user, 27 s system) on one thread.
 ===========================  ==========  ==========  ======
 Figure                       slow        fast        Limit
 ===========================  ==========  ==========  ======
-worst setup slack            0.018 ns    0.300 ns    ≥ 0
-worst hold slack                         0.073 ns    ≥ 0
+worst setup slack            0.017 ns    0.299 ns    ≥ 0
+worst hold slack                         0.075 ns    ≥ 0
 routing DRC errors           0                       0
 nets with antenna violation  0                       0
-cmpp/cmpn to dacp/dacn       1.332 ns
+cmpp/cmpn to dacp/dacn       1.350 ns
 ===========================  ==========  ==========  ======
 
 The routing and antenna counts come from the one routed block. The latch
@@ -211,9 +211,9 @@ Worst paths
 
 The worst setup path at both corners reads the LSB into data[0]. At the slow
 corner cmpp arrives at 3.476 ns and passes two gates and the enable mux of
-the register, with 0.018 ns to spare. The worst hold path is mode_sync[1] at
+the register, with 0.017 ns to spare. The worst hold path is mode_sync[1] at
 the fast corner. Among the outputs, hold has the least slack at the slow
-corner (0.79 ns after the edge).
+corner (0.80 ns after the edge).
 
 The worst path from the comparator to the DAC is cmpn to dacn[3] through
 bitn[4] at the slow corner:
@@ -221,10 +221,10 @@ bitn[4] at the slow corner:
 ==================================  ========
 Stage                               Delay
 ==================================  ========
-cmpn port to the latch's data pin   0.620 ns
-latch, data to output               0.387 ns
-P latch and clear gates to dacn[3]  0.325 ns
-total                               1.332 ns
+cmpn port to the latch's data pin   0.586 ns
+latch, data to output               0.370 ns
+P latch and clear gates to dacn[3]  0.394 ns
+total                               1.350 ns
 ==================================  ========
 
 cmpn passes one gate more than cmpp on its way to a latch, the one that
@@ -235,12 +235,12 @@ path took 1.066 ns.
 Comparator to DAC in the channel benches
 ----------------------------------------
 
-Every channel bench gives the d_cosim outputs a delay of 1.5 ns after their
+Every channel bench gives the d_cosim outputs a delay of 1.4 ns after their
 cause (``spice/diosar.spice``), above the flow's worst path from cmpp or
-cmpn to dacp or dacn (1.332 ns at the slow corner), which the rising output
-delay holds below 1.45 ns, and above the clock to the register outputs (up
-to 0.79 ns). A decision for half an LSB at ss (3.476 ns after the rising
-edge) then switches the DAC by 4.976 ns, within the 5.2 ns by which the DAC
+cmpn to dacp or dacn (1.350 ns at the slow corner), which the rising output
+delay holds below 1.4 ns, and above the clock to the register outputs (up
+to 0.80 ns). A decision for half an LSB at ss (3.476 ns after the rising
+edge) then switches the DAC by 4.876 ns, within the 5.2 ns by which the DAC
 must settle. Three earlier attempts to shorten the comparator's path are in
 ``doc/failures/flow-dac-path.rst``, and the reason for the later ones in
 ``doc/failures/logic-overlap-both-latches.rst``.

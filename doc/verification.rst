@@ -56,7 +56,7 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's runs in ``.ci/run`` on a clean clone of commit
-a754477 with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
+ddfe048 with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
 build/signoff/NAME`` prints them for each configuration. ``report.json``
 gives only the time of each check, so the time of each run is read from its
 run folder, from its first file to its last. All five configurations run
@@ -67,27 +67,31 @@ time of each run from above.
 ============================  ====  ===========  ===========
 Bench                         Runs  CPU minutes  Longest run
 ============================  ====  ===========  ===========
-model                         37    64.9         2.0
-dc                            3     52.7         18.2
-function                      3     39.8         13.6
-offset                        53    19.6         0.5
-noise                         6     11.0         2.3
-distortion                    6     8.2          1.4
-power                         1     7.1          7.1
-sampler                       11    5.2          0.6
-filter                        6     2.3          0.5
-startup                       6     2.1          0.4
-flow                          1     1.3          1.3
+model                         37    57.2         1.7
+dc                            3     46.9         15.9
+function                      3     34.9         11.7
+offset                        53    17.0         0.5
+noise                         6     9.7          1.8
+distortion                    6     7.3          1.3
+power                         1     6.3          6.3
+sampler                       11    4.7          0.5
+transition                    1     3.3          3.3
+filter                        6     2.2          0.4
+startup                       6     1.7          0.3
+flow                          1     1.4          1.4
 logic                         1     0.1          0.1
-comparator (comparator.toml)  150   17.2         0.3
-cdac (cdac.toml)              20    3.9          0.5
-clkgen (clkgen.toml)          6     1.2          0.5
-sampler (sampler.toml)        6     0.8          0.2
+comparator (comparator.toml)  150   14.9         0.4
+cdac (cdac.toml)              20    3.8          0.5
+clkgen (clkgen.toml)          6     1.0          0.3
+sampler (sampler.toml)        6     0.7          0.2
 ============================  ====  ===========  ===========
 
-The whole of ``.ci/run`` took 1796 s (29.9 minutes) and 13133 s of user CPU
-time (219 minutes), build and tests included. That meets the aims of 240 CPU
-minutes and 30 minutes on 8 cores, by 4 seconds for the second. The same
+The whole of ``.ci/run`` on ddfe048 took 1681 s (28.0 minutes) and 11761 s
+of user CPU time (196 minutes), build and tests included. Commit a753e00
+after it changes only the logic's delay in the assembly (1.5 to 1.4 ns) and
+the flow's constraint, and its clean-clone run took 1842 s (30.7 minutes)
+and 12674 s (211 minutes), with every verdict the same.
+On a754477 it took 1796 s and 13133 s. The same
 benches on circuits that differ only in the DAC's pitch took 1915 s and
 14021 s on a clean clone of commit 4eb3798, 2187 s and 16161 s on eb7f275
 and 2262 s and 16749 s on cd36321, so the CPU time of one run of CI moves by
@@ -110,7 +114,7 @@ with neither. Shorter whole-channel transients would pay for the rest, but
 each would convert fewer codes than the function and dc rows now check, so
 none was made.
 
-On a machine with 2 cores 219 to 279 CPU minutes take about 110 to 140
+On a machine with 2 cores 196 to 279 CPU minutes take about 100 to 140
 minutes, up to 20 minutes over CI's limit of 120. This was estimated from the user time
 and not run.
 
@@ -123,6 +127,7 @@ Fault                                      Aimed at                      Caught 
 c2_bank_polarity (biquad.sch)              filter_wide                   2.95 MHz at ss and 85 C, out of its window
 tia_output_load_fingers (tia.sch)          sndr_wide_typical             20.64 dB at tt against 45 dB (46.98 dB without it)
 logic_code_from_n_latches (sar_logic.sv)   logic_bench                   914 wrong conversions
+logic_overlap_lockout (sar_logic.sv)       logic_bench                   30 failed frames of the overlap test (caught on ddfe048)
 comparator_drain_wire (comparator.py)      comparator_systematic_offset  0.73 to 1.33 mV at tt, ss and ff against 0.5 mV (0.07 to 0.12 mV without it)
 cdac_unit_on_neighbour_group (cdac.py)     LVS of cdac                   groups 3 and 2 differ in MIM area
 =========================================  ============================  ==============================================================================

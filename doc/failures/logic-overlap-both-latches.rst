@@ -48,13 +48,19 @@ Fix
 
    The new term loads cmpp with a gate more, and the N side's output gate
    takes bitp. The routed path from cmpn to dacn grew from 1.07 ns (commit
-   42884e3) to 1.40 to 1.46 ns at the slow corner, over the 1.3 ns delay that the
-   channel benches gave the d_cosim outputs. Holding the routed logic to
-   1.3 ns by a rising output delay left 0.12 to 0.15 ns of negative slack at
-   dacn in three flow runs, so the d_cosim delay is now 1.5 ns, and the flow
-   holds the rising DAC outputs to it (1.33 ns routed).
+   42884e3) to 1.40 to 1.46 ns at the slow corner, over the 1.3 ns delay
+   that the channel benches gave the d_cosim outputs. Holding the routed
+   logic to 1.3 ns by a rising output delay left 0.12 to 0.15 ns of negative
+   slack at dacn in three flow runs. A delay of 1.5 ns raised agree_tone at
+   tt from 0.866 to 1.225 LSB (.ci/run on a clean clone of ddfe048), because
+   the model's sample delay moves with the logic's delay while the
+   transistors' tone codes at tt stayed the same from 1.3 to 1.5 ns. At
+   1.4 ns the tone gave 0.866 LSB at tt, 1.500 at ss and 0.866 at ff (runs of
+   the tone alone), so the d_cosim delay is now 1.4 ns, and the flow holds
+   the rising DAC outputs to it (1.350 ns routed).
 
    The later DAC moved the transition to 1.3782 µA, where the bench's level
-   now lies, found again by bisection in steps of 0.1 nA. There the old RTL
-   with the library of Verilator 5.032 read 157, 157, 156 and 157, and the
-   repaired RTL read 156 four times with the library of either version.
+   now lies, found again by bisection in steps of 0.1 nA. With the 1.4 ns
+   delay the old RTL with the library of Verilator 5.032 read 157, 157, 156
+   and 157 there, and the repaired RTL with the library of 5.046 read 156
+   four times.

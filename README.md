@@ -85,6 +85,7 @@ in Icarus, or the logic routed by OpenROAD. Rows marked open are in
 | flow_hold, worst hold slack | ≥ 0 ns | 0.073 ns | fast | routed logic | met |
 | comparator_offset_stretch | ≤ 2.5 mV | 2.59 mV | tt | extracted core and DAC | missed (stretch) |
 | sndr_lownoise_stretch | ≥ 47 dB | 46.92 dB | ff, 85 C, sample 3 | model | missed at 4 of 36 points (stretch) |
+| dc_transition (own row), steps outside the codes either side of a level on a transition, ff, 0 C | 0 | 0 | ff, 0 C | extracted core and DAC (ddfe048) | met |
 | sndr_wide_typical (own row), tt, nominal sample | ≥ 45 dB | 46.98 dB | tt | model | met |
 | agree_tone (own row), rms code difference over 8 tone conversions | ≤ 1 LSB | 1.500 LSB | ss | model against extracted core and DAC | open, missed at ss |
 | filter_startup (own row), settling after a 1 µs supply ramp | ≤ 1000 ns | 398 ns | ss, 0 C | extracted core and DAC | met |
@@ -118,10 +119,22 @@ sndr_lownoise_stretch 46.76 dB (ff, 85 C, sample 1, the stretch row missed
 at 1 of 36 points) and sndr_wide_typical 46.96 dB. On the extracted DAC
 alone, cdac_linearity is 0.206 LSB.
 
-Five planted faults are caught: a C2 bank switch on the wrong mode polarity
+After that the SAR logic's latches were made to lock each other out when
+both comparator outputs rise together (`doc/failures/logic-overlap-both-latches.rst`),
+and the logic's outputs in the channel benches moved from 1.3 to 1.5 ns
+after their cause. In `.ci/run` on a clean clone of ddfe048 sndr_wide was
+46.05 dB, sndr_lownoise 46.86 dB and sndr_wide_typical 46.87 dB on the model,
+and agree_tone 1.225 LSB at tt and 1.581 at ss, so the delay was set to 1.4 ns
+(commit a753e00). In `.ci/run` on a clean clone of a753e00 agree_tone is
+0.866 LSB at tt, 1.500 at ss and 0.866 at ff, sndr_wide 46.07 dB (ss, 85 C,
+sample 1), sndr_lownoise 46.87 dB (ff, 85 C, sample 1), sndr_wide_typical
+46.94 dB and dc_transition 0 steps.
+
+Six planted faults are caught: a C2 bank switch on the wrong mode polarity
 (filter_wide, 2.95 MHz), the TIA's output loads drawn with 5 fingers instead
 of 15 (the model's SNDR at tt falls to 20.64 dB), the code read from the N
-latches (logic_bench, 914 wrong conversions), an 8 µm stub of Metal2 on the
+latches (logic_bench, 914 wrong conversions), the N latch's set condition
+without cmpp (logic_bench, 30 failed frames of the overlap test), an 8 µm stub of Metal2 on the
 comparator's drainp alone (comparator_systematic_offset, 0.73 to 1.33 mV at
 every corner) and a DAC unit strapped to its neighbouring group (LVS of
 cdac).
@@ -259,7 +272,7 @@ the clock from 50 Ω with 50 ps edges.
 | tone | none | the transistor run of `make tone` |
 
 The SAR logic runs inside ngspice through d_cosim with Verilator, behind
-bridges with 50 ps edges, and its outputs change 1.5 ns after their cause,
+bridges with 50 ps edges, and its outputs change 1.4 ns after their cause,
 above the routed logic's slowest path from the comparator to the DAC. The
 noise figures are .noise estimates, because ngspice has no periodic noise
 analysis and its devices are silent in a transient. Each bench's runs and CPU
