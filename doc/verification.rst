@@ -56,7 +56,7 @@ Runs and CPU time
 -----------------
 
 The table gives each bench's runs in ``.ci/run`` on a clean clone of commit
-ddfe048 with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
+a753e00 with an empty HOME, on 8 cores, as ``python3 scripts/run_times.py
 build/signoff/NAME`` prints them for each configuration. ``report.json``
 gives only the time of each check, so the time of each run is read from its
 run folder, from its first file to its last. All five configurations run
@@ -67,30 +67,29 @@ time of each run from above.
 ============================  ====  ===========  ===========
 Bench                         Runs  CPU minutes  Longest run
 ============================  ====  ===========  ===========
-model                         37    57.2         1.7
-dc                            3     46.9         15.9
-function                      3     34.9         11.7
-offset                        53    17.0         0.5
-noise                         6     9.7          1.8
-distortion                    6     7.3          1.3
-power                         1     6.3          6.3
-sampler                       11    4.7          0.5
-transition                    1     3.3          3.3
-filter                        6     2.2          0.4
-startup                       6     1.7          0.3
-flow                          1     1.4          1.4
+model                         37    61.1         1.9
+dc                            3     50.4         16.9
+function                      3     38.5         13.4
+offset                        53    18.9         0.5
+noise                         6     9.2          1.8
+distortion                    6     8.4          1.5
+power                         1     7.0          7.0
+sampler                       11    4.9          0.5
+transition                    1     4.0          4.0
+filter                        6     2.7          0.6
+startup                       6     1.9          0.4
+flow                          1     1.5          1.5
 logic                         1     0.1          0.1
-comparator (comparator.toml)  150   14.9         0.4
-cdac (cdac.toml)              20    3.8          0.5
-clkgen (clkgen.toml)          6     1.0          0.3
-sampler (sampler.toml)        6     0.7          0.2
+comparator (comparator.toml)  150   14.8         0.5
+cdac (cdac.toml)              20    4.3          0.6
+clkgen (clkgen.toml)          6     1.3          0.4
+sampler (sampler.toml)        6     0.9          0.3
 ============================  ====  ===========  ===========
 
-The whole of ``.ci/run`` on ddfe048 took 1681 s (28.0 minutes) and 11761 s
-of user CPU time (196 minutes), build and tests included. Commit a753e00
-after it changes only the logic's delay in the assembly (1.5 to 1.4 ns) and
-the flow's constraint, and its clean-clone run took 1842 s (30.7 minutes)
-and 12674 s (211 minutes), with every verdict the same.
+The whole of ``.ci/run`` on a753e00 took 1842 s (30.7 minutes) and 12674 s
+of user CPU time (211 minutes), build and tests included, which meets the
+240 CPU minutes but not the 30 minutes. On ddfe048, whose logic delay in the
+assembly was 1.5 ns, it took 1681 s and 11761 s.
 On a754477 it took 1796 s and 13133 s. The same
 benches on circuits that differ only in the DAC's pitch took 1915 s and
 14021 s on a clean clone of commit 4eb3798, 2187 s and 16161 s on eb7f275
@@ -127,7 +126,7 @@ Fault                                      Aimed at                      Caught 
 c2_bank_polarity (biquad.sch)              filter_wide                   2.95 MHz at ss and 85 C, out of its window
 tia_output_load_fingers (tia.sch)          sndr_wide_typical             20.64 dB at tt against 45 dB (46.98 dB without it)
 logic_code_from_n_latches (sar_logic.sv)   logic_bench                   914 wrong conversions
-logic_overlap_lockout (sar_logic.sv)       logic_bench                   30 failed frames of the overlap test (caught on ddfe048)
+logic_overlap_lockout (sar_logic.sv)       logic_bench                   30 failed frames of the overlap test (caught on a753e00)
 comparator_drain_wire (comparator.py)      comparator_systematic_offset  0.73 to 1.33 mV at tt, ss and ff against 0.5 mV (0.07 to 0.12 mV without it)
 cdac_unit_on_neighbour_group (cdac.py)     LVS of cdac                   groups 3 and 2 differ in MIM area
 =========================================  ============================  ==============================================================================

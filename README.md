@@ -85,7 +85,7 @@ in Icarus, or the logic routed by OpenROAD. Rows marked open are in
 | flow_hold, worst hold slack | ≥ 0 ns | 0.073 ns | fast | routed logic | met |
 | comparator_offset_stretch | ≤ 2.5 mV | 2.59 mV | tt | extracted core and DAC | missed (stretch) |
 | sndr_lownoise_stretch | ≥ 47 dB | 46.92 dB | ff, 85 C, sample 3 | model | missed at 4 of 36 points (stretch) |
-| dc_transition (own row), steps outside the codes either side of a level on a transition, ff, 0 C | 0 | 0 | ff, 0 C | extracted core and DAC (ddfe048) | met |
+| dc_transition (own row), steps outside the codes either side of a level on a transition, ff, 0 C | 0 | 0 | ff, 0 C | extracted core and DAC (a753e00) | met |
 | sndr_wide_typical (own row), tt, nominal sample | ≥ 45 dB | 46.98 dB | tt | model | met |
 | agree_tone (own row), rms code difference over 8 tone conversions | ≤ 1 LSB | 1.500 LSB | ss | model against extracted core and DAC | open, missed at ss |
 | filter_startup (own row), settling after a 1 µs supply ramp | ≤ 1000 ns | 398 ns | ss, 0 C | extracted core and DAC | met |
@@ -128,7 +128,8 @@ and agree_tone 1.225 LSB at tt and 1.581 at ss, so the delay was set to 1.4 ns
 (commit a753e00). In `.ci/run` on a clean clone of a753e00 agree_tone is
 0.866 LSB at tt, 1.500 at ss and 0.866 at ff, sndr_wide 46.07 dB (ss, 85 C,
 sample 1), sndr_lownoise 46.87 dB (ff, 85 C, sample 1), sndr_wide_typical
-46.94 dB and dc_transition 0 steps.
+46.94 dB and dc_transition 0 steps. The routed logic of a753e00 gives
+flow_setup 0.0175 ns and flow_hold 0.0747 ns.
 
 Six planted faults are caught: a C2 bank switch on the wrong mode polarity
 (filter_wide, 2.95 MHz), the TIA's output loads drawn with 5 fingers instead
